@@ -1,0 +1,55 @@
+# burail
+
+SHELL := bash
+PDK_ROOT ?= /opt/pdk
+MAGIC ?= magic
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+SIGNOFF ?= signoff
+JOBS ?= $(shell nproc)
+export PDK_ROOT
+export TCLLIBPATH := $(CURDIR)/tcl
+
+BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
+SOURCES := $(wildcard tcl/burail/*.tcl) tcl/build.tcl $(wildcard cells/*.tcl)
+
+.PHONY: all cells extract views check test signoff clean
+
+all: cells extract
+
+# Layout views of every cell
+cells: build/cells.stamp
+
+build/cells.stamp: $(SOURCES)
+	@mkdir -p build
+	@echo "make cells: Magic builds every cell"
+	@$(BATCH) tcl/build.tcl < /dev/null > build/cells.log 2>&1 || { tail -n 20 build/cells.log; exit 1; }
+	@grep '^wrote\|^building' build/cells.log
+	@touch $@
+
+# Netlists with parasitics, for the cells and the kit references
+extract: build/extract.stamp
+
+build/extract.stamp: build/cells.stamp $(wildcard cells/*.spice) signoff/burail.toml
+	$(SIGNOFF) extract signoff/burail.toml
+	@touch $@
+
+# Copy built views over the committed ones, before a commit; CI never runs this
+views: cells
+	cp build/lef/*.lef lef/
+
+# Unit tests, then sign-off of what was just built
+check: all
+	@start=$$SECONDS; $(MAKE) --no-print-directory test; \
+		echo "stage unit tests: $$(( (SECONDS - start + 59) / 60 )) min"
+	@start=$$SECONDS; status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
+		echo "stage signoff run: $$(( (SECONDS - start + 59) / 60 )) min"; exit $$status
+
+test:
+	tclsh tests/all.tcl
+	$(BATCH) tests/magic.tcl < /dev/null
+
+signoff:
+	$(SIGNOFF) run signoff/burail.toml -j $(JOBS)
+
+clean:
+	rm -rf build

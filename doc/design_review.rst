@@ -1,0 +1,105 @@
+Design review
+=============
+
+This table holds every finding made against the burail plan and design, with the case that fails, its severity, the fix or the reason for none, and the test or run that covers it. Findings A1 to A9 come from the first review of the architecture, which had three independent reviews working from the requirements and the plan alone. Findings B1 to B4 come from a second review of the plan that read the plan and the specification and simulated nothing. Findings C1 onwards were found while the cells were built. The column "Covered now" says whether the covering test or run exists in the repository today. Where it does not, the item is a row of signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 22 10
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+     - Covered now
+   * - A1
+     - The DNOR and the mux were described as plain functions of PRE, DIS and A. In the gap (PRE = 1, DIS = 0, A = 0) the DNOR output holds 0 where the function gives 1, so logic and liberty would fail on correct cells and the M4-removed fault would have no passing item to break.
+     - high
+     - Each DNOR output is a stored node (a reg in Verilog, a statetable in Liberty), set by !PRE, cleared by DIS or PRE & A, held otherwise. Both cells use precharge = "!PRE", and no DIS-fall arc is characterised.
+     - ``signoff run --only logic`` on burail_dnor_1 at both corners, and the fault dnor_discharge_removed failing logic. Liberty waits for the characteriser.
+     - logic and fault yes; liberty no
+   * - A2
+     - burail_phasegen_1 made DIS as a pulse, which the logic check reads as a signal with one level, and no Liberty arc times it.
+     - high
+     - The phase generator is a two-bit Johnson counter on CLK at four times the datapath rate, with PRE = Q0 | Q1 and DIS = Q0 & Q1 described by ff groups.
+     - ``signoff run --only logic,liberty,arcs`` on burail_phasegen_1 at both corners.
+     - no, the cell is not built
+   * - A3
+     - ``make lib`` wrote into lib/ and verilog/, so ``[[rebuilt]]`` compared each committed view with a copy of itself, and a stale committed view passed.
+     - medium
+     - Every CI target writes only under build/. ``make views`` copies into the committed folders and CI never runs it.
+     - The fault stale_lef widens the DNOR's pfets in the generator and leaves the committed LEF alone, and rebuilt fails. The same case for Liberty comes with the characteriser.
+     - LEF yes; Liberty no
+   * - A4
+     - The clock plan bounded the register's clock-to-Q only from below. A select that changes in evaluation glitches the mux, so a rail charges twice and the energy depends on the data.
+     - medium
+     - Registers clock on DIS from the same tree as the DNORs. The project's STA script checks a capture bound and a launch bound on the routed block at every corner, and the NSD bench changes its inputs when the block's registers do.
+     - STA report of both bounds at tt_025C_1v80 and ss_100C_1v60.
+     - no, the block is not built
+   * - A5
+     - The mux area budget took sky130_fd_sc_hd__mux2i_1 as 12.5 um2, where the kit gives 10.01 um2, and two DNORs and an AOI22 per row need about 14 sites.
+     - medium
+     - The reference is 10.01 um2, the budget 14 sites (35.0 um2) and the aim 12 sites.
+     - The goal on burail_nsddl_mux2_1.area_um2.
+     - no, the cell is not drawn
+   * - A6
+     - The cells use their own site, and signoff adds kit neighbours and a default tap only on the kit's sites, so abutment with sky130_fd_sc_hd was never tried.
+     - medium
+     - ``library.tap`` names sky130_fd_sc_hd__tapvpwrvgnd_1 and ``library.abuts`` names sky130_fd_sc_hd__nand2_1, __mux2i_1 and __dfxtp_1.
+     - The abutment check. Before the implant bands of C2 were drawn it failed on junctions of burail_dnor_1 with sky130_fd_sc_hd__mux2i_1, __dfxtp_1 and __tapvpwrvgnd_1, which shows that those neighbours are placed.
+     - yes
+   * - A7
+     - The CI budget did not close, at about 71 minutes on 2 cores against 60.
+     - high
+     - Setup and hold tables are 3 by 3 with every bisection candidate of a step in one transient, delay tables use a 10 ps step, fault rows use the nominal NSD run, and each CI stage prints its minutes.
+     - The minutes printed by .ci/run.
+     - stage minutes yes; the characterisation and block stages are not built
+   * - A8
+     - The evaluation-phase NSD cannot see a realistic extra met1 on Y_F, because the AOI22's internal nodes already spread it more than the fault moves it.
+     - medium
+     - The fault is caught by the rail imbalance, the mean evaluation energy of cycles where Y_F rises less that of cycles where Y_T rises, over VDD squared, bounded at 0.15 fF.
+     - The fault false_output_extra_met1 with fails = "spec:rail_imbalance".
+     - no, the mux and the NSD bench are not built
+   * - A9
+     - The mux2i_1 NSD moves with the input edge time alone, and some of its cycle energies are negative.
+     - low
+     - Inputs change at a fixed time tied to the register's clock-to-Q, negative energies are reported as measured, and the paper's ratio is a stretch row.
+     - The NSD bench's printed cycle energies and the stretch row nsd_ratio_paper.
+     - no, the NSD bench is not written
+   * - B1
+     - A held 0 on a TSPC output pulses high on a CLK rise, because the precharged internal node is still high when the output stage turns on. In burail_phasegen_1 this puts false pulses on DIS at the steps 10 to 00 and 00 to 01, so registers can capture a discharged pair and DNOR nodes that must hold 1 can be cleared. The settled levels stay right, so logic passes.
+     - high
+     - The counter of burail_phasegen_1 must use flip-flops whose held outputs do not pulse on a clock edge, such as static master-slave ones. A project test bounds the PRE and DIS disturbance at all four CLK steps at both corners.
+     - That test, written with the cell.
+     - no, pending as miss:case:phasegen_glitch
+   * - B2
+     - Nothing checks that evaluation ends before the register captures. At 100 MHz three muxes, the DNOR and the register setup must fit between PRE rising and the next DIS rise, 2.5 ns, while a register-to-register check on DIS allows 10 ns.
+     - high
+     - The STA script also bounds the latest PRE rise through the slowest evaluation path, plus register setup and PRE-to-DIS skew, below one CLK period at both corners, and CI fails on a miss.
+     - The STA script and its tests, written with the block.
+     - no, pending as miss:case:evaluation_setup
+   * - B3
+     - The capture bound read slowest-state delays, while capture needs the earliest change. With S = 1 and B_T = 0 an AOI22 output rises sooner when A_T = 1, so STA can report margin where the register captures the discharged 1.
+     - medium
+     - DIS-to-output arcs are also characterised in their fastest legal state, and the capture bound uses those delays. Slowest-state delays stay for latest-arrival checks.
+     - The characteriser's tests and the STA report, written with them.
+     - no, pending as miss:case:capture_fastest_state
+   * - B4
+     - ``make`` was defined to include ``make views``, so the README's ``make`` then ``make check`` copied fresh views over the committed ones and rebuilt compared a build with itself.
+     - medium
+     - ``make`` builds cells and extracts them, and will take lib and block when they exist. ``make views`` is a separate target that CI never runs, and .ci/run builds with ``make`` before ``make check``.
+     - The Makefile and the fault stale_lef, which fails rebuilt on a clone whose committed LEF is stale.
+     - yes
+   * - C1
+     - With ``precharge = "!PRE"`` alone, signoff's logic tour held DIS low in every step, so the discharge device was never exercised and the fault dnor_discharge_removed passed logic.
+     - high
+     - burail_dnor_1 gives its own ``vectors``, a walk through precharge, evaluation, discharge and gap with each input low and high and rising inside evaluation.
+     - The fault dnor_discharge_removed, which now fails logic at both corners.
+     - yes
+   * - C2
+     - The first layout of burail_dnor_1 let Magic draw nsdm, psdm, hvtp and npc only around its devices. Beside a kit cell the implants met with gaps below their spacing (nsdm.1, npc.2), and the cell alone failed nsdm.1 between taps.
+     - high
+     - The template draws nsdm, psdm, hvtp and npc as bands across the whole width, at the heights the kit's cells use, through Magic's mask hints.
+     - The drc and abutment checks.
+     - yes

@@ -1,0 +1,2 @@
+# burail package index
+package ifneeded burail 0.1 [list source [file join $dir burail.tcl]]

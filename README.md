@@ -1,0 +1,120 @@
+# burail
+
+burail is a Tcl package for Magic 8.3 that paints SKY130 devices and builds double-height dual-rail precharge standard cells in the No Short-circuit current Dynamic Differential Logic (NSDDL) style. On a fresh machine you build and check the library with two commands:
+
+    make
+    make check
+
+`make` builds every cell and its layout views under build/ and extracts them. `make check` runs the unit tests and then `signoff run signoff/burail.toml` on what was just built.
+
+## Tools
+
+You need Magic 8.3, netgen, ngspice, KLayout, Icarus Verilog and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off tool that judges the library. It runs DRC, abutment, LVS, extraction, LEF, logic and the project's planted faults. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and such a library is not signed off.
+
+## The package
+
+Add tcl/ to `TCLLIBPATH` and start Magic with the kit's rc file:
+
+    export TCLLIBPATH=$PWD/tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    % package require burail
+    % burail::fet pfet_01v8_hvt -w 0.42 -l 0.15 -nf 2 -name mp1
+    % burail::fet nfet_01v8 -w 0.36 -l 0.15 -nf 2 -name mn3 -at {0 -3}
+    % burail::tap ptap -w 0.48 -at {0 -5}
+    % burail::ring ntap -around pfets
+    % burail::via li1 met2 -at {1.2 2.4}
+    % burail::cell dnor -drive 1
+    % burail::views dnor
+
+Every procedure paints and labels its own geometry with `box`, `paint`, `label` and `port`. Coordinates and sizes are in um on the 0.005 um grid. A device is placed with its diffusion's lower left corner at `-at`, or at the corner of Magic's box.
+
+| Procedure | Paints | Returns |
+|---|---|---|
+| `burail::fet DEVICE -w W -l L ?-nf N? ?-name NAME? ?-at {x y}? ?-gate s\|n? ?-gx DX? ?-gy DY?` | Diffusion, gates, and a licon with li1 on every source, drain and gate. Fingers share their diffusion and the gate contacts of a multi-finger device are strapped. | A dict of terminals g0 s0 d0 (and g1 s1 d1 and so on) and body, each `{layer L rect {x1 y1 x2 y2}}` |
+| `burail::tap ptap\|ntap -w W ?-at {x y}?` | A contacted substrate or well tap | Its li1 terminal |
+| `burail::ring ntap\|ptap -around GROUP ?-gap G?` | A tap ring around named devices, closed in li1 | Its li1 terminals |
+| `burail::via FROM TO -at {x y}` | The contacts and pads from FROM up to TO | TO's terminal |
+| `burail::cell FAMILY ?-drive N?` | burail_FAMILY_N from cells/FAMILY.tcl, in a fresh cell | The cell name |
+| `burail::views FAMILY ?-to DIR?` | DIR/mag, DIR/gds and DIR/lef for the built cells of FAMILY (DIR defaults to build) | The files written |
+
+DEVICE is nfet_01v8, pfet_01v8 or pfet_01v8_hvt. Devices are drawn as Magic's standard-cell types, so areaid.standardc (81/4) covers the cell. `-gate` puts the gate contacts south or north of the diffusion, and `-gx` and `-gy` move them sideways and further out. GROUP is a list of device names or glob patterns, and the words `nfets` and `pfets` stand for every device of that kind in the edit cell. Via layers are poly, li1 and met1 to met5.
+
+Bad input raises a Tcl error that names the argument and its limit, and nothing is painted. The limits are in tcl/burail/rules.tcl.
+
+| Argument | Limit |
+|---|---|
+| `-w` of nfet_01v8 | at least 0.36 um |
+| `-w` of pfet_01v8 and pfet_01v8_hvt | at least 0.42 um |
+| `-l` | at least 0.15 um |
+| `-nf` | an integer from 1 to 64 |
+| `-w` of a tap | at least 0.25 um |
+| `-gap` of a ring | at least 0.27 um |
+| every length | on the 0.005 um grid |
+| via | TO above FROM in the stack |
+| `-drive` | an integer the generator offers |
+
+Note that the SKY130 models have no nfet_01v8 below W = 0.42 um, and Magic extracts a narrower standard-cell nfet as sky130_fd_pr__special_nfet_01v8. The cells therefore use W of at least 0.42 um on every device.
+
+## The template
+
+Every cell is two hd rows tall. The true block is drawn in the upper row and the false block is the same drawing mirrored about the centre rail, so both rails see equal wiring.
+
+| Item | Value |
+|---|---|
+| Height | 5.44 um, two 2.72 um rows |
+| Width | a multiple of the 0.46 um site |
+| Site | `burail_dbl`, 0.46 by 5.44 um, CLASS CORE, SYMMETRY Y (lef/burail_site.lef) |
+| Rails | VGND on met1 at y = 0 and 5.44, VPWR at y = 2.72, 0.48 um wide, over li1 rails |
+| Wells | one n-well across the centre rail holds the PMOS of both rows |
+| Bodies | VPB on the n-well and VNB on the p-wells |
+| Implants | nsdm, psdm, hvtp and npc bands across the whole width, as in sky130_fd_sc_hd |
+| Signal pins | li1, each covering an hd track crossing (x = 0.23 + 0.46k, y = 0.17 + 0.34k) |
+| Taps | none; the kit's sky130_fd_sc_hd__tapvpwrvgnd_1 stands in both rows |
+
+The two VGND rails are joined by the level above, not inside the cell.
+
+## Cells
+
+### burail_dnor_1
+
+A pair of dynamic NOR gates, the true rail in the upper row and the false rail in the lower. Each holds M1 (pfet_01v8_hvt, gate PRE) that precharges Y, M2 and M3 in series (gates PRE and A) that evaluate, and M4 (gate DIS) that discharges. Every device is 0.42 by 0.15 um. The cell is 4 sites wide (1.84 by 5.44 um).
+
+| Port | Direction | Function |
+|---|---|---|
+| A_T, A_F | input | data, true and false rail |
+| PRE | input | precharge while low |
+| DIS | input | discharge while high |
+| Y_T, Y_F | output | !A_T and !A_F in evaluation |
+| VPWR, VGND | supply | power and ground rails |
+| VPB, VNB | body | n-well and p-well |
+
+The control phases come from PRE and DIS.
+
+| Phase | PRE | DIS | Y |
+|---|---|---|---|
+| Precharge | 0 | 0 | 1 |
+| Evaluation | 1 | 0 | falls if A = 1, otherwise holds |
+| Discharge | 1 | 1 | 0 |
+| Gap | 1 | 0 | holds 0 |
+
+PRE = 0 with DIS = 1 is illegal. Each output is a stored node, which the Verilog model keeps in a reg: it is set while PRE is low, cleared by DIS or by PRE with its input, and held otherwise. An input must be low at the start of evaluation and may only rise during it.
+
+## Building
+
+| Target | Does | Writes |
+|---|---|---|
+| `make cells` | Magic in batch builds every generator in cells/ at every drive it offers | build/mag, build/gds, build/lef |
+| `make extract` | `signoff extract` on every cell and the kit references | build/extracted |
+| `make` | both of the above | |
+| `make check` | `make`, the unit tests, then `signoff run signoff/burail.toml` | build/signoff |
+| `make views` | copies build/lef over lef/ before a commit | lef |
+
+CI never runs `make views`, so the `[[rebuilt]]` check compares a fresh build with what was committed. LEF files are generated and say so in their first line. The schematics in cells/*.spice and the Verilog models in verilog/ are source files, written apart from the layout.
+
+## Tests
+
+`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
+
+## Open items
+
+signoff/pending lists every figure not yet met and every cell, view, study and fault of the brief not built yet, one row each with its reason. CI prints it at the end of every run.
