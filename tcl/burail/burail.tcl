@@ -46,8 +46,11 @@ proc burail::Options {cmd spec arglist {required {}}} {
 # Check a length in um: a number on the grid, at least min
 proc burail::Length {cmd name value {min ""} {what ""}} {
     variable grid
-    if {![string is double -strict $value]} {
+    if {![regexp {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)([eE][-+]?[0-9]+)?$} $value]} {
         error "$cmd: $name \"$value\" is not a number"
+    }
+    if {abs($value) > 100000} {
+        error "$cmd: $name $value is beyond 100000 um"
     }
     set units [expr {$value / $grid}]
     if {abs($units - round($units)) > 1e-6} {
@@ -58,7 +61,7 @@ proc burail::Length {cmd name value {min ""} {what ""}} {
         if {$what ne ""} {append limit " for $what"}
         error "$cmd: $name $value is below $limit"
     }
-    return [expr {round($units) * $grid}]
+    return [Round $value]
 }
 
 # Check a point {x y} on the grid
@@ -177,6 +180,15 @@ proc burail::Grow {rect dx {dy ""}} {
     return [list [expr {$x1 - $dx}] [expr {$y1 - $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
 }
 
+# An n-well over a rectangle grown by the well's enclosure, and at least its least width
+proc burail::Well {rect} {
+    set well [Grow $rect [R well_diff]]
+    lassign $well x1 y1 x2 y2
+    set dx [expr {max(0, ([R nwell_width] - ($x2 - $x1)) / 2.0)}]
+    set dy [expr {max(0, ([R nwell_width] - ($y2 - $y1)) / 2.0)}]
+    return [lmap value [Grow $well $dx $dy] {Round $value}]
+}
+
 # Bounding box of rectangles
 proc burail::Span {args} {
     set x1 Inf; set y1 Inf; set x2 -Inf; set y2 -Inf
@@ -210,9 +222,9 @@ proc burail::wire {layer rect} {
     return [Term $layer [Paint [Layer $layer] $rect]]
 }
 
-# The edit cell's name
+# The cell being painted, the window's root; "cellname list self" gives the selected cell
 proc burail::Here {} {
-    return [cellname list self]
+    return [cellname list window]
 }
 
 # Devices painted in the edit cell, by name

@@ -30,9 +30,10 @@ proc burail::cell {args} {
     set family [lindex $args 0]
     set opts [Options $cmd {-drive 1} [lrange $args 1 end]]
     set drive [dict get $opts -drive]
-    if {![string is integer -strict $drive] || $drive < 1} {
+    if {![regexp {^[0-9]+$} $drive] || [scan $drive %d] < 1} {
         error "$cmd: -drive \"$drive\" must be an integer of at least 1"
     }
+    set drive [scan $drive %d]
     set file [Generator $cmd $family]
 
     # Load the generator afresh, so an edit to it is seen

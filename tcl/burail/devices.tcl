@@ -53,9 +53,10 @@ proc burail::fet {args} {
     set w [Length $cmd -w [dict get $opts -w] [dict get $spec wmin] $device]
     set l [Length $cmd -l [dict get $opts -l] [R lmin] $device]
     set nf [dict get $opts -nf]
-    if {![string is integer -strict $nf] || $nf < 1} {
+    if {![regexp {^[0-9]+$} $nf] || [scan $nf %d] < 1} {
         error "$cmd: -nf \"$nf\" must be an integer of at least 1"
     }
+    set nf [scan $nf %d]
     if {$nf > [R nfmax]} {
         error "$cmd: -nf $nf is above the maximum [R nfmax]"
     }
@@ -113,7 +114,11 @@ proc burail::fet {args} {
     set extent $diffrect
 
     # Body well
-    set well [Grow $diffrect [R well_diff]]
+    if {[dict get $spec well] eq "nwell"} {
+        set well [Well $diffrect]
+    } else {
+        set well [Grow $diffrect [R well_diff]]
+    }
     set body [Paint [dict get $spec well] $well]
     dict set terms body [Term [dict get $spec well] $body]
 
@@ -224,19 +229,21 @@ proc burail::tap {args} {
         [Round [expr {$y0 + [R licon] + 2 * [R tap_licon]}]]]]
 }
 
-# A tap bar over a rectangle, contacts along its long side; returns its li1 terminal
-proc burail::TapBar {kind rect} {
+# A tap bar over a rectangle, contacts along its long side kept margin from its ends;
+# returns its li1 terminal
+proc burail::TapBar {kind rect {margin ""}} {
+    if {$margin eq ""} {set margin [R diff_licon]}
     variable taps
     set spec [dict get $taps $kind]
     lassign $rect x1 y1 x2 y2
     set horizontal [expr {($x2 - $x1) >= ($y2 - $y1)}]
     if {$kind eq "ntap"} {
-        Paint nwell [Grow $rect [R well_diff]]
+        Paint nwell [Well $rect]
     }
     Paint [dict get $spec diff] $rect
     set cut [R licon]
     if {$horizontal} {
-        set cuts [Cuts $x1 $x2 $cut [R licon_space] [R diff_licon]]
+        set cuts [Cuts $x1 $x2 $cut [R licon_space] $margin]
         set cy1 [Snap [expr {($y1 + $y2 - $cut) / 2.0}]]
         set cy2 [Round [expr {$cy1 + $cut}]]
         set li [list [Round [expr {[lindex $cuts 0 0] - [R li_licon_dir]}]] $cy1 \
@@ -246,7 +253,7 @@ proc burail::TapBar {kind rect} {
             Paint [dict get $spec contact] [list [lindex $c 0] $cy1 [lindex $c 1] $cy2]
         }
     } else {
-        set cuts [Cuts $y1 $y2 $cut [R licon_space] [R diff_licon]]
+        set cuts [Cuts $y1 $y2 $cut [R licon_space] $margin]
         set cx1 [Snap [expr {($x1 + $x2 - $cut) / 2.0}]]
         set cx2 [Round [expr {$cx1 + $cut}]]
         set li [list $cx1 [Round [expr {[lindex $cuts 0 0] - [R li_licon_dir]}]] \
@@ -308,15 +315,15 @@ proc burail::ring {args} {
     lassign [Unmap [list $ox1 $oy1 $ox2 $oy2]] ox1 oy1 ox2 oy2
     lassign [Unmap [list $ix1 $iy1 $ix2 $iy2]] ix1 iy1 ix2 iy2
     if {$kind eq "ntap"} {
-        Paint nwell [Grow [list $ox1 $oy1 $ox2 $oy2] [R well_diff]]
+        Paint nwell [Well [list $ox1 $oy1 $ox2 $oy2]]
     }
-    foreach bar [list \
-            [list $ox1 $oy1 $ox2 $iy1] \
-            [list $ox1 $iy2 $ox2 $oy2] \
-            [list $ox1 $iy1 $ix1 $iy2] \
-            [list $ix2 $iy1 $ox2 $iy2]] {
-        TapBar $kind $bar
-    }
+    TapBar $kind [list $ox1 $oy1 $ox2 $iy1]
+    TapBar $kind [list $ox1 $iy2 $ox2 $oy2]
+
+    # Keep the side bars' end contacts a contact space from those of the top and bottom bars
+    set margin [Round [expr {[R licon_space] - [R tap_licon]}]]
+    TapBar $kind [list $ox1 $iy1 $ix1 $iy2] $margin
+    TapBar $kind [list $ix2 $iy1 $ox2 $iy2] $margin
 
     # Close the li1 loop along the bars' centre lines
     set half [expr {[R li_width] / 2.0}]

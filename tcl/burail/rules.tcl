@@ -45,6 +45,7 @@ namespace eval burail {
         li_width        0.17
         li_space        0.17
         well_diff       0.18
+        nwell_width     0.84
         nwell_ndiff     0.34
         mcon            0.17
         m1_mcon         0.03

@@ -61,9 +61,10 @@ proc burail::pin {name term {direction input}} {
 # properties. The npc band is given in row coordinates, outer rail at 0.
 proc burail::outline {sites args} {
     set cmd burail::outline
-    if {![string is integer -strict $sites] || $sites < 1} {
+    if {![regexp {^[0-9]+$} $sites] || [scan $sites %d] < 1} {
         error "$cmd: sites \"$sites\" must be a positive integer"
     }
+    set sites [scan $sites %d]
     set opts [Options $cmd [list -npc [T npc_band] -hvt 1] $args]
     if {[llength [dict get $opts -npc]] != 2} {
         error "$cmd: -npc \"[dict get $opts -npc]\" must be two heights {y1 y2}"
@@ -124,20 +125,27 @@ proc burail::outline {sites args} {
         dict set hints HVTP [list 0 [T hvtp_edge] $width [expr {$height - [T hvtp_edge]}]]
     }
 
-    # FIXED_BBOX and mask hints are read in lambda (0.01 um), not internal units
     dict for {layer rects} $hints {
-        property MASKHINTS_$layer [lmap value $rects {Lambda $value}]
+        Geometry MASKHINTS_$layer $rects
     }
-    property FIXED_BBOX [list 0 0 [Lambda $width] [Lambda $height]]
+    Geometry FIXED_BBOX [list 0 0 $width $height]
     property LEFclass CORE
     property LEFsite [T site]
     property LEFsymmetry Y
     return [list 0 0 $width $height]
 }
 
-# A length in lambda, as properties take it
-proc burail::Lambda {value} {
-    return [format %g [expr {round($value * 200) / 2.0}]]
+# Set a property of rectangles given in um. Magic reads such values in the snap unit, and
+# keeps mask hints only when they come as separate words, so both are set here.
+proc burail::Geometry {name rects} {
+    set units [units]
+    set snap [snap]
+    units internal
+    snap internal
+    set code [catch {property $name {*}[lmap value $rects {Unit $value}]} message options]
+    snap $snap
+    units $units
+    return -options $options $message
 }
 
 # The site's LEF

@@ -1,0 +1,229 @@
+# Template and cell tests
+
+# Check a double-height cell's size: FIXED_BBOX at the origin, whole sites by 5.44 um
+proc size_problems {mag} {
+    set found {}
+    lassign [dict get [dict get $mag properties] FIXED_BBOX] x1 y1 x2 y2
+    if {$x1 != 0 || $y1 != 0} {lappend found "origin at $x1 $y1"}
+    if {$x2 <= 0 || $x2 % 92 != 0} {lappend found "width $x2 units is not a multiple of 0.46 um"}
+    if {$y2 != 1088} {lappend found "height $y2 units is not 5.44 um"}
+    return $found
+}
+
+# Check the met1 rails: labelled, painted, 0.48 um wide, at y = 0, 2.72 and 5.44
+proc rail_problems {mag} {
+    set found {}
+    set width [lindex [dict get [dict get $mag properties] FIXED_BBOX] 2]
+    set metal [layout::tiles $mag met1]
+    set labels [lmap label [dict get $mag labels] {
+        if {[lindex $label 0] ne "metal1"} continue
+        lrange $label 1 2
+    }]
+    foreach {y net} {0 VGND 544 VPWR 1088 VGND} {
+        set rail [list 0 [expr {$y - 48}] $width [expr {$y + 48}]]
+        if {[list $rail $net] ni $labels} {lappend found "no $net label over $rail"}
+        if {![layout::covers $metal $rail]} {lappend found "$net rail $rail not painted"}
+        foreach strip [list [list 0 [expr {$y + 48}] $width [expr {$y + 49}]] \
+                [list 0 [expr {$y - 49}] $width [expr {$y - 48}]]] {
+            if {[layout::covers $metal $strip]} {lappend found "$net rail wider than 0.48 um"}
+        }
+    }
+    return $found
+}
+
+# Check every li1 signal pin: on li1 paint, over a track crossing
+proc pin_problems {mag} {
+    set found {}
+    set pins 0
+    set li [layout::tiles $mag li1]
+    foreach label [dict get $mag labels] {
+        lassign $label layer rect name port
+        if {$layer ne "locali" || "signal" ni $port} continue
+        incr pins
+        lassign $rect x1 y1 x2 y2
+
+        # Find the first crossing at or past the lower left corner: x = 46 + 92i, y = 34 + 68j
+        set x [expr {46 + 92 * int(ceil(($x1 - 46) / 92.0))}]
+        set y [expr {34 + 68 * int(ceil(($y1 - 34) / 68.0))}]
+        if {$x > $x2 || $y > $y2} {lappend found "$name at $rect covers no track crossing"}
+        if {![layout::covers $li $rect]} {lappend found "$name at $rect not on li1"}
+    }
+    if {$pins == 0} {lappend found "no signal pins on li1"}
+    return $found
+}
+
+# Check the lower row flipped about y = 2.72 against the upper row, section by section
+proc mirror_problems {mag} {
+    set found {}
+    foreach section [layout::layers $mag] {
+        set tiles [dict get $mag $section]
+        foreach tile [layout::flip $tiles 544] {
+            if {![layout::covers $tiles $tile]} {
+                lappend found "$section [layout::flip [list $tile] 544] has no mirror image"
+            }
+        }
+    }
+    return $found
+}
+
+# Check the labels flipped about y = 2.72, with _T and _F exchanged, against the labels
+proc label_problems {mag} {
+    set labels [lmap label [dict get $mag labels] {
+        lassign $label layer rect name port
+        list $layer $rect $name [lrange $port 1 end]
+    }]
+    set flipped [lmap label $labels {
+        lassign $label layer rect name port
+        list $layer [lindex [layout::flip [list $rect] 544] 0] [string map {_T _F _F _T} $name] $port
+    }]
+    set found {}
+    foreach label $flipped {
+        if {$label ni $labels} {lappend found "no label for [lindex $label 2] at [lindex $label 1]"}
+    }
+    return $found
+}
+
+# Template alone
+test template-outline {an outline of three sites has the size and rails of the template} -body {
+    layout::fresh
+    burail::ports {VGND VNB VPB VPWR}
+    burail::outline 3
+    set mag [layout::parse [layout::saved]]
+    concat [size_problems $mag] [rail_problems $mag]
+} -result {}
+
+test template-mirror {the outline is its own mirror about the centre rail} -body {
+    set mag [layout::parse [layout::saved]]
+    concat [mirror_problems $mag] [label_problems $mag]
+} -result {}
+
+test template-drc {the outline alone is clean} -body {
+    layout::violations
+} -result {}
+
+test template-sites-below {an outline of no sites} -body {
+    layout::fresh
+    layout::refuse {burail::outline 0}
+} -match glob -result {*sites "0"*positive integer*}
+
+# DNOR cell
+test cell-dnor {burail::cell builds burail_dnor_1 at the least drive} -body {
+    burail::cell dnor -drive 1
+} -result burail_dnor_1
+
+test views-dnor {burail::views writes the mag, gds and lef views} -body {
+    set views [file join $scratch views]
+    burail::views dnor -to $views
+    set dnor [layout::parse [file join $views mag burail_dnor_1.mag]]
+    lmap kind {mag gds lef} {file size [file join $views $kind burail_dnor_1.$kind]}
+} -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
+
+test dnor-size {burail_dnor_1 is whole sites wide and 5.44 um high} -body {
+    size_problems $dnor
+} -result {}
+
+test dnor-lef-size {the LEF size is whole sites by 5.44 um} -body {
+    set in [open [file join $views lef burail_dnor_1.lef]]
+    set text [read $in]
+    close $in
+    regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $text -> width height
+    list [expr {round($width * 1000) % 460}] $height
+} -result {0 5.440}
+
+test dnor-rails {burail_dnor_1 has its met1 rails at 0, 2.72 and 5.44 um} -body {
+    rail_problems $dnor
+} -result {}
+
+test dnor-pins {every signal pin of burail_dnor_1 is on li1 over a track crossing} -body {
+    pin_problems $dnor
+} -result {}
+
+test dnor-mirror {the lower row is the upper row flipped about y = 2.72 on every layer} -body {
+    mirror_problems $dnor
+} -result {}
+
+test dnor-labels {the labels flip with _T and _F exchanged} -body {
+    label_problems $dnor
+} -result {}
+
+test dnor-implant-bands {the saved view keeps its nsdm, psdm, hvtp and npc bands across the width} -body {
+    set properties [dict get $dnor properties]
+    set width [lindex [dict get $properties FIXED_BBOX] 2]
+    set found {}
+    foreach layer {NSDM PSDM HVTP NPC} {
+        set rects {}
+        if {[dict exists $properties MASKHINTS_$layer]} {
+            set rects [dict get $properties MASKHINTS_$layer]
+        }
+        if {[llength $rects] == 0 || [llength $rects] % 4} {
+            lappend found "MASKHINTS_$layer holds \"$rects\""
+            continue
+        }
+        foreach {x1 y1 x2 y2} $rects {
+            if {$x1 != 0 || $x2 != $width} {lappend found "$layer band $x1 $y1 $x2 $y2 is not full width"}
+        }
+    }
+    set found
+} -result {}
+
+test dnor-schematic-w {every device of the schematic is at least 0.42 um wide} -body {
+    set in [open [file join $root cells burail_dnor_1.spice]]
+    set found {}
+    set count 0
+    foreach line [split [read $in] \n] {
+        if {[regexp -nocase {^x(\S+) .* w=([0-9.eE+-]+)} $line -> device w]} {
+            incr count
+            if {$w < 0.42} {lappend found "$device w=$w"}
+        }
+    }
+    close $in
+    list [expr {$count > 0}] $found
+} -result {1 {}}
+
+test dnor-drc {burail_dnor_1 is clean} -body {
+    load burail_dnor_1 -silent
+    layout::violations
+} -result {}
+
+test cell-rebuild {building burail_dnor_1 again gives the same layout} -body {
+    load burail_dnor_1 -silent
+    set before [layout::snapshot]
+    list [burail::cell dnor] [expr {[layout::snapshot] eq $before}]
+} -result {burail_dnor_1 1}
+
+# Cell and view errors
+test cell-drive-zero {a drive of 0} -body {
+    layout::fresh
+    layout::refuse {burail::cell dnor -drive 0}
+} -match glob -result {*-drive "0"*at least 1*}
+
+test cell-drive-not-offered {a drive the generator does not offer} -body {
+    layout::fresh
+    layout::refuse {burail::cell dnor -drive 2}
+} -match glob -result {*-drive 2 is not offered*offered: 1*}
+
+test cell-drive-garbled {a word for the drive} -body {
+    layout::fresh
+    layout::refuse {burail::cell dnor -drive strong}
+} -match glob -result {*-drive "strong"*integer*}
+
+test cell-drive-missing-value {-drive with nothing after it} -body {
+    layout::fresh
+    layout::refuse {burail::cell dnor -drive}
+} -match glob -result {*-drive needs a value*}
+
+test cell-unknown-family {a family with no generator} -body {
+    layout::fresh
+    layout::refuse {burail::cell nokit}
+} -match glob -result {*no generator nokit.tcl*}
+
+test views-unbuilt {views of a family never built} -body {
+    burail::views nokit -to [file join $scratch unbuilt]
+} -returnCodes error -match glob -result {*no cell of nokit is built*}
+
+test cell-faulty-generator {a generator that fails leaves no cell and no views} -body {
+    lappend burail::cellpath [file join $root tests cases]
+    set code [catch {burail::cell faulty} message]
+    list $code $message [expr {"burail_faulty_1" in [cellname list allcells]}] \
+        [catch {burail::views faulty -to [file join $scratch faulty]}]
+} -match glob -result {1 {*-w 0.3 *} 0 1}
