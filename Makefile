@@ -39,10 +39,10 @@ views: cells
 
 # Unit tests, then sign-off of what was just built
 check: all
-	@start=$$SECONDS; $(MAKE) --no-print-directory test; \
-		echo "stage unit tests: $$(( (SECONDS - start + 59) / 60 )) min"
+	@start=$$SECONDS; $(MAKE) --no-print-directory test || exit 1; \
+		echo "stage unit tests: $$(( SECONDS - start )) s"
 	@start=$$SECONDS; status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
-		echo "stage signoff run: $$(( (SECONDS - start + 59) / 60 )) min"; exit $$status
+		echo "stage signoff run: $$(( SECONDS - start )) s"; exit $$status
 
 test:
 	tclsh tests/all.tcl
