@@ -166,6 +166,16 @@ test dnor-implant-bands {the saved view keeps its nsdm, psdm, hvtp and npc bands
     set found
 } -result {}
 
+test dnor-pwell-inside {no p-well of burail_dnor_1 lies past its sides, so VNB stays in the outline} -body {
+    set width [lindex [dict get [dict get $dnor properties] FIXED_BBOX] 2]
+    set found {}
+    foreach tile [layout::tiles $dnor pwell] {
+        lassign $tile x1 y1 x2 y2
+        if {$x1 < 0 || $x2 > $width} {lappend found $tile}
+    }
+    set found
+} -result {}
+
 test dnor-schematic-w {every device of the schematic is at least 0.42 um wide} -body {
     set in [open [file join $root cells burail_dnor_1.spice]]
     set found {}

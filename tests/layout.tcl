@@ -76,8 +76,9 @@ proc layout::parse {file} {
             "port *" {
                 dict lappend result labels [linsert $label end [lrange $line 2 end]]
             }
-            "string FIXED_BBOX *" {
-                dict lappend result properties FIXED_BBOX [Scale [lrange $line 2 end] $scale]
+            "string FIXED_BBOX *" -
+            "string MASKHINTS_* *" {
+                dict lappend result properties [lindex $line 1] [Scale [lrange $line 2 end] $scale]
             }
             "string *" {
                 dict lappend result properties [lindex $line 1] [lrange $line 2 end]

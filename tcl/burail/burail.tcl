@@ -13,6 +13,9 @@ namespace eval burail {
     # Ports of the current cell, in order
     variable ports {}
 
+    # Outline of the cell being built, um
+    variable outline {}
+
     namespace export fet tap ring via cell views
 }
 
@@ -240,9 +243,11 @@ proc burail::Reset {} {
     variable painted
     variable ports
     variable frame
+    variable outline
     dict unset painted [Here]
     set ports {}
     set frame {1 0 1 0}
+    set outline {}
 }
 
 # Check the technology and unlock the standard-cell gate types, which the kit locks

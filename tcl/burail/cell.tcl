@@ -57,6 +57,7 @@ proc burail::cell {args} {
         Reset
         return -options $options $message
     }
+    TrimWells
     Reset
     select clear
     Box 0 0 0 0

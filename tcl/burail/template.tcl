@@ -79,6 +79,7 @@ proc burail::outline {sites args} {
     set height [T height]
     set row [T row]
     variable frame
+    variable outline
     set frame {1 0 1 0}
 
     # Rails: met1 over li1, joined by mcons on the tracks
@@ -129,6 +130,7 @@ proc burail::outline {sites args} {
         Geometry MASKHINTS_$layer $rects
     }
     Geometry FIXED_BBOX [list 0 0 $width $height]
+    set outline [list 0 0 $width $height]
     property LEFclass CORE
     property LEFsite [T site]
     property LEFsymmetry Y
@@ -146,6 +148,18 @@ proc burail::Geometry {name rects} {
     snap $snap
     units $units
     return -options $options $message
+}
+
+# Erase the p-well that device bodies grew past the cell's sides, so VNB stays inside the
+# outline in the LEF; p-well is no mask layer, and the neighbours' wells stand there
+proc burail::TrimWells {} {
+    variable outline
+    if {$outline eq ""} return
+    lassign $outline x1 y1 x2 y2
+    foreach side [list [list -10 -10 $x1 [expr {$y2 + 10}]] [list $x2 -10 [expr {$x2 + 10}] [expr {$y2 + 10}]]] {
+        Box {*}$side
+        erase pwell
+    }
 }
 
 # The site's LEF
