@@ -11,7 +11,7 @@ proc burail::BoxCorner {} {
     return [lrange [Unmap $cell] 0 1]
 }
 
-# Cut positions along a span: as many cuts of size at pitch 2*size as fit with margin
+# Cut positions along a span: as many cuts as fit with margin at each end, centred
 proc burail::Cuts {from to size space margin} {
     set room [expr {$to - $from - 2.0 * $margin}]
     set count [expr {int(floor(($room + $space) / ($size + $space) + 1e-9))}]
@@ -94,9 +94,8 @@ proc burail::fet {args} {
     }
     set rows [Cuts $y0 $y1 $cut [R licon_space] [R diff_licon_dir]]
 
-    # Gate contacts beyond the diffusion, on the chosen side
-    # Least distance from the diffusion edge to the contact: the contact's own rule, or li1
-    # spacing from the pad to the source and drain li1 beside the gate, whichever is larger
+    # Gate contacts beyond the diffusion, at the larger of the contact's own clearance and the
+    # distance that keeps the pad's li1 a space from the source and drain li1 beside the gate
     set clear [R [expr {[dict get $spec kind] eq "p" ? "pc_pdiff" : "pc_diff"}]]
     set sdli [expr {[lindex $rows 0 0] - $y0 - [R li_licon_dir]}]
     set beside [expr {[R licon_gate] - ($cut - $l) / 2.0}]
@@ -232,8 +231,8 @@ proc burail::tap {args} {
 # A tap bar over a rectangle, contacts along its long side kept margin from its ends;
 # returns its li1 terminal
 proc burail::TapBar {kind rect {margin ""}} {
-    if {$margin eq ""} {set margin [R diff_licon]}
     variable taps
+    if {$margin eq ""} {set margin [R diff_licon]}
     set spec [dict get $taps $kind]
     lassign $rect x1 y1 x2 y2
     set horizontal [expr {($x2 - $x1) >= ($y2 - $y1)}]
@@ -301,7 +300,7 @@ proc burail::ring {args} {
     }
     lassign [Span {*}$extents] x1 y1 x2 y2
 
-    # Four tap bars around the group, in cell coordinates
+    # Ring edges around the group, in cell coordinates
     set width [Round [expr {[R licon] + 2 * [R tap_licon]}]]
     set ix1 [Round [expr {$x1 - $gap}]]
     set iy1 [Round [expr {$y1 - $gap}]]
@@ -311,7 +310,8 @@ proc burail::ring {args} {
     set oy1 [Round [expr {$iy1 - $width}]]
     set ox2 [Round [expr {$ix2 + $width}]]
     set oy2 [Round [expr {$iy2 + $width}]]
-    # Bars in the caller's frame around the extents, which are kept in cell coordinates
+
+    # Four bars in the caller's frame; the extents are kept in cell coordinates
     lassign [Unmap [list $ox1 $oy1 $ox2 $oy2]] ox1 oy1 ox2 oy2
     lassign [Unmap [list $ix1 $iy1 $ix2 $iy2]] ix1 iy1 ix2 iy2
     if {$kind eq "ntap"} {

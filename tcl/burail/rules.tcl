@@ -25,22 +25,17 @@ namespace eval burail {
         lmin            0.15
         nfmax           64
         gate_endcap     0.13
-        sd_overhang     0.25
         licon           0.17
         licon_space     0.17
         licon_gate      0.055
         diff_licon      0.04
         diff_licon_dir  0.06
         tap_licon       0.12
-        tap_wmin        0.29
         diff_space      0.27
-        tap_diff_space  0.13
         poly_licon      0.05
         poly_licon_dir  0.08
         pc_diff         0.19
         pc_pdiff        0.235
-        poly_space      0.21
-        poly_diff       0.075
         li_licon_dir    0.08
         li_width        0.17
         li_space        0.17
@@ -48,10 +43,6 @@ namespace eval burail {
         nwell_width     0.84
         nwell_ndiff     0.34
         mcon            0.17
-        m1_mcon         0.03
-        m1_mcon_dir     0.06
-        m1_width        0.14
-        m1_space        0.14
     }
 
     # Via stack, bottom to top: Magic's contact type, its drawn size, and the pads below and above

@@ -89,10 +89,11 @@ proc burail::outline {sites args} {
         set lihalf [expr {[T li_rail] / 2.0}]
         Paint locali [list 0 [Round [expr {$y - $lihalf}]] $width [Round [expr {$y + $lihalf}]]]
         set rail [Paint metal1 [list 0 [Round [expr {$y - $half}]] $width [Round [expr {$y + $half}]]]]
+        set cut [expr {[R mcon] / 2.0}]
         for {set k 0} {$k < $sites} {incr k} {
             set x [expr {[T track_x0] + $k * [T pitch]}]
-            Paint mcon [list [Round [expr {$x - 0.085}]] [Round [expr {$y - 0.085}]] \
-                [Round [expr {$x + 0.085}]] [Round [expr {$y + 0.085}]]]
+            Paint mcon [list [Round [expr {$x - $cut}]] [Round [expr {$y - $cut}]] \
+                [Round [expr {$x + $cut}]] [Round [expr {$y + $cut}]]]
         }
         lappend rails $net $use $rail
     }
