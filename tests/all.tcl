@@ -77,6 +77,19 @@ test length-empty {an empty value is not a length} -body {
     burail::Length cmd -w ""
 } -returnCodes error -match glob -result {*-w "" is not a number*}
 
+# Count
+test count-at-least {a count of exactly 1 passes, and a leading zero reads as decimal} -body {
+    list [burail::Count cmd -nf 1] [burail::Count cmd -nf 010]
+} -result {1 10}
+
+test count-zero {a count of 0 names the argument and the limit} -body {
+    burail::Count cmd -nf 0
+} -returnCodes error -match glob -result {*-nf "0"*at least 1*}
+
+test count-garbled {a fraction, a hex number and an empty word are refused} -body {
+    lmap value {1.5 0x10 {}} {catch {burail::Count cmd -nf $value}}
+} -result {1 1 1}
+
 # Point
 test point-good {a point on the grid} -body {
     um [burail::Point cmd -at {0.1 -0.25}]

@@ -67,6 +67,14 @@ proc burail::Length {cmd name value {min ""} {what ""}} {
     return [Round $value]
 }
 
+# Check a count: a plain decimal integer of at least 1, returned as a number
+proc burail::Count {cmd name value} {
+    if {![regexp {^[0-9]+$} $value] || [scan $value %d] < 1} {
+        error "$cmd: $name \"$value\" must be a positive integer (at least 1)"
+    }
+    return [scan $value %d]
+}
+
 # Check a point {x y} on the grid
 proc burail::Point {cmd name value} {
     if {[llength $value] != 2} {

@@ -29,11 +29,7 @@ proc burail::cell {args} {
     }
     set family [lindex $args 0]
     set opts [Options $cmd {-drive 1} [lrange $args 1 end]]
-    set drive [dict get $opts -drive]
-    if {![regexp {^[0-9]+$} $drive] || [scan $drive %d] < 1} {
-        error "$cmd: -drive \"$drive\" must be an integer of at least 1"
-    }
-    set drive [scan $drive %d]
+    set drive [Count $cmd -drive [dict get $opts -drive]]
     set file [Generator $cmd $family]
 
     # Load the generator afresh, so an edit to it is seen

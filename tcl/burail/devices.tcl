@@ -52,11 +52,7 @@ proc burail::fet {args} {
     # Check every argument before painting
     set w [Length $cmd -w [dict get $opts -w] [dict get $spec wmin] $device]
     set l [Length $cmd -l [dict get $opts -l] [R lmin] $device]
-    set nf [dict get $opts -nf]
-    if {![regexp {^[0-9]+$} $nf] || [scan $nf %d] < 1} {
-        error "$cmd: -nf \"$nf\" must be an integer of at least 1"
-    }
-    set nf [scan $nf %d]
+    set nf [Count $cmd -nf [dict get $opts -nf]]
     if {$nf > [R nfmax]} {
         error "$cmd: -nf $nf is above the maximum [R nfmax]"
     }

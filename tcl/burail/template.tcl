@@ -61,10 +61,7 @@ proc burail::pin {name term {direction input}} {
 # properties. The npc band is given in row coordinates, outer rail at 0.
 proc burail::outline {sites args} {
     set cmd burail::outline
-    if {![regexp {^[0-9]+$} $sites] || [scan $sites %d] < 1} {
-        error "$cmd: sites \"$sites\" must be a positive integer"
-    }
-    set sites [scan $sites %d]
+    set sites [Count $cmd sites $sites]
     set opts [Options $cmd [list -npc [T npc_band] -hvt 1] $args]
     if {[llength [dict get $opts -npc]] != 2} {
         error "$cmd: -npc \"[dict get $opts -npc]\" must be two heights {y1 y2}"
@@ -135,7 +132,7 @@ proc burail::outline {sites args} {
     property LEFclass CORE
     property LEFsite [T site]
     property LEFsymmetry Y
-    return [list 0 0 $width $height]
+    return $outline
 }
 
 # Set a property of rectangles given in um. Magic reads such values in the snap unit, and
