@@ -90,6 +90,23 @@ test count-garbled {a fraction, a hex number and an empty word are refused} -bod
     lmap value {1.5 0x10 {}} {catch {burail::Count cmd -nf $value}}
 } -result {1 1 1}
 
+# Index
+test index-range {an index of 0 and one at the last pass, and a leading zero reads as decimal} -body {
+    list [burail::Index cmd -bare 0 2] [burail::Index cmd -bare 2 2] [burail::Index cmd -bare 010 10]
+} -result {0 2 10}
+
+test index-past {an index one past the last names the argument and the range} -body {
+    burail::Index cmd -bare 3 2
+} -returnCodes error -match glob -result {*-bare "3"*from 0 to 2*}
+
+test index-huge {an index past 2^63 is refused, not wrapped round} -body {
+    lmap value {9223372036854775808 18446744073709551617} {catch {burail::Index cmd -bare $value 2}}
+} -result {1 1}
+
+test index-garbled {a negative number, a fraction and an empty word are refused} -body {
+    lmap value {-1 1.5 {}} {catch {burail::Index cmd -bare $value 2}}
+} -result {1 1 1}
+
 # Point
 test point-good {a point on the grid} -body {
     um [burail::Point cmd -at {0.1 -0.25}]

@@ -46,6 +46,41 @@ proc ring_offsets {box ring} {
         [expr {([lindex $right 0] + [lindex $right 2]) / 2 - $x2}]]
 }
 
+# Tiles of some sections of a parsed .mag
+proc section_tiles {mag sections} {
+    set tiles {}
+    foreach section $sections {
+        if {[dict exists $mag $section]} {
+            lappend tiles {*}[dict get $mag $section]
+        }
+    }
+    return $tiles
+}
+
+# Two nfets with bare gates joined by ndiff from the bare drain of a at x = 0.68 to the
+# bare source of b at x = 1
+proc joined_nfets {} {
+    set terms [dict create]
+    dict for {name term} [burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -gate none -bare 1 -name a] {
+        dict set terms a$name $term
+    }
+    burail::wire ndiff {0.68 0 1 0.42}
+    dict for {name term} [burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {1 0} -gate none -bare 0 -name b] {
+        dict set terms b$name $term
+    }
+    return $terms
+}
+
+# An li1 pad over a stacked poly contact and mcon, placed as DIS of the multiplexer. The
+# contacts cut the pad in two, and Magic shrinks a label over it to one of the pieces.
+proc stacked_pad {} {
+    layout::fresh
+    burail::wire poly {1.42 1.11 1.69 1.44}
+    set pad [burail::via poly li1 -at {1.555 1.275} -turn li1]
+    burail::via li1 met1 -at {1.555 1.275} -turn li1
+    return $pad
+}
+
 # Fets
 test fet-nfet-w-limit {nfet_01v8 at the least W paints clean} -body {
     placed {burail::fet nfet_01v8 -w 0.36 -l 0.15 -at {0 0}}
@@ -187,9 +222,9 @@ test fet-garbled-nf {a word for the fingers} -body {
     refused {burail::fet nfet_01v8 -w 0.5 -l 0.15 -nf two}
 } -match glob -result {*-nf "two"*integer*}
 
-test fet-garbled-gate {a gate side that is neither s nor n} -body {
+test fet-garbled-gate {a gate side that is not s, n or none} -body {
     refused {burail::fet nfet_01v8 -w 0.5 -l 0.15 -gate e}
-} -match glob -result {*-gate "e"*s or n*}
+} -match glob -result {*-gate "e"*s, n or none*}
 
 test fet-terminals {every terminal of several fingers lies on paint} -body {
     placed {
@@ -216,6 +251,118 @@ test fet-mirrored {terminals given in a mirrored frame lie on paint} -body {
         layout::problems $terms
     }
 } -result {}
+
+test fet-gate-none-nfet {an nfet with a bare gate paints clean} -body {
+    layout::fresh
+    layout::problems [burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -gate none]
+} -result {}
+
+test fet-gate-none-pfets {both pfets with a bare gate paint clean} -body {
+    set found {}
+    foreach device {pfet_01v8 pfet_01v8_hvt} {
+        layout::fresh
+        foreach reason [layout::problems [burail::fet $device -w 0.42 -l 0.15 -at {0 0} -gate none]] {
+            lappend found "$device: $reason"
+        }
+    }
+    set found
+} -result {}
+
+test fet-gate-none-no-contact {a bare gate has no poly contact} -body {
+    layout::fresh
+    burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -gate none
+    dict exists [layout::parse [layout::saved]] polycont
+} -result 0
+
+test fet-gate-none-term {the bare gate's terminal is its poly, 0.13 um past each side of the diffusion} -body {
+    layout::fresh
+    dict get [burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -gate none] g0
+} -result {layer poly rect {0.265 -0.130 0.415 0.550}}
+
+test fet-gate-none-fingers {two fingers with bare gates give g0 and g1} -body {
+    layout::fresh
+    lsort [dict keys [burail::fet nfet_01v8 -w 0.42 -l 0.15 -nf 2 -at {0 0} -gate none]]
+} -result {body d0 d1 g0 g1 s0 s1}
+
+test fet-gate-none-mirrored {bare gates in a mirrored frame lie on poly and paint clean} -body {
+    layout::fresh
+    burail::mirrored 2.72 {
+        layout::problems [burail::fet pfet_01v8 -w 0.42 -l 0.15 -nf 2 -at {0 0} -gate none]
+    }
+} -result {}
+
+test fet-bare-clean {a fet with a bare drain column paints clean} -body {
+    placed {burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -bare 1}
+} -result {}
+
+test fet-bare-terms {-bare 1 leaves d0 out of the terminals} -body {
+    layout::fresh
+    lsort [dict keys [burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -bare 1]]
+} -result {body g0 s0}
+
+test fet-bare-inner {a bare inner column leaves out the drains of both fingers} -body {
+    layout::fresh
+    lsort [dict keys [burail::fet pfet_01v8 -w 0.42 -l 0.15 -nf 2 -at {0 0} -bare 1]]
+} -result {body g0 g1 s0 s1}
+
+# At W 0.42 um a column holds one contact
+test fet-bare-contacts {-bare 1 leaves one contact column, nfet and pfet} -body {
+    set counts {}
+    foreach {device section} {nfet_01v8 ndiffc pfet_01v8 pdiffc} {
+        layout::fresh
+        burail::fet $device -w 0.42 -l 0.15 -at {0 0} -bare 1
+        lappend counts [llength [section_tiles [layout::parse [layout::saved]] $section]]
+    }
+    set counts
+} -result {1 1}
+
+test fet-bare-all-contacts {-bare {0 1} paints no source or drain contact} -body {
+    layout::fresh
+    burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -bare {0 1}
+    dict exists [layout::parse [layout::saved]] ndiffc
+} -result 0
+
+test fet-bare-all-terms {-bare {0 1} returns only the body and the gate} -body {
+    layout::fresh
+    lsort [dict keys [burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -bare {0 1}]]
+} -result {body g0}
+
+# Two end columns of 0.265 um and the gate make 0.68 um
+test fet-bare-diffusion {the diffusion still spans the whole device under bare columns} -body {
+    layout::fresh
+    burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -bare {0 1}
+    set tiles [section_tiles [layout::parse [layout::saved]] {ndiff ndiffc scnmos}]
+    list [layout::bbox $tiles] [layout::covers $tiles {0 0 136 84}]
+} -result {{0 0 136 84} 1}
+
+test fet-bare-gate-none {bare columns and a bare gate together paint clean} -body {
+    layout::fresh
+    layout::problems [burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -gate none -bare {0 1}]
+} -result {}
+
+test fet-bare-last {the last column, index nf, paints clean} -body {
+    placed {burail::fet nfet_01v8 -w 0.5 -l 0.15 -nf 2 -at {0 0} -bare 2}
+} -result {}
+
+test fet-bare-past {a column one past nf} -body {
+    refused {burail::fet nfet_01v8 -w 0.5 -l 0.15 -nf 2 -bare 3}
+} -match glob -result {*-bare "3"*integer from 0 to 2*}
+
+test fet-bare-negative {a column of -1} -body {
+    refused {burail::fet nfet_01v8 -w 0.5 -l 0.15 -bare -1}
+} -match glob -result {*-bare "-1"*integer from 0 to 1*}
+
+test fet-bare-word {a word for a column} -body {
+    refused {burail::fet nfet_01v8 -w 0.5 -l 0.15 -bare {0 drain}}
+} -match glob -result {*-bare "drain"*integer from 0 to 1*}
+
+test fet-bare-fraction {a fraction of a column} -body {
+    refused {burail::fet nfet_01v8 -w 0.5 -l 0.15 -bare 0.5}
+} -match glob -result {*-bare "0.5"*integer from 0 to 1*}
+
+test fet-bare-huge {a column of 2**63, one past the largest 64-bit integer} -body {
+    refused {burail::fet nfet_01v8 -w 0.5 -l 0.15 -bare 9223372036854775808}
+} -match glob -result {*-bare "9223372036854775808"*integer from 0 to 1*}
 
 # Taps
 test tap-ptap-w-limit {ptap at the least W paints clean} -body {
@@ -356,6 +503,18 @@ test ring-sizes {rings around devices of other sizes paint clean} -body {
     set found
 } -result {}
 
+test ring-gate-none {a ring keeps its gap from the endcaps of a bare gate} -body {
+    layout::fresh
+    burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -gate none
+    ring_offsets [device_box] [burail::ring ptap -around nfets]
+} -result {95 95 95 95}
+
+test ring-gate-none-clean {a ring around a fet with a bare gate paints clean} -body {
+    layout::fresh
+    burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -gate none
+    layout::problems [numbered [burail::ring ptap -around nfets]]
+} -result {}
+
 # Vias
 test via-stack {a via from poly to met5 paints clean} -body {
     placed {dict create top [burail::via poly met5 -at {0 0}]}
@@ -415,3 +574,134 @@ test via-at-off-grid {a place off the grid} -body {
 test via-unknown-option {an option via does not take} -body {
     refused {burail::via li1 met1 -at {0 0} -cuts 2}
 } -match glob -result {*unknown option "-cuts"*}
+
+test via-poly-pads {without -turn the li1 pad of a poly contact is 0.17 um wide and 0.33 um tall} -body {
+    layout::fresh
+    dict get [burail::via poly li1 -at {0 0}] rect
+} -result {-0.085 -0.165 0.085 0.165}
+
+test via-turn-li1 {-turn li1 makes the li1 pad 0.33 um wide and 0.17 um tall} -body {
+    layout::fresh
+    dict get [burail::via poly li1 -at {0 0} -turn li1] rect
+} -result {-0.165 -0.085 0.165 0.085}
+
+test via-turn-poly-kept {-turn li1 leaves the poly pad 0.27 um wide and 0.33 um tall} -body {
+    layout::fresh
+    burail::via poly li1 -at {0 0} -turn li1
+    layout::bbox [layout::tiles [layout::parse [layout::saved]] poly]
+} -result {-27 -33 27 33}
+
+test via-turn-poly-clean {a poly contact with its li1 pad turned paints clean} -body {
+    placed {dict create li1 [burail::via poly li1 -at {0 0} -turn li1]}
+} -result {}
+
+test via-turn-mcon-clean {an mcon with its li1 pad turned paints clean} -body {
+    placed {dict create met1 [burail::via li1 met1 -at {0 0} -turn li1]}
+} -result {}
+
+test via-turn-mcon-pad {an mcon's turned li1 pad is 0.33 um wide and 0.17 um tall} -body {
+    layout::fresh
+    burail::via li1 met1 -at {0 0} -turn li1
+    layout::bbox [layout::tiles [layout::parse [layout::saved]] li1]
+} -result {-33 -17 33 17}
+
+test via-turn-every-pad {poly to met1 with every pad turned paints clean} -body {
+    placed {dict create met1 [burail::via poly met1 -at {0 0} -turn {poly li1 met1}]}
+} -result {}
+
+# Both met1 pads turn, so the shared pad takes 0.32 um across from via1 and 0.29 um up from mcon
+test via-turn-shared {a turned shared pad takes the larger of the turned sizes} -body {
+    layout::fresh
+    burail::via li1 met2 -at {0 0} -turn met1
+    layout::bbox [layout::tiles [layout::parse [layout::saved]] met1]
+} -result {-32 -29 32 29}
+
+test via-turn-outside {-turn met1 on a via from poly to li1} -body {
+    refused {burail::via poly li1 -at {0 0} -turn met1}
+} -match glob -result {*-turn*met1*}
+
+test via-turn-unknown {-turn names a layer outside the stack} -body {
+    refused {burail::via poly li1 -at {0 0} -turn nokit}
+} -match glob -result {*-turn*nokit*}
+
+test via-turn-missing-value {-turn with nothing after it} -body {
+    refused {burail::via poly li1 -at {0 0} -turn}
+} -match glob -result {*-turn needs a value*}
+
+# Wires
+test wire-ndiff {wire ndiff paints Magic's ndiffusion} -body {
+    layout::fresh
+    burail::wire ndiff {0 0 0.5 0.3}
+    dict get [layout::parse [layout::saved]] ndiff
+} -result {{0 0 100 60}}
+
+test wire-pdiff {wire pdiff paints Magic's pdiffusion} -body {
+    layout::fresh
+    burail::wire pdiff {0 0 0.5 0.3}
+    dict get [layout::parse [layout::saved]] pdiff
+} -result {{0 0 100 60}}
+
+test wire-ndiff-term {wire ndiff returns its layer and rectangle} -body {
+    layout::fresh
+    burail::wire ndiff {0 0 0.5 0.3}
+} -result {layer ndiff rect {0.000 0.000 0.500 0.300}}
+
+test wire-ndiff-joins {ndiff between two bare ends joins two nfets cleanly} -body {
+    layout::fresh
+    layout::problems [joined_nfets]
+} -result {}
+
+test wire-ndiff-strip {the joined nfets make one unbroken diffusion} -body {
+    layout::fresh
+    joined_nfets
+    layout::covers [section_tiles [layout::parse [layout::saved]] {ndiff ndiffc scnmos}] {0 0 336 84}
+} -result 1
+
+test wire-unknown-layer {a layer wire does not know} -body {
+    refused {burail::wire nokit {0 0 1 1}}
+} -match glob -result {*unknown layer "nokit"*}
+
+# Shared generators
+test uses-dnor {uses dnor defines the DNOR's device procedure} -setup {
+    if {[namespace exists ::burail::gen::dnor]} {namespace delete ::burail::gen::dnor}
+} -body {
+    burail::uses dnor
+    info procs ::burail::gen::dnor::devices
+} -result ::burail::gen::dnor::devices
+
+test uses-global {uses from inside another namespace still loads into ::burail::gen} -setup {
+    if {[namespace exists ::burail::gen::dnor]} {namespace delete ::burail::gen::dnor}
+} -body {
+    namespace eval ::probe {burail::uses dnor}
+    list [namespace exists ::probe::burail] [llength [info procs ::burail::gen::dnor::devices]]
+} -cleanup {
+    namespace delete ::probe
+} -result {0 1}
+
+test uses-unknown {a family with no generator} -body {
+    burail::uses nokit
+} -returnCodes error -match glob -result {burail::uses: no generator nokit.tcl for "nokit"*}
+
+test uses-garbled {a family name that is not lower case} -body {
+    burail::uses Nokit
+} -returnCodes error -match glob -result {*family "Nokit" must be lower case*}
+
+# Pins
+test pin-stacked-contact {a pin over li1 beside a stacked poly contact and mcon is made a port} -body {
+    burail::ports {DIS}
+    burail::pin DIS [stacked_pad]
+    lmap label [dict get [layout::parse [layout::saved]] labels] {lreplace $label 1 1}
+} -result {{locali DIS {nsew signal input}}}
+
+test pin-stacked-clean {the stacked contact under the pin paints clean} -body {
+    burail::ports {DIS}
+    burail::pin DIS [stacked_pad]
+    layout::violations
+} -result {}
+
+test pin-shared-pad {a second pin over the same pad cannot be made a port} -body {
+    burail::ports {DIS OTHER}
+    set pad [stacked_pad]
+    burail::pin DIS $pad
+    burail::pin OTHER $pad
+} -returnCodes error -match glob -result {*label OTHER at 1.390 1.190 1.720 1.360 could not be made port 2}

@@ -6,6 +6,7 @@ namespace eval layout {
 
     # Sections of a .mag file that carry each layer, contacts included
     variable images {
+        poly  {poly polycont scnmos scpmos scpmoshvt}
         li1   {locali ndiffc pdiffc polycont viali nsubdiffcont psubdiffcont}
         met1  {metal1 viali via1}
         met2  {metal2 via1 via2}

@@ -75,6 +75,17 @@ proc burail::Count {cmd name value} {
     return [scan $value %d]
 }
 
+# Check an index: a plain decimal integer from 0 to last, returned as a number. The digits are
+# compared as a whole number, because scan wraps one past 2^63 round to a negative one.
+proc burail::Index {cmd name value last} {
+    set digits [string trimleft $value 0]
+    if {$digits eq ""} {set digits 0}
+    if {![regexp {^[0-9]+$} $value] || [expr {$digits > $last}]} {
+        error "$cmd: $name \"$value\" must be an integer from 0 to $last"
+    }
+    return $digits
+}
+
 # Check a point {x y} on the grid
 proc burail::Point {cmd name value} {
     if {[llength $value] != 2} {
@@ -224,7 +235,7 @@ proc burail::Layer {name} {
     return [dict get $magiclayer $name]
 }
 
-# Paint a rectangle of a stack layer (li1, met1, ...) in the frame
+# Paint a rectangle of diffusion, poly or a metal layer (ndiff, li1, met1, ...) in the frame
 proc burail::wire {layer rect} {
     variable magiclayer
     if {![dict exists $magiclayer $layer]} {

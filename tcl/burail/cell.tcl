@@ -21,6 +21,11 @@ proc burail::Generator {cmd family} {
     error "$cmd: no generator $family.tcl for \"$family\" in [join $cellpath {, }]"
 }
 
+# Load another family's generator, for a generator that draws with its procedures
+proc burail::uses {family} {
+    uplevel #0 [list source [Generator burail::uses $family]]
+}
+
 proc burail::cell {args} {
     variable built
     set cmd burail::cell

@@ -46,7 +46,7 @@ proc burail::fet {args} {
         error "$cmd: unknown device \"$device\"; expected one of $known"
     }
     set spec [dict get $devices $device]
-    set opts [Options $cmd {-w "" -l "" -nf 1 -name "" -at "" -gate s -gx 0 -gy 0} \
+    set opts [Options $cmd {-w "" -l "" -nf 1 -name "" -at "" -gate s -gx 0 -gy 0 -bare {}} \
         [lrange $args 1 end] {-w -l}]
 
     # Check every argument before painting
@@ -57,8 +57,14 @@ proc burail::fet {args} {
         error "$cmd: -nf $nf is above the maximum [R nfmax]"
     }
     set side [string index [dict get $opts -gate] 0]
-    if {[dict get $opts -gate] ni {s n south north}} {
-        error "$cmd: -gate \"[dict get $opts -gate]\" must be s or n"
+    if {[dict get $opts -gate] eq "none"} {set side none}
+    if {[dict get $opts -gate] ni {s n south north none}} {
+        error "$cmd: -gate \"[dict get $opts -gate]\" must be s, n or none"
+    }
+    set bare {}
+    foreach column [dict get $opts -bare] {
+        set index [Index $cmd -bare $column $nf]
+        if {$index ni $bare} {lappend bare $index}
     }
     set gx [Length $cmd -gx [dict get $opts -gx]]
     set gy [Length $cmd -gy [dict get $opts -gy] 0]
@@ -127,6 +133,10 @@ proc burail::fet {args} {
     # Source and drain contacts with li1
     set sd {}
     foreach cx $columns {
+        if {[llength $sd] in $bare} {
+            lappend sd ""
+            continue
+        }
         set cx2 [Round [expr {$cx + $cut}]]
         set ly1 [Round [expr {[lindex $rows 0 0] - [R li_licon_dir]}]]
         set ly2 [Round [expr {[lindex $rows end 1] + [R li_licon_dir]}]]
@@ -136,6 +146,20 @@ proc burail::fet {args} {
             Paint [dict get $spec contact] [list $cx $ry1 $cx2 $ry2]
         }
         lappend sd [Term li1 $li]
+    }
+
+    # Bare gates: an endcap on each side, and the gate as its terminal
+    if {$side eq "none"} {
+        set index 0
+        foreach gate $gates {
+            lassign $gate gl gr
+            set poly [list $gl [Round [expr {$y0 - [R gate_endcap]}]] $gr [Round [expr {$y1 + [R gate_endcap]}]]]
+            Paint poly $poly
+            set extent [Span $extent $poly]
+            dict set terms g$index [Term poly $poly]
+            incr index
+        }
+        set gates {}
     }
 
     # Gates: endcap, strap to the contact, contact pad
@@ -163,7 +187,7 @@ proc burail::fet {args} {
         set extent [Span $extent $cap $pad]
         lappend pads [list $cx1 $cy1 $cx2 $cy2]
     }
-    if {$nf > 1} {
+    if {[llength $pads] > 1} {
         set first [lindex $pads 0]
         set last [lindex $pads end]
         Paint poly [list [Round [expr {[lindex $first 0] - [R poly_licon]}]] \
@@ -181,17 +205,15 @@ proc burail::fet {args} {
         lappend glist [Term li1 $li]
     }
 
-    # Terminals by finger: S D S D ... along the columns
+    # Terminals by finger: S D S D ... along the columns; bare columns have none
     for {set i 0} {$i < $nf} {incr i} {
         set left [lindex $sd $i]
         set right [lindex $sd [expr {$i + 1}]]
-        dict set terms g$i [lindex $glist $i]
-        if {$i % 2 == 0} {
-            dict set terms s$i $left
-            dict set terms d$i $right
-        } else {
-            dict set terms d$i $left
-            dict set terms s$i $right
+        if {[llength $glist]} {
+            dict set terms g$i [lindex $glist $i]
+        }
+        foreach {key term} [expr {$i % 2 == 0 ? [list s$i $left d$i $right] : [list d$i $left s$i $right]}] {
+            if {$term ne ""} {dict set terms $key $term}
         }
     }
 
@@ -356,8 +378,14 @@ proc burail::via {args} {
     if {$top <= $bottom} {
         error "$cmd: $to does not stack above $from; the order is [join $stack {, }]"
     }
-    set opts [Options $cmd {-at ""} [lrange $args 2 end] {-at}]
+    set opts [Options $cmd {-at "" -turn {}} [lrange $args 2 end] {-at}]
     lassign [Point $cmd -at [dict get $opts -at]] x y
+    set turn [dict get $opts -turn]
+    foreach layer $turn {
+        if {$layer ni [lrange $stack $bottom $top]} {
+            error "$cmd: -turn names $layer, which is not a pad of this via ([join [lrange $stack $bottom $top] {, }])"
+        }
+    }
 
     # Pad on each layer: the larger of the pads that meet there
     set pads [dict create]
@@ -365,7 +393,11 @@ proc burail::via {args} {
         set layer [lindex $stack $i]
         set upper [lindex $stack [expr {$i + 1}]]
         foreach {on size} [list $layer [dict get $vias $layer below] $upper [dict get $vias $layer above]] {
-            lassign $size pw ph
+            if {$on in $turn} {
+                lassign $size ph pw
+            } else {
+                lassign $size pw ph
+            }
             if {[dict exists $pads $on]} {
                 lassign [dict get $pads $on] ow oh
                 set pw [expr {max($pw, $ow)}]

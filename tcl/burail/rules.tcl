@@ -49,7 +49,10 @@ namespace eval burail {
     # Sizes are the drawn contact plus each layer's enclosure, grown where a pad must meet its
     # minimum area (li1 0.0561, met1 0.083, met3 and met4 0.24, met5 4.0 um2).
     variable stack {poly li1 met1 met2 met3 met4 met5}
-    variable magiclayer {poly poly li1 locali met1 metal1 met2 metal2 met3 metal3 met4 metal4 met5 metal5}
+    variable magiclayer {
+        ndiff ndiffusion pdiff pdiffusion poly poly li1 locali met1 metal1 met2 metal2 met3 metal3
+        met4 metal4 met5 metal5
+    }
     variable vias {
         poly {type pc   cut 0.17 below {0.27 0.33} above {0.17 0.33}}
         li1  {type mcon cut 0.17 below {0.17 0.33} above {0.29 0.29}}

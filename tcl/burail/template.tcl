@@ -21,9 +21,20 @@ proc burail::Label {name type rect direction use {shape ""}} {
     Box $x1 $y1 $x2 $y2
     label $name FreeSans 0.1um 0 0 0 c $type
 
-    # Pick the new label alone: a one-unit box at its upper right corner
-    Box [Round [expr {$x2 - 0.005}]] [Round [expr {$y2 - 0.005}]] $x2 $y2
-    port make [PortIndex $name]
+    # Pick the new label alone: a one-unit box at a corner, else the whole box. Magic shrinks a
+    # label to the part of its box that holds its type, such as the li1 beside a stacked contact.
+    set index [PortIndex $name]
+    set corners [list \
+        [list [Round [expr {$x2 - 0.005}]] [Round [expr {$y2 - 0.005}]] $x2 $y2] \
+        [list $x1 $y1 [Round [expr {$x1 + 0.005}]] [Round [expr {$y1 + 0.005}]]]]
+    foreach pick [concat $corners [list $rect]] {
+        Box {*}$pick
+        port make $index
+        if {[port index] eq $index} break
+    }
+    if {[port index] ne $index} {
+        error "burail: the label $name at $rect could not be made port $index"
+    }
     port class $direction
     port use $use
     if {$shape ne ""} {port shape $shape}
