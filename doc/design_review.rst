@@ -17,7 +17,7 @@ This table holds every finding made against the burail plan and design, with the
      - The DNOR and the mux were described as plain functions of PRE, DIS and A. In the gap (PRE = 1, DIS = 0, A = 0) the DNOR output holds 0 where the function gives 1, so logic and liberty would fail on correct cells and the M4-removed fault would have no passing item to break.
      - high
      - Each DNOR output is a stored node (a reg in Verilog, a statetable in Liberty), set by !PRE, cleared by DIS or PRE & A, held otherwise. Both cells use precharge = "!PRE", and no DIS-fall arc is characterised.
-     - ``signoff run --only logic`` on burail_dnor_1 at both corners, and the fault dnor_discharge_removed failing logic. Liberty waits for the characteriser.
+     - ``signoff run --only logic`` on burail_dnor_1 and burail_nsddl_mux2_1 at both corners, and the fault dnor_discharge_removed failing logic. Liberty waits for the characteriser.
      - logic and fault yes; liberty no
    * - A2
      - burail_phasegen_1 made DIS as a pulse, which the logic check reads as a signal with one level, and no Liberty arc times it.
@@ -42,7 +42,7 @@ This table holds every finding made against the burail plan and design, with the
      - medium
      - The reference is 10.01 um2, the budget 14 sites (35.0 um2) and the aim 12 sites.
      - The goal on burail_nsddl_mux2_1.area_um2.
-     - no, the cell is not drawn
+     - yes, at 14 sites; the aim of 12 is C5
    * - A6
      - The cells use their own site, and signoff adds kit neighbours and a default tap only on the kit's sites, so abutment with sky130_fd_sc_hd was never tried.
      - medium
@@ -103,3 +103,33 @@ This table holds every finding made against the burail plan and design, with the
      - The template draws nsdm, psdm, hvtp and npc as bands across the whole width, at the heights the kit's cells use, through Magic's mask hints.
      - The drc and abutment checks.
      - yes
+   * - C3
+     - Magic shrinks a label to the part of its box that holds the label's layer. Over an li1 pad with an mcon stacked on a poly contact, a DIS label of burail_nsddl_mux2_1 shrank to the li1 beside the contact, and the package made the port from a box at the label's old corner, which missed it. DIS got no port, the LEF had no DIS pin, and lvs failed its port order.
+     - high
+     - ``burail::pin`` tries the label's corners and then its whole box, and raises an error when none of them holds exactly the new label. The multiplexer puts its PRE and DIS labels on plain li1 that covers a track crossing.
+     - The unit tests pin-stacked-contact and mux-pins, and the lef and lvs checks.
+     - yes
+   * - C4
+     - The multiplexer draws its DNORs with the DNOR generator's device code, so a fault planted there reaches both cells. Removing M4 from that code alone would also break lvs of the multiplexer, and the fault would not be caught by logic alone.
+     - low
+     - The patch of dnor_discharge_removed removes M4 from both schematics as well, so lvs still matches and logic must catch the fault.
+     - The fault dnor_discharge_removed, caught by logic.
+     - yes
+   * - C5
+     - burail_nsddl_mux2_1 is 14 sites wide, at the 35.04 um2 limit and above the aim of 12 sites. Each row joins the two DNORs' PRE and DIS on met1 and crosses S_T on a poly line beside the left DNOR and S_F as a poly jog under the centre rail. The AOI output's li1 runs from the nfet drain to the pfet drain beside G1, so the right DNOR's DIS contact and the contact of n2 sit on adjacent tracks, and their poly pads need 0.21 um between them. At 13 sites the pads would overlap, 0.41 um short of that space.
+     - low
+     - None yet. A smaller cell needs another placement of the select crossings or of the right DNOR's DIS contact. The aim is listed in signoff/pending.
+     - The goal on burail_nsddl_mux2_1.area_um2, and the row miss:aim:burail_nsddl_mux2_1_area.
+     - goal yes; aim no
+   * - C6
+     - ``-bare`` reads its column indices with ``scan``, which wraps a number past 2^63 round to a negative one. Such an index passed the range check, matched no column, and the fet was painted with every contact.
+     - low
+     - The index is compared as a whole number of any size.
+     - The unit tests index-huge and fet-bare-huge.
+     - yes
+   * - C7
+     - The PRE and DIS buses of burail_nsddl_mux2_1 take met1 on the hd tracks at 0.51 and 1.53 um of each row over most of the cell width, and the pull-up node takes met1 over the AOI's pfets. A router can then reach the li1 pins there only on the tracks at 0.85 and 1.19 um.
+     - low
+     - Every signal pin other than PRE and DIS covers a crossing on the 0.85 or 1.19 um track, and the buses are part of the PRE and DIS pins in the LEF. Whether OpenROAD reaches every pin is only known once the block is routed.
+     - The routed block.
+     - no, pending as burail:routed

@@ -83,6 +83,77 @@ proc label_problems {mag} {
     return $found
 }
 
+# Check the nsdm, psdm, hvtp and npc mask hints: present, and each band across the whole width
+proc band_problems {mag} {
+    set properties [dict get $mag properties]
+    set width [lindex [dict get $properties FIXED_BBOX] 2]
+    set found {}
+    foreach layer {NSDM PSDM HVTP NPC} {
+        set rects {}
+        if {[dict exists $properties MASKHINTS_$layer]} {
+            set rects [dict get $properties MASKHINTS_$layer]
+        }
+        if {[llength $rects] == 0 || [llength $rects] % 4} {
+            lappend found "MASKHINTS_$layer holds \"$rects\""
+            continue
+        }
+        foreach {x1 y1 x2 y2} $rects {
+            if {$x1 != 0 || $x2 != $width} {lappend found "$layer band $x1 $y1 $x2 $y2 is not full width"}
+        }
+    }
+    return $found
+}
+
+# List the p-well tiles that lie past the cell's sides
+proc pwell_problems {mag} {
+    set width [lindex [dict get [dict get $mag properties] FIXED_BBOX] 2]
+    set found {}
+    foreach tile [layout::tiles $mag pwell] {
+        lassign $tile x1 y1 x2 y2
+        if {$x1 < 0 || $x2 > $width} {lappend found $tile}
+    }
+    return $found
+}
+
+# Check the device layers alone, flipped about y = 2.72: diffusion, gates and their contacts
+proc device_mirror_problems {mag} {
+    set found {}
+    foreach section {ndiff pdiff scnmos scpmoshvt ndiffc pdiffc} {
+        if {![dict exists $mag $section]} {
+            lappend found "no $section"
+            continue
+        }
+        set tiles [dict get $mag $section]
+        foreach tile [layout::flip $tiles 544] {
+            if {![layout::covers $tiles $tile]} {
+                lappend found "$section [layout::flip [list $tile] 544] has no mirror image"
+            }
+        }
+    }
+    return $found
+}
+
+# Names of the labels that are ports, each once
+proc port_names {mag} {
+    return [lsort -unique [lmap label [dict get $mag labels] {lindex $label 2}]]
+}
+
+# Device widths of a schematic below 0.42 um, or a note that it holds no device
+proc narrow_devices {file} {
+    set in [open $file]
+    set found {}
+    set count 0
+    foreach line [split [read $in] \n] {
+        if {[regexp -nocase {^x(\S+) .* w=([0-9.eE+-]+)} $line -> device w]} {
+            incr count
+            if {$w < 0.42} {lappend found "$device w=$w"}
+        }
+    }
+    close $in
+    if {$count == 0} {lappend found "no devices in $file"}
+    return $found
+}
+
 # Template alone
 test template-outline {an outline of three sites has the size and rails of the template} -body {
     layout::fresh
@@ -147,48 +218,16 @@ test dnor-labels {the labels flip with _T and _F exchanged} -body {
 } -result {}
 
 test dnor-implant-bands {the saved view keeps its nsdm, psdm, hvtp and npc bands across the width} -body {
-    set properties [dict get $dnor properties]
-    set width [lindex [dict get $properties FIXED_BBOX] 2]
-    set found {}
-    foreach layer {NSDM PSDM HVTP NPC} {
-        set rects {}
-        if {[dict exists $properties MASKHINTS_$layer]} {
-            set rects [dict get $properties MASKHINTS_$layer]
-        }
-        if {[llength $rects] == 0 || [llength $rects] % 4} {
-            lappend found "MASKHINTS_$layer holds \"$rects\""
-            continue
-        }
-        foreach {x1 y1 x2 y2} $rects {
-            if {$x1 != 0 || $x2 != $width} {lappend found "$layer band $x1 $y1 $x2 $y2 is not full width"}
-        }
-    }
-    set found
+    band_problems $dnor
 } -result {}
 
 test dnor-pwell-inside {no p-well of burail_dnor_1 lies past its sides, so VNB stays in the outline} -body {
-    set width [lindex [dict get [dict get $dnor properties] FIXED_BBOX] 2]
-    set found {}
-    foreach tile [layout::tiles $dnor pwell] {
-        lassign $tile x1 y1 x2 y2
-        if {$x1 < 0 || $x2 > $width} {lappend found $tile}
-    }
-    set found
+    pwell_problems $dnor
 } -result {}
 
 test dnor-schematic-w {every device of the schematic is at least 0.42 um wide} -body {
-    set in [open [file join $root cells burail_dnor_1.spice]]
-    set found {}
-    set count 0
-    foreach line [split [read $in] \n] {
-        if {[regexp -nocase {^x(\S+) .* w=([0-9.eE+-]+)} $line -> device w]} {
-            incr count
-            if {$w < 0.42} {lappend found "$device w=$w"}
-        }
-    }
-    close $in
-    list [expr {$count > 0}] $found
-} -result {1 {}}
+    narrow_devices [file join $root cells burail_dnor_1.spice]
+} -result {}
 
 test dnor-drc {burail_dnor_1 is clean} -body {
     load burail_dnor_1 -silent
@@ -200,6 +239,66 @@ test cell-rebuild {building burail_dnor_1 again gives the same layout} -body {
     set before [layout::snapshot]
     list [burail::cell dnor] [expr {[layout::snapshot] eq $before}]
 } -result {burail_dnor_1 1}
+
+# Multiplexer cell
+test cell-mux {burail::cell builds burail_nsddl_mux2_1, drawing its DNORs with the DNOR generator} -body {
+    burail::cell nsddl_mux2 -drive 1
+} -result burail_nsddl_mux2_1
+
+test views-mux {burail::views writes the multiplexer's mag, gds and lef views} -body {
+    burail::views nsddl_mux2 -to $views
+    set mux [layout::parse [file join $views mag burail_nsddl_mux2_1.mag]]
+    lmap kind {mag gds lef} {file size [file join $views $kind burail_nsddl_mux2_1.$kind]}
+} -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
+
+test mux-size {burail_nsddl_mux2_1 is whole sites wide, at most 14, and 5.44 um high} -body {
+    set width [lindex [dict get [dict get $mux properties] FIXED_BBOX] 2]
+    list [size_problems $mux] [expr {$width <= 14 * 92}]
+} -result {{} 1}
+
+test mux-rails {burail_nsddl_mux2_1 has its met1 rails at 0, 2.72 and 5.44 um} -body {
+    rail_problems $mux
+} -result {}
+
+test mux-pins {every signal pin of burail_nsddl_mux2_1 is on li1 over a track crossing} -body {
+    pin_problems $mux
+} -result {}
+
+test mux-ports {every port of the multiplexer has a labelled pin} -body {
+    port_names $mux
+} -result [lsort {A_T A_F B_T B_F S_T S_F PRE DIS VGND VNB VPB VPWR Y_T Y_F}]
+
+test mux-device-mirror {the false block's devices are the true block's flipped about y = 2.72} -body {
+    device_mirror_problems $mux
+} -result {}
+
+test mux-select-wiring {the selects' wiring is where the two blocks differ, so the whole layout is no mirror} -body {
+    expr {[mirror_problems $mux] ne ""}
+} -result 1
+
+test mux-implant-bands {the multiplexer keeps its nsdm, psdm, hvtp and npc bands across the width} -body {
+    band_problems $mux
+} -result {}
+
+test mux-pwell-inside {no p-well of burail_nsddl_mux2_1 lies past its sides} -body {
+    pwell_problems $mux
+} -result {}
+
+test mux-schematic-w {every device of the multiplexer's schematic is at least 0.42 um wide} -body {
+    narrow_devices [file join $root cells burail_nsddl_mux2_1.spice]
+} -result {}
+
+test mux-drc {burail_nsddl_mux2_1 is clean} -body {
+    load burail_nsddl_mux2_1 -silent
+    layout::violations
+} -result {}
+
+test mux-rebuild {building the multiplexer again, after a DNOR, gives the same layout} -body {
+    load burail_nsddl_mux2_1 -silent
+    set before [layout::snapshot]
+    burail::cell dnor
+    list [burail::cell nsddl_mux2] [expr {[layout::snapshot] eq $before}]
+} -result {burail_nsddl_mux2_1 1}
 
 # Cell and view errors
 test cell-drive-zero {a drive of 0} -body {

@@ -30,14 +30,15 @@ Every procedure paints and labels its own geometry with `box`, `paint`, `label` 
 
 | Procedure | Paints | Returns |
 |---|---|---|
-| `burail::fet DEVICE -w W -l L ?-nf N? ?-name NAME? ?-at {x y}? ?-gate s\|n? ?-gx DX? ?-gy DY?` | Diffusion, gates, and a licon with li1 on every source, drain and gate. Fingers share their diffusion and the gate contacts of a multi-finger device are strapped. | A dict of terminals g0 s0 d0 (and g1 s1 d1 and so on) and body, each `{layer L rect {x1 y1 x2 y2}}` |
+| `burail::fet DEVICE -w W -l L ?-nf N? ?-name NAME? ?-at {x y}? ?-gate s\|n\|none? ?-gx DX? ?-gy DY? ?-bare COLUMNS?` | Diffusion, gates, and a licon with li1 on every source, drain and gate. Fingers share their diffusion and the gate contacts of a multi-finger device are strapped. | A dict of terminals g0 s0 d0 (and g1 s1 d1 and so on) and body, each `{layer L rect {x1 y1 x2 y2}}` |
 | `burail::tap ptap\|ntap -w W ?-at {x y}?` | A contacted substrate or well tap | Its li1 terminal |
 | `burail::ring ntap\|ptap -around GROUP ?-gap G?` | A tap ring around named devices, closed in li1 | Its li1 terminals |
-| `burail::via FROM TO -at {x y}` | The contacts and pads from FROM up to TO | TO's terminal |
+| `burail::via FROM TO -at {x y} ?-turn LAYERS?` | The contacts and pads from FROM up to TO | TO's terminal |
 | `burail::cell FAMILY ?-drive N?` | burail_FAMILY_N from cells/FAMILY.tcl, in a fresh cell | The cell name |
 | `burail::views FAMILY ?-to DIR?` | DIR/mag, DIR/gds and DIR/lef for the built cells of FAMILY (DIR defaults to build) | The files written |
+| `burail::uses FAMILY` | Nothing. It loads cells/FAMILY.tcl for a generator that draws with another family's procedures. | |
 
-DEVICE is nfet_01v8, pfet_01v8 or pfet_01v8_hvt. Devices are drawn as Magic's standard-cell types, so areaid.standardc (81/4) covers the cell. `-gate` puts the gate contacts south or north of the diffusion, and `-gx` and `-gy` move them sideways and further out. GROUP is a list of device names or glob patterns, and the words `nfets` and `pfets` stand for every device of that kind in the edit cell. Via layers are poly, li1 and met1 to met5.
+DEVICE is nfet_01v8, pfet_01v8 or pfet_01v8_hvt. Devices are drawn as Magic's standard-cell types, so areaid.standardc (81/4) covers the cell. `-gate` puts the gate contacts south or north of the diffusion, and `-gx` and `-gy` move them sideways and further out. With `-gate none` every gate gets an endcap on both sides and no contact, and its terminal is the gate's poly, which you then wire yourself. `-bare` names source and drain columns, 0 at the left end up to N at the right, that get neither contact nor li1. Use it where devices drawn one by one share a diffusion and one contact serves both, and the bare column's terminal is left out of the dict. GROUP is a list of device names or glob patterns, and the words `nfets` and `pfets` stand for every device of that kind in the edit cell. Via layers are poly, li1 and met1 to met5, and `-turn` turns the pads on the layers it names by 90 degrees. A poly contact with `-turn li1` keeps its li1 to the contact's own height, so li1 on the tracks above and below stays clear.
 
 Bad input raises a Tcl error that names the argument and its limit, and nothing is painted. The limits are in tcl/burail/rules.tcl.
 
@@ -47,10 +48,11 @@ Bad input raises a Tcl error that names the argument and its limit, and nothing 
 | `-w` of pfet_01v8 and pfet_01v8_hvt | at least 0.42 um |
 | `-l` | at least 0.15 um |
 | `-nf` | an integer from 1 to 64 |
+| `-bare` | integers from 0 to N |
 | `-w` of a tap | at least 0.25 um |
 | `-gap` of a ring | at least 0.27 um |
 | every length | on the 0.005 um grid |
-| via | TO above FROM in the stack |
+| via | TO above FROM in the stack, and `-turn` only on its own layers |
 | `-drive` | an integer the generator offers |
 
 Note that the SKY130 models have no nfet_01v8 below W = 0.42 um, and Magic extracts a narrower standard-cell nfet as sky130_fd_pr__special_nfet_01v8. The cells therefore use W of at least 0.42 um on every device.
@@ -98,6 +100,39 @@ The control phases come from PRE and DIS.
 | Gap | 1 | 0 | holds 0 |
 
 PRE = 0 with DIS = 1 is illegal. Each output is a stored node, which the Verilog model keeps in a reg: it is set while PRE is low, cleared by DIS or by PRE with its input, and held otherwise. An input must be low at the start of evaluation and may only rise during it.
+
+### burail_nsddl_mux2_1
+
+The NSDDL 2:1 multiplexer. Each block holds two DNORs, drawn by the same code as burail_dnor_1, and an AOI22 between them that forms the inverting mux. The true block is in the upper row. The false block is the same devices mirrored about the centre rail, with its select rails exchanged and A and B permuted, so that it computes the complement from the other rails.
+
+| Block | Left DNOR | Right DNOR | AOI22 |
+|---|---|---|---|
+| True | A_T | B_T | Y_T = !(S_F & nA_T \| S_T & nB_T) |
+| False | B_F | A_F | Y_F = !(S_T & nB_F \| S_F & nA_F) |
+
+Here nA_T is the output of the DNOR on A_T, and so on. Every device is 0.42 by 0.15 um and the pfets are pfet_01v8_hvt. The cell is 14 sites wide (6.44 by 5.44 um). `signoff run` reports burail_nsddl_mux2_1.area_um2 = 35.034 against the limit of 35.04, 3.5 times sky130_fd_sc_hd__mux2i_1.
+
+| Port | Direction | Function |
+|---|---|---|
+| A_T, A_F | input | data A, true and false rail |
+| B_T, B_F | input | data B, true and false rail |
+| S_T, S_F | input | select, true and false rail; S = 1 picks B |
+| PRE | input | precharge while low |
+| DIS | input | discharge while high |
+| Y_T, Y_F | output | S ? B : A and its complement in evaluation |
+| VPWR, VGND | supply | power and ground rails |
+| VPB, VNB | body | n-well and p-well |
+
+| Phase | PRE | DIS | Y_T, Y_F |
+|---|---|---|---|
+| Precharge | 0 | 0 | 0, 0 |
+| Evaluation | 1 | 0 | the selected input, complementary |
+| Discharge | 1 | 1 | 1, 1 |
+| Gap | 1 | 0 | hold 1, 1 |
+
+The legal inputs are `(S_T ^ S_F) & (PRE | !DIS)`. Data inputs take static or return-to-zero pairs and, like the DNOR's input, may only rise during evaluation. The selects must be static and should change only while the DNOR outputs are low, in discharge or the gap, because they drive the AOI22 directly. A select change in precharge or evaluation glitches the output and costs energy that depends on the data. The Verilog model keeps each DNOR output in a reg, as burail_dnor_1 does, and forms the outputs from them.
+
+Inside the cell, PRE and DIS of the two DNORs in each row are joined by met1 buses, which the LEF gives as part of the PRE and DIS pins. S_T crosses from one row to the other on a poly line beside the left DNOR, and S_F as a poly jog under the centre rail between the two select gates. The inner node of each pull-up is joined on met1 over the pfets.
 
 ## Building
 
