@@ -51,15 +51,14 @@ proc burail::gen::nsddl_mux2::flip {rect width} {
 # pin pads and the output strap.
 proc burail::gen::nsddl_mux2::side {drive tag cross} {
     variable contacts
-    variable sizes
     set dnor [burail::gen::dnor::devices $drive $tag $contacts]
-    set top [expr {1.85 + [dict get $sizes $drive wp]}]
+    set top [expr {1.85 + [dict get $burail::gen::dnor::sizes $drive wp]}]
 
     # PRE poly on to the centre line, pad and via to the PRE bus. Magic shrinks a label to the
     # li1 beside a via stacked on a contact, so the pins are taken on plain li1.
     burail::wire poly [list 0.845 $top 0.995 2.72]
     burail::wire li1 {0.6 1.365 0.88 1.695}
-    set pre [burail::Term li1 {0.6 1.365 0.71 1.695}]
+    set pre [dict create layer li1 rect {0.6 1.365 0.71 1.695}]
     burail::via li1 met1 -at {0.795 1.53}
 
     # DIS gate up to a contact in the channel, and via down to the DIS bus
@@ -69,7 +68,7 @@ proc burail::gen::nsddl_mux2::side {drive tag cross} {
     burail::via li1 met1 -at {1.555 1.275} -turn li1
     burail::wire met1 {1.41 0.38 1.70 1.42}
     burail::wire li1 {1.39 1.19 1.72 1.70}
-    set dis [burail::Term li1 {1.39 1.365 1.72 1.70}]
+    set dis [dict create layer li1 rect {1.39 1.365 1.72 1.70}]
     if {$cross} {
         burail::wire poly {1.34 1.44 1.49 2.72}
     }
@@ -101,7 +100,7 @@ proc burail::gen::nsddl_mux2::block {drive rail} {
     }
 
     # S_T crossing to the other row
-    set cross [contact 2.055 1.275]
+    contact 2.055 1.275
     burail::wire poly {1.98 1.44 2.13 2.72}
 
     # AOI nfets: n1 and G2 in series to Y, G1 and n2 in series to ground
