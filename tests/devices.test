@@ -46,17 +46,6 @@ proc ring_offsets {box ring} {
         [expr {([lindex $right 0] + [lindex $right 2]) / 2 - $x2}]]
 }
 
-# Tiles of some sections of a parsed .mag
-proc section_tiles {mag sections} {
-    set tiles {}
-    foreach section $sections {
-        if {[dict exists $mag $section]} {
-            lappend tiles {*}[dict get $mag $section]
-        }
-    }
-    return $tiles
-}
-
 # Two nfets with bare gates joined by ndiff from the bare drain of a at x = 0.68 to the
 # bare source of b at x = 1
 proc joined_nfets {} {
@@ -311,7 +300,7 @@ test fet-bare-contacts {-bare 1 leaves one contact column, nfet and pfet} -body 
     foreach {device section} {nfet_01v8 ndiffc pfet_01v8 pdiffc} {
         layout::fresh
         burail::fet $device -w 0.42 -l 0.15 -at {0 0} -bare 1
-        lappend counts [llength [section_tiles [layout::parse [layout::saved]] $section]]
+        lappend counts [llength [layout::sections [layout::parse [layout::saved]] $section]]
     }
     set counts
 } -result {1 1}
@@ -331,7 +320,7 @@ test fet-bare-all-terms {-bare {0 1} returns only the body and the gate} -body {
 test fet-bare-diffusion {the diffusion still spans the whole device under bare columns} -body {
     layout::fresh
     burail::fet nfet_01v8 -w 0.42 -l 0.15 -at {0 0} -bare {0 1}
-    set tiles [section_tiles [layout::parse [layout::saved]] {ndiff ndiffc scnmos}]
+    set tiles [layout::sections [layout::parse [layout::saved]] {ndiff ndiffc scnmos}]
     list [layout::bbox $tiles] [layout::covers $tiles {0 0 136 84}]
 } -result {{0 0 136 84} 1}
 
@@ -654,7 +643,7 @@ test wire-ndiff-joins {ndiff between two bare ends joins two nfets cleanly} -bod
 test wire-ndiff-strip {the joined nfets make one unbroken diffusion} -body {
     layout::fresh
     joined_nfets
-    layout::covers [section_tiles [layout::parse [layout::saved]] {ndiff ndiffc scnmos}] {0 0 336 84}
+    layout::covers [layout::sections [layout::parse [layout::saved]] {ndiff ndiffc scnmos}] {0 0 336 84}
 } -result 1
 
 test wire-unknown-layer {a layer wire does not know} -body {

@@ -113,8 +113,13 @@ proc layout::snapshot {} {
 # Every tile of the sections that carry a layer
 proc layout::tiles {mag layer} {
     variable images
+    return [sections $mag [dict get $images $layer]]
+}
+
+# Every tile of the named sections, absent ones counting as empty
+proc layout::sections {mag sections} {
     set tiles {}
-    foreach section [dict get $images $layer] {
+    foreach section $sections {
         if {[dict exists $mag $section]} {
             lappend tiles {*}[dict get $mag $section]
         }
