@@ -20,7 +20,7 @@ namespace eval burail::gen::dnor {
 # The four devices of one DNOR with their rail and output straps, in row coordinates (outer
 # VGND rail at y = 0, VPWR at y = 2.72) from x = 0. M3 (A), M2 (PRE) and M4 (DIS) share one
 # diffusion; M1 (PRE) sits over M2 and its drain column is Y. contacts gives each device's
-# gate options. Returns the terminals of m1 to m4 and the output strap y.
+# gate options. Returns the terminals of m1 to m4, the output strap y and the pfet's top edge.
 proc burail::gen::dnor::devices {drive tag contacts} {
     variable sizes
     set wn [dict get $sizes $drive wn]
@@ -47,16 +47,15 @@ proc burail::gen::dnor::devices {drive tag contacts} {
     # Output strap from the stack to the precharge drain
     lassign [dict get $m4 s0 rect] x1 y1 x2 y2
     set y [burail::wire li1 [list $x1 $y1 $x2 [lindex [dict get $m1 d0 rect] 3]]]
-    return [dict create m1 $m1 m2 $m2 m3 $m3 m4 $m4 y $y]
+    return [dict create m1 $m1 m2 $m2 m3 $m3 m4 $m4 y $y top [expr {$yp + $wp}]]
 }
 
 # One DNOR of burail_dnor_1. PRE and DIS poly run on to the centre line, where the mirrored
 # block meets them.
 proc burail::gen::dnor::block {drive tag} {
-    variable sizes
     variable contacts
     set dnor [devices $drive $tag $contacts]
-    set top [expr {1.85 + [dict get $sizes $drive wp]}]
+    set top [dict get $dnor top]
 
     # PRE and DIS poly on to the centre line
     burail::wire poly [list 0.845 $top 0.995 2.72]

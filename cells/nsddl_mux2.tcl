@@ -52,7 +52,7 @@ proc burail::gen::nsddl_mux2::flip {rect width} {
 proc burail::gen::nsddl_mux2::side {drive tag cross} {
     variable contacts
     set dnor [burail::gen::dnor::devices $drive $tag $contacts]
-    set top [expr {1.85 + [dict get $burail::gen::dnor::sizes $drive wp]}]
+    set top [dict get $dnor top]
 
     # PRE poly on to the centre line, pad and via to the PRE bus. Magic shrinks a label to the
     # li1 beside a via stacked on a contact, so the pins are taken on plain li1.
