@@ -12,9 +12,12 @@ export TCLLIBPATH := $(CURDIR)/tcl
 BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard tcl/burail/*.tcl) tcl/build.tcl $(wildcard cells/*.tcl)
 
-.PHONY: all cells extract views check test signoff clean
+CORNERS := tt_025C_1v80 ss_100C_1v60
+TYPICAL := tt_025C_1v80
 
-all: cells extract
+.PHONY: all cells extract lib views check test signoff clean
+
+all: cells extract lib
 
 # Layout views of every cell
 cells: build/cells.stamp
@@ -33,9 +36,24 @@ build/extract.stamp: build/cells.stamp $(wildcard cells/*.spice) signoff/burail.
 	$(SIGNOFF) extract signoff/burail.toml
 	@touch $@
 
+# Liberty of every corner from ngspice runs on the extracted netlists, and the Verilog
+# models with their specify blocks from the typical corner's Liberty
+lib: build/verilog.stamp
+
+build/lib.stamp: build/extract.stamp $(filter-out char/specify.tcl,$(wildcard char/*.tcl))
+	@start=$$SECONDS; tclsh char/char.tcl -jobs $(JOBS) -out build/lib || exit 1; \
+		echo "make lib: characterised in $$(( SECONDS - start )) s with $(JOBS) workers"
+	@touch $@
+
+build/verilog.stamp: build/lib.stamp char/specify.tcl $(wildcard verilog/*.v)
+	tclsh char/specify.tcl -lib build/lib/burail__$(TYPICAL).lib -verilog verilog -out build/verilog
+	@touch $@
+
 # Copy built views over the committed ones, before a commit; CI never runs this
-views: cells
+views: lib
 	cp build/lef/*.lef lef/
+	cp build/lib/*.lib lib/
+	cp build/verilog/*.v verilog/
 
 # Unit tests, then sign-off of what was just built
 check: all

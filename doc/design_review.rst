@@ -17,8 +17,8 @@ This table holds every finding made against the burail plan and design, with the
      - The DNOR and the mux were described as plain functions of PRE, DIS and A. In the gap (PRE = 1, DIS = 0, A = 0) the DNOR output holds 0 where the function gives 1, so logic and liberty would fail on correct cells and the M4-removed fault would have no passing item to break.
      - high
      - Each DNOR output is a stored node (a reg in Verilog, a statetable in Liberty), set by !PRE, cleared by DIS or PRE & A, held otherwise. Both cells use precharge = "!PRE", and no DIS-fall arc is characterised.
-     - ``signoff run --only logic`` on burail_dnor_1 and burail_nsddl_mux2_1 at both corners, and the fault dnor_discharge_removed failing logic. Liberty waits for the characteriser.
-     - logic and fault yes; liberty no
+     - ``signoff run --only logic,liberty`` on burail_dnor_1 and burail_nsddl_mux2_1 at both corners, and the fault dnor_discharge_removed failing logic. The Liberty of both cells holds the nodes in a statetable.
+     - yes
    * - A2
      - burail_phasegen_1 made DIS as a pulse, which the logic check reads as a signal with one level, and no Liberty arc times it.
      - high
@@ -29,8 +29,8 @@ This table holds every finding made against the burail plan and design, with the
      - ``make lib`` wrote into lib/ and verilog/, so ``[[rebuilt]]`` compared each committed view with a copy of itself, and a stale committed view passed.
      - medium
      - Every CI target writes only under build/. ``make views`` copies into the committed folders and CI never runs it.
-     - The fault stale_lef widens the DNOR's pfets in the generator and leaves the committed LEF alone, and rebuilt fails. The same case for Liberty comes with the characteriser.
-     - LEF yes; Liberty no
+     - The fault stale_lef widens the DNOR's pfets in the generator and leaves the committed LEF alone, and rebuilt fails. The fault stale_liberty widens them in the generator and both schematics, brings the committed LEF up to date, and characterises burail_dnor_1 again, and rebuilt fails on the committed Liberty.
+     - yes
    * - A4
      - The clock plan bounded the register's clock-to-Q only from below. A select that changes in evaluation glitches the mux, so a rail charges twice and the energy depends on the data.
      - medium
@@ -53,8 +53,8 @@ This table holds every finding made against the burail plan and design, with the
      - The CI budget did not close, at about 71 minutes on 2 cores against 60.
      - high
      - Setup and hold tables are 3 by 3 with every bisection candidate of a step in one transient, delay tables use a 10 ps step, fault rows use the nominal NSD run, and each CI stage prints its minutes.
-     - The minutes printed by .ci/run.
-     - stage minutes yes; the characterisation and block stages are not built
+     - The minutes printed by .ci/run, which include ``make lib``.
+     - stage minutes yes; the block stage is not built
    * - A8
      - The evaluation-phase NSD cannot see a realistic extra met1 on Y_F, because the AOI22's internal nodes already spread it more than the fault moves it.
      - medium
@@ -83,8 +83,8 @@ This table holds every finding made against the burail plan and design, with the
      - The capture bound read slowest-state delays, while capture needs the earliest change. With S = 1 and B_T = 0 an AOI22 output rises sooner when A_T = 1, so STA can report margin where the register captures the discharged 1.
      - medium
      - DIS-to-output arcs are also characterised in their fastest legal state, and the capture bound uses those delays. Slowest-state delays stay for latest-arrival checks.
-     - The characteriser's tests and the STA report, written with them.
-     - no, pending as miss:case:capture_fastest_state
+     - The Liberty of both central cells holds a second DIS timing group under the ``when`` of the fastest side state, and the arcs check simulates it. The STA report is written with the block.
+     - Liberty yes; STA no, pending as miss:case:capture_fastest_state
    * - B4
      - ``make`` was defined to include ``make views``, so the README's ``make`` then ``make check`` copied fresh views over the committed ones and rebuilt compared a build with itself.
      - medium
@@ -133,3 +133,39 @@ This table holds every finding made against the burail plan and design, with the
      - Every signal pin other than PRE and DIS covers a crossing on the 0.85 or 1.19 um track, and the buses are part of the PRE and DIS pins in the LEF. Whether OpenROAD reaches every pin is only known once the block is routed.
      - The routed block.
      - no, pending as burail:routed
+   * - C8
+     - The first characteriser started each arc from a DC operating point. There the DNOR's inner node between M2 and M3 sits where leakage leaves it, while in a cycle the discharge phase has emptied it. The A and PRE arcs of burail_dnor_1 came out up to 10% slow and their slews 13% fast at ss_100C_1v60, against signoff's re-simulation.
+     - medium
+     - Every deck starts in discharge and walks the phases to the measured edge, as a cycle does. A step in which an output moves lasts one 2.5 ns phase, or until the load has settled where that is longer: after a 0.5 ns precharge the AOI's inner node still moved the multiplexer's Y_F rise at ss_100C_1v60 by 5%.
+     - The arcs check at both corners.
+     - yes
+   * - C9
+     - Side states of the true and the false output were first shared in one copy of the multiplexer, so both outputs rose together in evaluation, which a dual-rail input never does. Coupling between the rails made the Y_F rise 7% slower and its slew 18% slower than in any state that signoff simulates.
+     - medium
+     - Two side states share a copy only where each alone and both together switch the same outputs the same way. Pins outside an output's inputs are filled in as a valid dual-rail input holds them, each rail at the complement of its partner, which moved the slowest Y_F rise at ss_100C_1v60 by 5%.
+     - The arcs check, and the unit test char-mux-discharge.
+     - yes
+   * - C10
+     - ngspice's set-up time grows faster than the number of devices. A leakage deck of all 96 input states of the multiplexer took 250 s, and ``reset`` binds every device's model again, 1.25 s for eight copies of the multiplexer, so a reset at each of 49 points cost a minute a table.
+     - low
+     - Leakage decks hold at most 16 copies. A table deck resets once for each load and changes the input slew with ``alter`` on its sources.
+     - The minutes that ``make lib`` prints.
+     - yes
+   * - C11
+     - Leakage of a state that DC sets was first taken from a transient 2.6 ns after an edge, which still held ringing: the DNOR in discharge read -177 pW against 15 pW at its operating point.
+     - low
+     - States that DC sets are operating points. States with a held DNOR node come from precharge and are averaged from 5 to 6 ns with Gear integration.
+     - The arcs check's leakage items.
+     - yes
+   * - C12
+     - An event that switches both outputs, such as PRE falling, draws its energy once from the supply, but Liberty gives internal energy per output. signoff compares each output's rise plus fall energy with the whole supply energy of the event.
+     - low
+     - Each output carries the event's whole energy, so a power tool that adds both outputs counts such an event twice. The README says so.
+     - The arcs check's energy items.
+     - yes, as a stated limit
+   * - C13
+     - signoff takes the side states of an arc from the states that the cell's vector walk visits. The first walk of burail_nsddl_mux2_1 never held A_F = 0 with B_F = 1 and S_T = 1 at a PRE rise, the slowest state of that Y_F rise, so the arcs check compared the table with a faster state and reported it 7.5% slow.
+     - medium
+     - The walk ends with cycles that set the pairs A and B to all four values in precharge at each select, so PRE and DIS meet every side state of both outputs.
+     - The arcs check at both corners.
+     - yes

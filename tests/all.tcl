@@ -185,4 +185,7 @@ test site-lef-size {the site is one pitch by the double height} -body {
     regexp -inline {SIZE [0-9.]+ BY [0-9.]+} $text
 } -result {{SIZE 0.460 BY 5.440}}
 
+source [file join $root tests char.test]
+source [file join $root tests specify.test]
+
 finish

@@ -33,5 +33,19 @@ module burail_dnor_1 (
     assign Y_T = y_t;
     assign Y_F = y_f;
 
+    // Specify block from char/specify.tcl
+    // From build/lib/burail__tt_025C_1v80.lib
+    // Middle point of each delay table, at the slowest side state. Arcs under a
+    // when condition, the fastest side state, are left out.
+    specify
+        (A_T => Y_T) = 0.126;
+        (PRE => Y_T) = (0.246, 0.133);
+        (DIS => Y_T) = 0.101;
+        (A_F => Y_F) = 0.126;
+        (PRE => Y_F) = (0.246, 0.133);
+        (DIS => Y_F) = 0.101;
+    endspecify
+    // End of the specify block from char/specify.tcl
+
 endmodule
 `endcelldefine

@@ -48,5 +48,21 @@ module burail_nsddl_mux2_1 (
     assign Y_T = !(nl_t & S_F | S_T & nr_t);
     assign Y_F = !(nl_f & S_T | S_F & nr_f);
 
+    // Specify block from char/specify.tcl
+    // From build/lib/burail__tt_025C_1v80.lib
+    // Middle point of each delay table, at the slowest side state. Arcs under a
+    // when condition, the fastest side state, are left out.
+    specify
+        (A_T => Y_T) = 0.365;
+        (B_T => Y_T) = 0.330;
+        (PRE => Y_T) = (0.364, 0.241);
+        (DIS => Y_T) = 0.307;
+        (A_F => Y_F) = 0.330;
+        (B_F => Y_F) = 0.365;
+        (PRE => Y_F) = (0.363, 0.241);
+        (DIS => Y_F) = 0.307;
+    endspecify
+    // End of the specify block from char/specify.tcl
+
 endmodule
 `endcelldefine

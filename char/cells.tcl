@@ -1,0 +1,54 @@
+# Cells and corners
+
+namespace eval char {
+    # Input transitions of every table in ns (20% to 80%)
+    variable slews {0.01 0.025 0.06 0.15 0.35 0.8 1.5}
+
+    # Outputs may not be slower than this, which sets max_capacitance
+    variable max_transition 1.5
+
+    # Edge of the input at every other step of a deck, and the slew of pin capacitance runs, in ns
+    variable edge 0.05
+    variable pin_slew 0.15
+
+    # Cell copies in one leakage deck
+    variable leakage_copies 16
+
+    # Longest time step of a transient, in ns
+    variable step 0.01
+
+    # A corner's slowness scales each cell's settling time
+    variable corners {
+        tt_025C_1v80 {process tt vdd 1.8 temp 25 slowness 1}
+        ss_100C_1v60 {process ss vdd 1.6 temp 100 slowness 2}
+    }
+
+    # Every output of these cells is a DNOR node or a function of DNOR nodes. A node is set
+    # while PRE is low and cleared by DIS, or by PRE with its input. Loads are in pF, up to
+    # a little over max_capacitance, and a table's transient lasts 1 ns past the input ramp
+    # plus settle ns for each pF of load, at the typical corner.
+    variable cells {
+        burail_dnor_1 {
+            inputs {A_T A_F PRE DIS}
+            nodes {N_T A_T N_F A_F}
+            outputs {Y_T N_T Y_F N_F}
+            legal {PRE | !DIS}
+            rails {A_T A_F}
+            loads {0.0005 0.0013 0.0032 0.0075 0.016 0.032 0.064}
+            settle 100
+        }
+        burail_nsddl_mux2_1 {
+            inputs {A_T A_F B_T B_F S_T S_F PRE DIS}
+            nodes {NL_T A_T NR_T B_T NL_F B_F NR_F A_F}
+            outputs {
+                Y_T {!(NL_T & S_F | S_T & NR_T)}
+                Y_F {!(NL_F & S_T | S_F & NR_F)}
+            }
+            legal {(S_T ^ S_F) & (PRE | !DIS)}
+            pairs {S_T S_F}
+            rails {A_T A_F B_T B_F}
+            loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}
+            settle 100
+        }
+    }
+}

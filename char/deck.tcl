@@ -1,0 +1,395 @@
+# ngspice decks
+
+namespace eval char {
+    # Times of a deck in ns: the first preamble edge, the least time between edges, and the
+    # least time after an edge that moves an output, one phase of the datapath at 100 MHz
+    variable preamble_at 0.2
+    variable preamble_step 0.3
+    variable phase 2.5
+}
+
+# Text of a file that an earlier make target writes, or an error naming the cell and target
+proc char::Read {file cell what target} {
+    if {![file readable $file]} {
+        error "$cell: $what $file is missing; run make $target"
+    }
+    set in [open $file]
+    set text [read $in]
+    close $in
+    return $text
+}
+
+# Ports of a subcircuit in the order its .subckt line gives
+proc char::ports {netlist cell} {
+    set text [regsub -all {\n\+} [char::Read $netlist $cell netlist extract] " "]
+    foreach line [split $text \n] {
+        if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
+            return [lrange $line 2 end]
+        }
+    }
+    error "$cell: netlist $netlist holds no .subckt $cell"
+}
+
+# Model library of the kit
+proc char::models {} {
+    global env
+    set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
+    set file [file join $root sky130A libs.tech combined sky130.lib.spice]
+    if {![file readable $file]} {
+        error "model library $file is missing"
+    }
+    return $file
+}
+
+# Corner settings
+proc char::corner {name} {
+    variable corners
+    if {![dict exists $corners $name]} {
+        error "unknown corner $name; known: [dict keys $corners]"
+    }
+    return [dict get $corners $name]
+}
+
+# Title, models, netlist and supplies common to every deck
+proc char::Header {title cell corner netlist} {
+    set settings [char::corner $corner]
+    set vdd [dict get $settings vdd]
+    lappend lines "* $title" \
+        ".lib \"[char::models]\" [dict get $settings process]" \
+        ".include \"[file normalize $netlist]\"" \
+        ".temp [dict get $settings temp]" \
+        ".option nomod klu" \
+        ".param vdd=$vdd" \
+        "vhi hi 0 {vdd}"
+    return $lines
+}
+
+# One instance line: inputs from nodes named in a dict, supplies from vp$k, outputs o$k_NAME
+proc char::Instance {cell ports copy nodes} {
+    set words [list x$copy]
+    foreach port $ports {
+        switch -- $port {
+            VPWR - VPB {lappend words vp$copy}
+            VGND - VNB {lappend words 0}
+            default {
+                if {[dict exists $nodes $port]} {
+                    lappend words [dict get $nodes $port]
+                } elseif {$port in [dict get [char::cell $cell] inputs]} {
+                    error "$cell: input $port of copy $copy is not driven"
+                } else {
+                    lappend words [string tolower o${copy}_$port]
+                }
+            }
+        }
+    }
+    lappend words $cell
+    return [join $words]
+}
+
+# A logic level as a source value
+proc char::Level {level} {
+    return [expr {$level ? "{vdd}" : "0"}]
+}
+
+# Time in ns for an output to settle under a load in pF: each preamble step lasts this long,
+# and so does a table transient after its input ramp, because the outputs must reach their
+# levels before the measured edge and the supply current must have ended before the
+# transient does
+proc char::settle_time {cell corner load} {
+    variable preamble_step
+    set settle [expr {[dict get [char::cell $cell] settle] * [dict get [char::corner $corner] slowness]}]
+    return [expr {$preamble_step + $load * $settle}]
+}
+
+# Length of each preamble step in ns. A step in which an output moves lasts a phase, or until
+# the load has settled if that is longer, because the AOI's inner nodes settle slowly and the
+# multiplexer's Y_F rise at ss_100C_1v60 came out 5% fast after a 0.5 ns precharge. Any other
+# step lasts the least time.
+proc char::step_times {cell corner scenario load} {
+    variable preamble_step
+    variable phase
+    set long [expr {max($phase, [char::settle_time $cell $corner $load])}]
+    return [lmap moves [char::moving $cell $scenario] {expr {$moves ? $long : $preamble_step}}]
+}
+
+# Time of the measured edge in ns, after the preamble
+proc char::edge_time {cell corner scenario load} {
+    variable preamble_at
+    return [expr {$preamble_at + [tcl::mathop::+ 0 {*}[char::step_times $cell $corner $scenario $load]]}]
+}
+
+# End of a table transient in ns
+proc char::end_time {cell corner scenario slew load} {
+    set start [char::edge_time $cell $corner $scenario $load]
+    return [format %.4g [expr {$start + $slew / 0.6 + 0.7 + [char::settle_time $cell $corner $load]}]]
+}
+
+# Piecewise-linear points of the phase pins and the measured pin at one table point, in
+# seconds and volts: a dict of source name to its list of points
+proc char::waves {cell corner scenario slew load} {
+    variable preamble_at
+    variable edge
+    set vdd [dict get [char::corner $corner] vdd]
+    set pin [dict get $scenario pin]
+    set rising [expr {[dict get $scenario edge] eq "rise"}]
+    set times [char::step_times $cell $corner $scenario $load]
+    set t0 [char::edge_time $cell $corner $scenario $load]
+    set waves {}
+    foreach phase {PRE DIS} {
+        set level [dict get $scenario start $phase]
+        set points [list 0 [expr {$level * $vdd}]]
+        set time $preamble_at
+        foreach change [dict get $scenario preamble] step $times {
+            if {[dict exists $change $phase] && [dict get $change $phase] != $level} {
+                set next [dict get $change $phase]
+                lappend points [expr {$time * 1e-9}] [expr {$level * $vdd}] \
+                    [expr {($time + $edge) * 1e-9}] [expr {$next * $vdd}]
+                set level $next
+            }
+            set time [expr {$time + $step}]
+        }
+        dict set waves [string tolower $phase] $points
+    }
+    if {$pin in {PRE DIS}} {
+        set points [dict get $waves [string tolower $pin]]
+        dict unset waves [string tolower $pin]
+    } else {
+        set points [list 0 [expr {!$rising * $vdd}]]
+    }
+    if {[lindex $points end] != !$rising * $vdd} {
+        error "$cell [dict get $scenario name]: $pin is not [expr {$rising ? "low" : "high"}] before its edge"
+    }
+    lappend points [expr {$t0 * 1e-9}] [expr {!$rising * $vdd}] \
+        [expr {($t0 + $slew / 0.6) * 1e-9}] [expr {$rising * $vdd}]
+    dict set waves pin $points
+    return $waves
+}
+
+# Deck that sweeps one scenario over the whole table: alterparam and reset for each load,
+# which sets the preamble's length, and alter on the sources for each input slew, so the
+# models are bound 7 times and not 49. Measures run in the control block, each over its own
+# point's window. Returns the deck text, a list of measures, each {name copy output what}
+# where what is delay, slew or charge, and the copies.
+proc char::table_deck {cell corner scenario netlist {step ""}} {
+    variable slews
+    if {$step eq ""} {
+        set step $char::step
+    }
+    set loads [dict get [char::cell $cell] loads]
+    set vdd [dict get [char::corner $corner] vdd]
+    set ports [char::ports $netlist $cell]
+    set copies [char::copies $cell $scenario]
+    set pin [dict get $scenario pin]
+    set edge [dict get $scenario edge]
+    set name [dict get $scenario name]
+    if {[llength $copies] == 0} {
+        error "$cell $name: no side state switches an output"
+    }
+
+    set lines [char::Header "$cell, $name arc ($pin $edge), $corner" $cell $corner $netlist]
+    lappend lines ".param load=[lindex $loads 0]p"
+    set waves [char::waves $cell $corner $scenario [lindex $slews 0] [lindex $loads 0]]
+    dict for {source points} $waves {
+        lappend lines "v$source $source 0 pwl($points)"
+    }
+
+    # Copies, each on its own supply, every output loaded
+    set measures {}
+    set index 0
+    foreach copy $copies {
+        set nodes [dict create $pin pin PRE pre DIS dis]
+        if {$pin eq "PRE"} {dict set nodes PRE pin}
+        if {$pin eq "DIS"} {dict set nodes DIS pin}
+        dict for {side level} [dict get $copy side] {
+            dict set nodes $side [expr {$level ? "hi" : "0"}]
+        }
+        lappend lines "vp$index vp$index 0 {vdd}" [char::Instance $cell $ports $index $nodes]
+        foreach output [dict keys [dict get [char::cell $cell] outputs]] {
+            set node [string tolower o${index}_$output]
+            lappend lines "c$node $node 0 {load}"
+        }
+        dict for {output direction} [dict get $copy switching] {
+            set node [string tolower o${index}_$output]
+            set tag [string tolower ${index}_$output]
+            lappend measures [list d_$tag $index $output delay \
+                "trig v(pin) val=HALF td=T0 $edge=1 targ v($node) val=HALF td=T0 $direction=1"]
+            if {$direction eq "rise"} {
+                lappend measures [list s_$tag $index $output slew \
+                    "trig v($node) val=LOW td=T0 rise=1 targ v($node) val=HIGH td=T0 rise=1"]
+            } else {
+                lappend measures [list s_$tag $index $output slew \
+                    "trig v($node) val=HIGH td=T0 fall=1 targ v($node) val=LOW td=T0 fall=1"]
+            }
+        }
+        lappend measures [list q_$index $index "" charge "integ i(vp$index) from=T0 to=END"]
+        incr index
+    }
+
+    # One transient for each point of the table
+    set levels [list HALF [expr {$vdd / 2}] LOW [expr {0.2 * $vdd}] HIGH [expr {0.8 * $vdd}]]
+    lappend lines ".control" "set num_threads=1"
+    foreach load $loads {
+        lappend lines "alterparam load=${load}p" "reset"
+        set t0 [format %.6gn [char::edge_time $cell $corner $scenario $load]]
+        foreach slew $slews {
+            dict for {source points} [char::waves $cell $corner $scenario $slew $load] {
+                lappend lines "alter @v$source\[pwl\] = \[ $points \]"
+            }
+            set end [char::end_time $cell $corner $scenario $slew $load]
+            lappend lines "echo @point $slew $load" "tran 1p ${end}n 0 ${step}n"
+            foreach measure $measures {
+                lassign $measure label copy output what text
+                lappend lines "meas tran $label [string map [concat $levels [list T0 $t0 END ${end}n]] $text]"
+            }
+            lappend lines "echo @end $slew $load"
+        }
+    }
+    lappend lines "quit" ".endc" ".end"
+    return [list [join $lines \n]\n [lmap measure $measures {lrange $measure 0 3}] $copies]
+}
+
+# Source of a pin that rises at 1 ns and falls at 3 ns, or the reverse
+proc char::Toggle {name node first slew} {
+    set ramp [expr {$slew / 0.6}]
+    lassign [expr {$first eq "rise" ? {0 {{vdd}}} : {{{vdd}} 0}}] from to
+    set up [format %.6gn [expr {1 + $ramp}]]
+    set down [format %.6gn [expr {3 + $ramp}]]
+    return "v$name $node 0 pwl(0 $from 1n $from $up $to 3n $to $down $from)"
+}
+
+# Deck for the capacitance of every input pin and the energy of pins that switch no output.
+# Each pin has a copy of its own: it rises at 1 ns and falls at 3 ns (a select pair moves
+# together, in precharge). Data pins move in evaluation, and PRE falls at 2 ns between.
+proc char::pins_deck {cell corner netlist} {
+    variable pin_slew
+    set description [char::cell $cell]
+    set ports [char::ports $netlist $cell]
+    set inputs [dict get $description inputs]
+    set pairs [expr {[dict exists $description pairs] ? [dict get $description pairs] : {}}]
+    set lines [char::Header "$cell, pin capacitance, $corner" $cell $corner $netlist]
+    lappend lines "vpre1 pre1 0 pwl(0 0 0.2n 0 0.25n {vdd} 2n {vdd} 2.05n 0)" \
+        "vpre2 pre2 0 pwl(0 0 0.2n 0 0.25n {vdd})"
+
+    set measures {}
+    set index 0
+    set done {}
+    foreach pin $inputs {
+        if {$pin in $done} continue
+        set nodes {PRE 0 DIS 0}
+        foreach input $inputs {
+            if {$input ni {PRE DIS}} {dict set nodes $input 0}
+        }
+
+        # Each pair starts with its first pin high, which the state must allow
+        foreach {first second} $pairs {
+            dict set nodes $first hi
+        }
+        set moving [list $pin rise]
+        set at [lsearch -exact $pairs $pin]
+        if {$at >= 0} {
+            set partner [lindex $pairs [expr {$at % 2 ? $at - 1 : $at + 1}]]
+            set moving [list $pin rise $partner fall]
+            if {$at % 2 == 0} {
+                set moving [list $pin fall $partner rise]
+            }
+        } elseif {$pin eq "DIS"} {
+            dict set nodes PRE pre2
+        } elseif {$pin ne "PRE"} {
+            dict set nodes PRE pre1
+        }
+        dict for {name first} $moving {
+            set node [string tolower p${index}_$name]
+            dict set nodes $name $node
+            lappend lines [char::Toggle $node $node $first $pin_slew]
+            lappend lines ".meas tran a_$node integ i(v$node) from=0.95n to=1.95n" \
+                ".meas tran b_$node integ i(v$node) from=2.95n to=3.95n"
+            lappend measures [list a_$node $name $first] \
+                [list b_$node $name [expr {$first eq "rise" ? "fall" : "rise"}]]
+            lappend done $name
+        }
+        lappend lines "vp$index vp$index 0 {vdd}" [char::Instance $cell $ports $index $nodes]
+        lappend lines ".meas tran a_supply$index integ i(vp$index) from=0.95n to=1.95n" \
+            ".meas tran b_supply$index integ i(vp$index) from=2.95n to=3.95n"
+        foreach output [dict keys [dict get $description outputs]] {
+            set node [string tolower o${index}_$output]
+            lappend lines "c$node $node 0 0.5f"
+        }
+        incr index
+    }
+    lappend lines ".control" "set num_threads=1" "echo @point pins" "tran 1p 4n 0 [set char::step]n" \
+        "echo @end pins" "quit" ".endc" ".end"
+    return [list [join $lines \n]\n $measures]
+}
+
+# Every legal input state, as dicts of pin levels
+proc char::leakage_states {cell} {
+    set description [char::cell $cell]
+    set inputs [dict get $description inputs]
+    set side [lmap input $inputs {expr {$input in {PRE DIS} ? [continue] : $input}}]
+    set states {}
+    foreach phase {{0 0} {1 0} {1 1}} {
+        lassign $phase pre dis
+        for {set code 0} {$code < (1 << [llength $side])} {incr code} {
+            set levels [dict create PRE $pre DIS $dis]
+            set bit 0
+            foreach input $side {
+                dict set levels $input [expr {($code >> $bit) & 1}]
+                incr bit
+            }
+            if {[char::value [dict get $description legal] $levels]} {
+                lappend states $levels
+            }
+        }
+    }
+    return $states
+}
+
+# True when DC sets every output of a state, false where an output shows a node that holds
+# its level on its own
+proc char::settled {cell levels} {
+    set nodes [char::settle $cell $levels {}]
+    return [expr {"x" ni [dict values [char::levels $cell $levels $nodes]]}]
+}
+
+# Deck for the leakage of some input states, numbered from first. A state whose outputs DC
+# sets is an operating point with every source constant, where a held node that no output
+# shows has leaked away. A state with an output on a held node comes from precharge, as in a
+# cycle: PRE rises at 0.2 ns, and the supply current is averaged from 5 to 6 ns, with Gear
+# integration so no ringing of the edge is left in it.
+proc char::leakage_deck {cell corner netlist states first} {
+    set ports [char::ports $netlist $cell]
+    set held [expr {![char::settled $cell [lindex $states 0]]}]
+    foreach levels $states {
+        if {[char::settled $cell $levels] == $held} {
+            error "$cell: a leakage deck mixes held and set states"
+        }
+    }
+    set lines [char::Header "$cell, leakage, $corner" $cell $corner $netlist]
+    if {$held} {
+        lappend lines ".option method=gear" "vpre pre 0 pwl(0 0 0.2n 0 0.25n {vdd})"
+    }
+    set measures {}
+    set commands {}
+    set index $first
+    foreach levels $states {
+        set nodes {}
+        dict for {input level} $levels {
+            dict set nodes $input [expr {$level ? "hi" : "0"}]
+        }
+        if {$held} {
+            dict set nodes PRE pre
+        }
+        lappend lines "vp$index vp$index 0 {vdd}" [char::Instance $cell $ports $index $nodes]
+        if {$held} {
+            lappend commands "meas tran l_$index avg i(vp$index) from=5n to=6n"
+        } else {
+            lappend commands "let l_$index = i(vp$index)" "print l_$index"
+        }
+        lappend measures [list l_$index $levels]
+        incr index
+    }
+    lappend lines ".control" "set num_threads=1" "echo @point leakage" \
+        [expr {$held ? "tran 10p 6n 0 0.1n" : "op"}] {*}$commands \
+        "echo @end leakage" "quit" ".endc" ".end"
+    return [list [join $lines \n]\n $measures]
+}

@@ -1,0 +1,181 @@
+# Worker pool and measure results
+
+namespace eval char {
+    variable running 0
+    variable outputs
+    variable status
+}
+
+# Number of cores, for the default pool
+proc char::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        return 1
+    }
+    return $count
+}
+
+# Run each deck with ngspice in its own folder, at most $workers at a time, one thread each.
+# jobs is a list of {label folder deck}. Returns a dict of label to everything ngspice printed.
+proc char::pool {jobs workers {program ngspice}} {
+    variable running
+    variable outputs
+    variable status
+    if {[llength $jobs] == 0} {
+        return {}
+    }
+    array unset outputs
+    array unset status
+    set running 0
+    set queue $jobs
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $workers && [llength $queue] > 0} {
+            set queue [lassign $queue job]
+            lassign $job label folder deck
+            file mkdir $folder
+            set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec "$2" -b "$3" 2>&1} \
+                sh $folder $program [file tail $deck]]
+            if {[catch {open |$command r} channel]} {
+                error "$label: ngspice cannot start: $channel"
+            }
+            fconfigure $channel -blocking 0
+            set outputs($label) ""
+            fileevent $channel readable [list char::Collect $channel $label $folder [clock milliseconds]]
+            incr running
+        }
+        vwait char::running
+    }
+
+    set result {}
+    foreach job $jobs {
+        set label [lindex $job 0]
+        if {$status($label) ne ""} {
+            error "$label: ngspice failed: $status($label)\n[string range $outputs($label) end-2000 end]"
+        }
+        dict set result $label $outputs($label)
+    }
+    return $result
+}
+
+# Outputs that an earlier run left in each deck's folder, to build Liberty again without
+# running ngspice
+proc char::outputs {jobs} {
+    set result {}
+    foreach job $jobs {
+        lassign $job label folder deck
+        set file [file join $folder run.out]
+        if {![file readable $file]} {
+            error "$label: no earlier output $file"
+        }
+        set in [open $file]
+        dict set result $label [read $in]
+        close $in
+    }
+    return $result
+}
+
+# Read a worker's output, and note its end
+proc char::Collect {channel label folder started} {
+    variable running
+    variable outputs
+    variable status
+    append outputs($label) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    if {[catch {close $channel} message]} {
+        set status($label) $message
+    } else {
+        set status($label) ""
+    }
+    set out [open [file join $folder run.out] w]
+    puts -nonewline $out $outputs($label)
+    close $out
+    puts [format "  %-40s %6.1f s" $label [expr {([clock milliseconds] - $started) / 1000.0}]]
+    flush stdout
+    incr running -1
+}
+
+# Measures of a table deck's output: a dict of {slew load} to a dict of measure name to value.
+# Every measure of every point must be there as one number, or the run fails with the cell,
+# arc and point.
+proc char::table_results {text measures cell arc} {
+    variable slews
+    set loads [dict get [char::cell $cell] loads]
+    set names [lmap measure $measures {lindex $measure 0}]
+    set blocks {}
+    set point ""
+    foreach line [split $text \n] {
+        if {[regexp {^@point (\S+) (\S+)} $line -> slew load]} {
+            set point [list $slew $load]
+            dict set blocks $point {}
+            continue
+        }
+        if {[regexp {^@end } $line]} {
+            set point ""
+            continue
+        }
+        if {[regexp -nocase {error|failed|abort|singular|timestep too small} $line]} {
+            if {$point eq ""} {
+                error "$cell $arc, outside every point: ngspice: [string trim $line]"
+            }
+            error "$cell $arc at slew [lindex $point 0] ns, load [lindex $point 1] pF: ngspice: [string trim $line]"
+        }
+        if {$point eq ""} continue
+        set word [lindex [split [string trim $line]] 0]
+        if {$word in $names} {
+            if {![regexp {^\s*(\S+)\s*=\s*(\S+)(\s+\S+=\s*\S+)*\s*$} $line -> name value] \
+                    || ![string is double -strict $value]} {
+                error "$cell $arc at slew [lindex $point 0] ns, load [lindex $point 1] pF: cannot read \"[string trim $line]\""
+            }
+            if {[dict exists $blocks $point $name]} {
+                error "$cell $arc at slew [lindex $point 0] ns, load [lindex $point 1] pF: $name is given twice"
+            }
+            dict set blocks $point $name $value
+        }
+    }
+
+    foreach slew $slews {
+        foreach load $loads {
+            set point [list $slew $load]
+            if {![dict exists $blocks $point]} {
+                error "$cell $arc at slew $slew ns, load $load pF: ngspice printed no results"
+            }
+            foreach name $names {
+                if {![dict exists $blocks $point $name]} {
+                    error "$cell $arc at slew $slew ns, load $load pF: measure $name is missing"
+                }
+            }
+        }
+    }
+    return $blocks
+}
+
+# Measures of a single-point deck, by name; each must be there as one number
+proc char::point_results {text names cell what} {
+    set inside 0
+    set values {}
+    foreach line [split $text \n] {
+        if {[regexp {^@point } $line]} {set inside 1; continue}
+        if {[regexp {^@end } $line]} {set inside 0; continue}
+        if {[regexp -nocase {error|failed|abort|singular|timestep too small} $line]} {
+            error "$cell $what: ngspice: [string trim $line]"
+        }
+        if {!$inside} continue
+        set word [lindex [split [string trim $line]] 0]
+        if {$word in $names} {
+            if {![regexp {^\s*(\S+)\s*=\s*(\S+)(\s+\S+=\s*\S+)*\s*$} $line -> name value] \
+                    || ![string is double -strict $value]} {
+                error "$cell $what: cannot read \"[string trim $line]\""
+            }
+            if {[dict exists $values $name]} {
+                error "$cell $what: $name is given twice"
+            }
+            dict set values $name $value
+        }
+    }
+    foreach name $names {
+        if {![dict exists $values $name]} {
+            error "$cell $what: measure $name is missing"
+        }
+    }
+    return $values
+}

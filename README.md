@@ -5,11 +5,11 @@ burail is a Tcl package for Magic 8.3 that paints SKY130 devices and builds doub
     make
     make check
 
-`make` builds every cell and its layout views under build/ and extracts them. `make check` runs the unit tests and then `signoff run signoff/burail.toml` on what was just built.
+`make` builds every cell and its layout views under build/, extracts them and characterises them into Liberty and Verilog. `make check` runs the unit tests and then `signoff run signoff/burail.toml` on what was just built.
 
 ## Tools
 
-You need Magic 8.3, netgen, ngspice, KLayout, Icarus Verilog and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off tool that judges the library. It runs DRC, abutment, LVS, extraction, LEF, logic and the project's planted faults. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and such a library is not signed off.
+You need Magic 8.3, netgen, ngspice, KLayout, Icarus Verilog and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off tool that judges the library. It runs DRC, abutment, LVS, extraction, LEF, logic, the Liberty checks and their re-simulation in ngspice, the comparison of committed views with rebuilt ones, and the project's planted faults. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and such a library is not signed off.
 
 ## The package
 
@@ -140,15 +140,37 @@ Inside the cell, PRE and DIS of the two DNORs in each row are joined by met1 bus
 |---|---|---|
 | `make cells` | Magic in batch builds every generator in cells/ at every drive it offers | build/mag, build/gds, build/lef |
 | `make extract` | `signoff extract` on every cell and the kit references | build/extracted |
-| `make` | both of the above | |
+| `make lib` | the characteriser's ngspice runs on the extracted netlists, then the Verilog models with specify blocks | build/lib, build/verilog |
+| `make` | all of the above | |
 | `make check` | `make`, the unit tests, then `signoff run signoff/burail.toml` | build/signoff |
-| `make views` | copies build/lef over lef/ before a commit | lef |
+| `make views` | copies build/lef, build/lib and build/verilog over lef/, lib/ and verilog/ before a commit | lef, lib, verilog |
 
-CI never runs `make views`, so the `[[rebuilt]]` check compares a fresh build with what was committed. LEF files are generated and say so in their first line. The schematics in cells/*.spice and the Verilog models in verilog/ are source files, written apart from the layout.
+CI never runs `make views`, so the `[[rebuilt]]` checks compare a fresh build with what was committed. LEF, Liberty and the specify blocks of the Verilog models are generated and say so. The schematics in cells/*.spice and the bodies of the Verilog models in verilog/ are source files, written apart from the layout. `make lib` uses as many ngspice workers as the machine has cores; set `JOBS=2` to use fewer.
+
+## Characterisation
+
+char/char.tcl characterises every cell at tt_025C_1v80 and ss_100C_1v60 from build/extracted/CELL.spice, the netlist that `signoff extract` writes, with the models of libs.tech/combined. It writes one Liberty file for each corner, build/lib/burail__CORNER.lib. char/specify.tcl then writes build/verilog/CELL.v, the committed model with a specify block taken from the middle point of each table of the typical corner.
+
+| Item | Value |
+|---|---|
+| Delay and slew tables | 7 by 7, input transition 0.01 to 1.5 ns by output load |
+| Loads | burail_dnor_1 0.5 to 64 fF, burail_nsddl_mux2_1 0.5 to 32 fF |
+| Thresholds | 50% for delay, 20% to 80% for slew |
+| Input waveform | a straight ramp, 0% to 100% in the slew divided by 0.6 |
+| Time step | at most 10 ps |
+| max_capacitance | the load at which the slowest transition of the output at 1.5 ns input reaches 1.5 ns |
+| Energy | from the supply, less the load's CV2 where an output rises and the cell's mean leakage |
+| Leakage | every legal input state, at its operating point; where an output shows a held DNOR node, in evaluation as it stands after precharge |
+
+Each arc is simulated in every legal side state of its output's inputs at once, as copies of the cell in one transient, and the table takes the slowest. The other inputs of each copy are held as a valid dual-rail input holds them, each rail at the complement of its partner. The DIS arcs also get a timing group for the fastest side state, under its `when`, so STA can take the fastest for capture and hold. A deck walks each copy from discharge through the phases to the measured edge, as a cycle does, because the DNOR's inner node keeps the charge that the last cycle left, and that moves the delay by up to 10%. A phase in which an output moves lasts 2.5 ns, as at the datapath's 100 MHz, or longer where the load needs it to settle. One deck sweeps a whole table in one ngspice start: `alterparam` and `reset` for each load, and `alter` on the sources for each input slew. A measure that ngspice prints as failed, or that is missing or cannot be read, stops the run with the cell, arc and point.
+
+Note that an event that switches both outputs, such as PRE falling, draws its energy once from the supply, but each output's internal power carries all of it. A power tool that adds both outputs counts such an event twice.
+
+Each DNOR output is a stored node of a Liberty statetable, set while PRE is low, cleared by DIS or by PRE with its input, and held otherwise. The multiplexer's outputs are `state_function`s of the four nodes. The selects have no arc, because they may change only while the DNOR outputs are low, where both outputs are 1 whatever S.
 
 ## Tests
 
-`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
+`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser and the specify generator, and one of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, so run it after `make`. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
 
 ## Open items
 
