@@ -12,7 +12,6 @@ export TCLLIBPATH := $(CURDIR)/tcl
 BATCH := $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC)
 SOURCES := $(wildcard tcl/burail/*.tcl) tcl/build.tcl $(wildcard cells/*.tcl)
 
-CORNERS := tt_025C_1v80 ss_100C_1v60
 TYPICAL := tt_025C_1v80
 
 .PHONY: all cells extract lib views check test signoff clean
