@@ -14,9 +14,14 @@ SOURCES := $(wildcard tcl/burail/*.tcl) tcl/build.tcl $(wildcard cells/*.tcl)
 
 TYPICAL := tt_025C_1v80
 
-.PHONY: all cells extract lib views check test signoff clean
+FLOW_HOME ?= /opt/orfs/flow
+BLOCK_VIEWS := block/burail_block.v block/burail_block.sdc block/config.mk block/pdn.tcl \
+	block/post_pdn.tcl lef/burail_site.lef lef/burail_dnor_1.lef lef/burail_nsddl_mux2_1.lef \
+	lib/burail__$(TYPICAL).lib build/gds/burail_dnor_1.gds build/gds/burail_nsddl_mux2_1.gds
 
-all: cells extract lib
+.PHONY: all cells extract lib block views check test sim sta signoff clean
+
+all: cells extract lib block
 
 # Layout views of every cell
 cells: build/cells.stamp
@@ -48,6 +53,25 @@ build/verilog.stamp: build/lib.stamp char/specify.tcl $(wildcard verilog/*.v)
 	tclsh char/specify.tcl -lib build/lib/burail__$(TYPICAL).lib -verilog verilog -out build/verilog
 	@touch $@
 
+# The routed block: OpenROAD-flow-scripts on a copy of its inputs in build/block/inputs, with
+# its work folders and final views under build/block
+block: build/block.stamp
+
+build/block.stamp: build/cells.stamp $(filter block/%,$(BLOCK_VIEWS))
+	@for view in $(BLOCK_VIEWS); do \
+		[ -f $$view ] || { echo "make block: $$view is missing"; exit 1; }; done
+	@rm -rf build/block && mkdir -p build/block/inputs
+	@cp $(BLOCK_VIEWS) build/block/inputs/
+	@start=$$SECONDS; $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+		DESIGN_CONFIG=$(CURDIR)/build/block/inputs/config.mk \
+		BLOCK_INPUTS=$(CURDIR)/build/block/inputs WORK_HOME=$(CURDIR)/build/block \
+		NUM_CORES=$(JOBS) > build/block/flow.log 2>&1 \
+		|| { tail -n 30 build/block/flow.log; exit 1; }; \
+		echo "make block: routed in $$(( SECONDS - start )) s with $(JOBS) cores"
+	@for view in 6_final.odb 6_final.gds 6_final.v 6_final.spef 6_final.sdc; do \
+		cp build/block/results/sky130hd/burail_block/base/$$view build/block/ || exit 1; done
+	@touch $@
+
 # Copy built views over the committed ones, before a commit; CI never runs this
 views: lib
 	cp build/lef/*.lef lef/
@@ -58,12 +82,27 @@ views: lib
 check: all
 	@start=$$SECONDS; $(MAKE) --no-print-directory test || exit 1; \
 		echo "stage unit tests: $$(( SECONDS - start )) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory sim || exit 1; \
+		echo "stage block testbench: $$(( SECONDS - start )) s"
+	@start=$$SECONDS; $(MAKE) --no-print-directory sta || exit 1; \
+		echo "stage block timing bounds: $$(( SECONDS - start )) s"
 	@start=$$SECONDS; status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
 		echo "stage signoff run: $$(( SECONDS - start )) s"; exit $$status
 
 test:
 	tclsh tests/all.tcl
 	$(BATCH) tests/magic.tcl < /dev/null
+
+# The block's testbench on its RTL and on the routed netlist
+sim: block
+	tclsh block/sim.tcl -netlist block/burail_block.v -name rtl
+	tclsh block/sim.tcl -netlist build/block/6_final.v -name routed
+
+# Capture and launch bounds of the routed block at each corner; a negative slack is printed
+# as measured and listed in signoff/pending
+sta: block
+	tclsh block/sta.tcl -corner tt_025C_1v80
+	tclsh block/sta.tcl -corner ss_100C_1v60
 
 signoff:
 	$(SIGNOFF) run signoff/burail.toml -j $(JOBS)

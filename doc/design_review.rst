@@ -130,9 +130,9 @@ This table holds every finding made against the burail plan and design, with the
    * - C7
      - The PRE and DIS buses of burail_nsddl_mux2_1 take met1 on the hd tracks at 0.51 and 1.53 um of each row over most of the cell width, and the pull-up node takes met1 over the AOI's pfets. A router can then reach the li1 pins there only on the tracks at 0.85 and 1.19 um.
      - low
-     - Every signal pin other than PRE and DIS covers a crossing on the 0.85 or 1.19 um track, and the buses are part of the PRE and DIS pins in the LEF. Whether OpenROAD reaches every pin is only known once the block is routed.
-     - The routed block.
-     - no, pending as burail:routed
+     - Every signal pin other than PRE and DIS covers a crossing on the 0.85 or 1.19 um track, and the buses are part of the PRE and DIS pins in the LEF.
+     - The routed block, which OpenROAD routes with every pin reached, and signoff's routed check, which passes DRC and LVS on it.
+     - yes
    * - C8
      - The first characteriser started each arc from a DC operating point. There the DNOR's inner node between M2 and M3 sits where leakage leaves it, while in a cycle the discharge phase has emptied it. The A and PRE arcs of burail_dnor_1 came out up to 10% slow and their slews 13% fast at ss_100C_1v60, against signoff's re-simulation.
      - medium
@@ -169,3 +169,15 @@ This table holds every finding made against the burail plan and design, with the
      - The walk ends with cycles that set the pairs A and B to all four values in precharge at each select, so PRE and DIS meet every side state of both outputs.
      - The arcs check at both corners.
      - yes
+   * - C14
+     - pdngen makes followpins from every row, and gives a double-height burail_dbl row the rails of a single row, power at one edge and ground at the other. In the block, VGND at every second row boundary became VPWR and the grid check failed with cells' VGND unconnected.
+     - high
+     - block/pdn.tcl takes the burail_dbl rows out while pdngen runs, so the followpins come from the unithd rows, whose rails the double-height cells share, and block/post_pdn.tcl puts the rows back for placement.
+     - ``make block`` (the flow's final grid check) and signoff's routed check.
+     - yes
+   * - C15
+     - The output register samples the DNOR outputs on the same DIS rise that discharges them. In a simulation without delays the testbench passed by event order alone; with a clock buffer on DIS it failed every cycle.
+     - medium
+     - The testbench compiles with the cells' specify delays, and the STA script reports the capture bound, the hold check of this path with the DNOR's fastest DIS arc, at both corners.
+     - ``make sim`` on the RTL and the routed netlist, and ``make sta``, which gives a capture slack of -23.4 ps at tt_025C_1v80 and -26.5 ps at ss_100C_1v60 on the routed block. The clock tree brings DIS to the output registers 113 ps after it reaches the DNOR, and the flow's hold repair, which runs before routing, did not touch this path.
+     - testbench yes; the capture bound is not met, pending as miss:case:capture_fastest_state

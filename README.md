@@ -9,7 +9,7 @@ burail is a Tcl package for Magic 8.3 that paints SKY130 devices and builds doub
 
 ## Tools
 
-You need Magic 8.3, netgen, ngspice, KLayout, Icarus Verilog and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off tool that judges the library. It runs DRC, abutment, LVS, extraction, LEF, logic, the Liberty checks and their re-simulation in ngspice, the comparison of committed views with rebuilt ones, and the project's planted faults. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and such a library is not signed off.
+You need Magic 8.3, netgen, ngspice, KLayout, Icarus Verilog, Yosys, OpenROAD with OpenSTA, OpenROAD-flow-scripts under `FLOW_HOME` (default /opt/orfs/flow) and the sky130A PDK under `PDK_ROOT` (default /opt/pdk). The project also needs `signoff`, the sign-off tool that judges the library. It runs DRC, abutment, LVS, extraction, LEF, logic, the Liberty checks and their re-simulation in ngspice, the comparison of committed views with rebuilt ones, and the project's planted faults. Only a run that ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and such a library is not signed off.
 
 ## The package
 
@@ -141,8 +141,11 @@ Inside the cell, PRE and DIS of the two DNORs in each row are joined by met1 bus
 | `make cells` | Magic in batch builds every generator in cells/ at every drive it offers | build/mag, build/gds, build/lef |
 | `make extract` | `signoff extract` on every cell and the kit references | build/extracted |
 | `make lib` | the characteriser's ngspice runs on the extracted netlists, then the Verilog models with specify blocks | build/lib, build/verilog |
+| `make block` | OpenROAD-flow-scripts places and routes the block | build/block |
 | `make` | all of the above | |
-| `make check` | `make`, the unit tests, then `signoff run signoff/burail.toml` | build/signoff |
+| `make sim` | the block's testbench on its RTL and on the routed netlist | build/sim |
+| `make sta` | capture and launch slacks of the routed block at both corners | |
+| `make check` | `make`, the unit tests, the block's testbench and timing bounds, then `signoff run signoff/burail.toml` | build/signoff |
 | `make views` | copies build/lef, build/lib and build/verilog over lef/, lib/ and verilog/ before a commit | lef, lib, verilog |
 
 CI never runs `make views`, so the `[[rebuilt]]` checks compare a fresh build with what was committed. LEF, Liberty and the specify blocks of the Verilog models are generated and say so. The schematics in cells/*.spice and the bodies of the Verilog models in verilog/ are source files, written apart from the layout. `make lib` uses as many ngspice workers as the machine has cores; set `JOBS=2` to use fewer.
@@ -167,6 +170,31 @@ Each arc is simulated in every legal side state of its output's inputs at once, 
 Note that an event that switches both outputs, such as PRE falling, draws its energy once from the supply, but each output's internal power carries all of it. A power tool that adds both outputs counts such an event twice.
 
 Each DNOR output is a stored node of a Liberty statetable, set while PRE is low, cleared by DIS or by PRE with its input, and held otherwise. The multiplexer's outputs are `state_function`s of the four nodes. The selects have no arc, because they may change only while the DNOR outputs are low, where both outputs are 1 whatever S.
+
+## The routed block
+
+block/burail_block.v is a small NSDDL datapath that uses every cell of the library. Eight data bits and three select bits are held as static dual-rail pairs in registers clocked by DIS, a tree of seven burail_nsddl_mux2_1 selects one data bit, a burail_dnor_1 pair inverts it, and an output register pair captures the result on the next DIS rise. Until burail_drtspc_dff_1 and burail_phasegen_1 exist, each register is a pair of sky130_fd_sc_hd__dfxtp_1, and PRE and DIS come from a two-bit Johnson counter of kit cells on CLK with an active-low RESET_B.
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | four times the datapath rate, 400 MHz in the SDC |
+| RESET_B | input | holds the phase counter in precharge while low |
+| D[7:0] | input | data, loaded at a DIS rise |
+| S[2:0] | input | selects data bit number S, loaded with D |
+| Q_F, Q_T | output | the selected bit and its complement, one datapath cycle after D and S are loaded |
+
+`make block` copies the block's sources and the cells' LEF, Liberty and GDS into build/block/inputs and runs OpenROAD-flow-scripts on the sky130hd platform there, with ADDITIONAL_SITES = burail_dbl so that `initialize_floorplan -additional_sites` makes double-height rows over the unithd rows. The kit's tap cells stand in every row, and PRE and DIS are generated clocks for clock tree synthesis. The flow's seed is fixed (OR_SEED = 1). Note that pdngen gives a double-height row the rails of a single row, so block/pdn.tcl takes the burail_dbl rows out while the grid is made and block/post_pdn.tcl puts them back. `make block` stops with the file's name if a view is missing, and leaves 6_final.odb, .gds, .v, .spef and .sdc in build/block, which the routed check of `signoff` reads.
+
+block/burail_block_tb.v runs the datapath for 200 cycles from a fixed seed and checks each output pair against the selected bit. `make sim` runs it with block/sim.tcl on the RTL and on the routed netlist, and each run ends with a line "N passed, N failed". It compiles with the cells' specify delays, because the output register samples the DNOR outputs on the DIS rise that discharges them, which is the capture bound of the clocking plan.
+
+`make sta` runs block/sta.tcl, OpenSTA on the routed netlist with the flow's SPEF, at each corner. It prints two slacks in ps. The capture slack is the DIS arrival at the DNOR plus its fastest DIS arc and the wire, less the DIS arrival at each output register plus its hold time. The launch slack is the DIS arrival at each select register plus its least clock-to-Q and the wire, less the DIS arrival at each multiplexer it feeds plus the multiplexer's slowest DIS arc. A negative slack is printed as measured and stands in signoff/pending.
+
+| Corner | capture_slack_ps | launch_slack_ps |
+|---|---|---|
+| tt_025C_1v80 | -23.370 | 136.715 |
+| ss_100C_1v60 | -26.456 | 322.656 |
+
+These figures come from `make sta` on the block routed at the commit that added it. The SPEF is the flow's single extraction, used at both corners.
 
 ## Tests
 
