@@ -1,6 +1,7 @@
 # Block simulation in Icarus Verilog
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root block command.tcl]
 set usage "usage: tclsh block/sim.tcl -netlist FILE ?-name NAME? ?-cycles N?"
 
 proc fail {message} {
@@ -30,31 +31,6 @@ proc power_switch {file on} {
     puts $channel [expr {$on ? "`define USE_POWER_PINS" : "`undef USE_POWER_PINS"}]
     close $channel
     return [file join [pwd] $file]
-}
-
-# Run a command, echoing and logging its output as it comes; a non-zero exit is an error
-proc run {command log} {
-    if {[catch {open |[list {*}$command 2>@1] r} channel]} {
-        error "[lindex $command 0]: $channel"
-    }
-    set out [open $log w]
-    set lines {}
-    while {[gets $channel line] >= 0} {
-        puts $line
-        flush stdout
-        puts $out $line
-        lappend lines $line
-    }
-    close $out
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS { error "[lindex $command 0] exited with status [lindex $code 2]" }
-            CHILDKILLED { error "[lindex $command 0] was killed by [lindex $code 2]" }
-            default { error "[lindex $command 0]: $message" }
-        }
-    }
-    return $lines
 }
 
 # Read the options
@@ -140,7 +116,7 @@ foreach {key label} {kit "kit cells" cells "burail cells" block "the block"} {
 puts "sim: compiling [file tail $netlist] into [file join build sim $name]"
 puts "sim: power pins on [expr {[llength $powered] ? [join $powered {, }] : {no cell}}]"
 flush stdout
-if {[catch {run [list {*}$compile {*}$sources] compile.log} message]} {
+if {[catch {command::run [list {*}$compile {*}$sources] compile.log} message]} {
     fail "compile failed: $message"
 }
 
@@ -151,7 +127,7 @@ if {$cycles ne ""} {
 }
 puts "sim: running [join $simulate]"
 flush stdout
-if {[catch {run $simulate sim.log} lines]} {
+if {[catch {command::run $simulate sim.log} lines]} {
     fail "simulation failed: $lines"
 }
 

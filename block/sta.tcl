@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file normalize [info script]]
 source [file join $root block bounds.tcl]
+source [file join $root block command.tcl]
 set usage "usage: tclsh block/sta.tcl -corner CORNER ?-block FOLDER?"
 
 # Inside OpenSTA
@@ -279,30 +280,6 @@ proc fail {message} {
     exit 1
 }
 
-# Run OpenSTA on this file, echoing its own lines as they come and keeping every line
-proc run_sta {command} {
-    if {[catch {open |[list {*}$command 2>@1] r} channel]} {
-        fail "[lindex $command 0]: $channel"
-    }
-    set text ""
-    while {[gets $channel line] >= 0} {
-        append text $line \n
-        if {![regexp {^(capture|launch|end) } $line]} {
-            puts $line
-            flush stdout
-        }
-    }
-    if {[catch {close $channel} message options]} {
-        set code [dict get $options -errorcode]
-        switch -- [lindex $code 0] {
-            CHILDSTATUS { fail "OpenSTA exited with status [lindex $code 2]" }
-            CHILDKILLED { fail "OpenSTA was killed by [lindex $code 2]" }
-            default { fail "OpenSTA: $message" }
-        }
-    }
-    return $text
-}
-
 proc main {argv} {
     global root script usage env
 
@@ -348,7 +325,11 @@ proc main {argv} {
     set env(BURAIL_STA_SDC) [dict get $views sdc]
     puts "sta: OpenSTA on $block at $corner"
     flush stdout
-    set text [run_sta [list sta -no_init -no_splash -exit $script]]
+    # Print OpenSTA's own lines as they come, and keep the rows for the figures
+    if {[catch {command::run [list sta -no_init -no_splash -exit $script] "" {^(capture|launch|end) }} lines]} {
+        fail "OpenSTA: $lines"
+    }
+    set text [join $lines \n]\n
     if {[catch {bounds::parse $text} rows]} {
         fail $rows
     }
