@@ -329,13 +329,8 @@ proc char::leakage_states {cell} {
     set states {}
     foreach phase {{0 0} {1 0} {1 1}} {
         lassign $phase pre dis
-        for {set code 0} {$code < (1 << [llength $side])} {incr code} {
-            set levels [dict create PRE $pre DIS $dis]
-            set bit 0
-            foreach input $side {
-                dict set levels $input [expr {($code >> $bit) & 1}]
-                incr bit
-            }
+        foreach combination [char::combinations $side] {
+            set levels [dict merge [dict create PRE $pre DIS $dis] $combination]
             if {[char::value [dict get $description legal] $levels]} {
                 lappend states $levels
             }

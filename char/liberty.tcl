@@ -179,13 +179,7 @@ proc char::Statetable {description} {
     set any [lrepeat [llength $data] -]
     set none [lrepeat $count -]
     lappend rows "L - $any : $none : [lrepeat $count H]" "H H $any : $none : [lrepeat $count L]"
-    for {set code 0} {$code < (1 << [llength $data])} {incr code} {
-        set levels {}
-        set bit 0
-        foreach pin $data {
-            dict set levels $pin [expr {($code >> $bit) & 1}]
-            incr bit
-        }
+    foreach levels [char::combinations $data] {
         set inputs [lmap pin $data {expr {[dict get $levels $pin] ? "H" : "L"}}]
         set next [lmap {node pin} $nodes {expr {[dict get $levels $pin] ? "L" : "N"}}]
         lappend rows "H L $inputs : $none : $next"

@@ -27,6 +27,21 @@ proc char::cell {name} {
     return [dict get $cells $name]
 }
 
+# Every combination of levels on some pins, as dicts, with the first pin changing fastest
+proc char::combinations {pins} {
+    set result {}
+    for {set code 0} {$code < (1 << [llength $pins])} {incr code} {
+        set levels {}
+        set bit 0
+        foreach pin $pins {
+            dict set levels $pin [expr {($code >> $bit) & 1}]
+            incr bit
+        }
+        lappend result $levels
+    }
+    return $result
+}
+
 # Inputs that an output depends on, PRE and DIS aside
 proc char::cone {cell output} {
     set description [char::cell $cell]
@@ -107,20 +122,18 @@ proc char::states {cell scenario} {
     }]
     set before [expr {[dict get $scenario edge] eq "rise" ? 0 : 1}]
     set result {}
-    for {set code 0} {$code < (1 << [llength $side])} {incr code} {
+    foreach combination [char::combinations $side] {
         set inputs [dict get $scenario start]
         if {$pin ni {PRE DIS}} {
             dict set inputs $pin $before
         }
-        set index 0
-        foreach input $side {
-            dict set inputs $input [expr {($code >> $index) & 1}]
-            incr index
-        }
+        set inputs [dict merge $inputs $combination]
 
-        # Start, preamble and edge, each legal
+        # Start, preamble and edge, each legal, noting the preamble steps that move an output
         set nodes [char::settle $cell $inputs {}]
         if {![char::value $legal $inputs]} continue
+        set old [char::levels $cell $inputs $nodes]
+        set moves {}
         set ok 1
         foreach step [dict get $scenario preamble] {
             set inputs [dict merge $inputs $step]
@@ -129,9 +142,11 @@ proc char::states {cell scenario} {
                 break
             }
             set nodes [char::settle $cell $inputs $nodes]
+            set new [char::levels $cell $inputs $nodes]
+            lappend moves [expr {$new ne $old}]
+            set old $new
         }
         if {!$ok} continue
-        set old [char::levels $cell $inputs $nodes]
         dict set inputs $pin [expr {1 - $before}]
         if {![char::value $legal $inputs]} continue
         set nodes [char::settle $cell $inputs $nodes]
@@ -151,7 +166,7 @@ proc char::states {cell scenario} {
         foreach input $side {
             dict set values $input [dict get $inputs $input]
         }
-        lappend result [list side $values switching $switching]
+        lappend result [list side $values switching $switching moves $moves]
     }
     return $result
 }
@@ -239,24 +254,7 @@ proc char::copies {cell scenario} {
 proc char::moving {cell scenario} {
     set result [lrepeat [llength [dict get $scenario preamble]] 0]
     foreach copy [char::copies $cell $scenario] {
-        set inputs [dict merge [dict get $scenario start] [dict get $copy side]]
-        set pin [dict get $scenario pin]
-        if {$pin ni {PRE DIS}} {
-            dict set inputs $pin [expr {[dict get $scenario edge] eq "rise" ? 0 : 1}]
-        }
-        set nodes [char::settle $cell $inputs {}]
-        set old [char::levels $cell $inputs $nodes]
-        set index 0
-        foreach change [dict get $scenario preamble] {
-            set inputs [dict merge $inputs $change]
-            set nodes [char::settle $cell $inputs $nodes]
-            set new [char::levels $cell $inputs $nodes]
-            if {$new ne $old} {
-                lset result $index 1
-            }
-            set old $new
-            incr index
-        }
+        set result [lmap any $result moves [dict get $copy moves] {expr {$any || $moves}}]
     }
     return $result
 }
