@@ -57,7 +57,7 @@ build/verilog.stamp: build/lib.stamp char/specify.tcl $(wildcard verilog/*.v)
 # its work folders and final views under build/block
 block: build/block.stamp
 
-build/block.stamp: build/cells.stamp $(filter block/%,$(BLOCK_VIEWS))
+build/block.stamp: build/cells.stamp $(wildcard $(filter-out build/%,$(BLOCK_VIEWS)))
 	@for view in $(BLOCK_VIEWS); do \
 		[ -f $$view ] || { echo "make block: $$view is missing"; exit 1; }; done
 	@rm -rf build/block && mkdir -p build/block/inputs
