@@ -59,14 +59,14 @@ This table holds every finding made against the burail plan and design, with the
      - The evaluation-phase NSD cannot see a realistic extra met1 on Y_F, because the AOI22's internal nodes already spread it more than the fault moves it.
      - medium
      - The fault is caught by the rail imbalance, the mean evaluation energy of cycles where Y_F rises less that of cycles where Y_T rises, over VDD squared, bounded at 0.15 fF.
-     - The fault false_output_extra_met1 with fails = "spec:rail_imbalance".
-     - no, the mux and the NSD bench are not built
+     - The fault false_output_extra_met1 with fails = "spec:rail_imbalance". Its 2.0 um met1 line adds 0.368 fF to Y_F, and ``signoff sim signoff/burail.toml nsd --samples 0`` with it read +0.344 fF at tt_025C_1v80 and +0.343 fF at ss_100C_1v60, against -0.015 fF without it.
+     - yes
    * - A9
      - The mux2i_1 NSD moves with the input edge time alone, and some of its cycle energies are negative.
      - low
      - Inputs change at a fixed time tied to the register's clock-to-Q, negative energies are reported as measured, and the paper's ratio is a stretch row.
-     - The NSD bench's printed cycle energies and the stretch row nsd_ratio_paper.
-     - no, the NSD bench is not written
+     - The NSD bench's printed cycle energies and the stretch row nsd_ratio_paper. In ``signoff sim signoff/burail.toml nsd --samples 0`` the least mux2i_1 cycle energy was -2.81 fJ at tt_025C_1v80, and the ratio 0.0126 met the stretch row.
+     - yes
    * - B1
      - A held 0 on a TSPC output pulses high on a CLK rise, because the precharged internal node is still high when the output stage turns on. In burail_phasegen_1 this puts false pulses on DIS at the steps 10 to 00 and 00 to 01, so registers can capture a discharged pair and DNOR nodes that must hold 1 can be cleared. The settled levels stay right, so logic passes.
      - high
@@ -181,3 +181,21 @@ This table holds every finding made against the burail plan and design, with the
      - The testbench compiles with the cells' specify delays, and the STA script reports the capture bound, the hold check of this path with the DNOR's fastest DIS arc, at both corners.
      - ``make sim`` on the RTL and the routed netlist, and ``make sta``, which gives a capture slack of -23.4 ps at tt_025C_1v80 and -26.5 ps at ss_100C_1v60 on the routed block. The clock tree brings DIS to the output registers 113 ps after it reaches the DNOR, and the flow's hold repair, which runs before routing, did not touch this path.
      - testbench yes; the capture bound is not met, pending as miss:case:capture_fastest_state
+   * - C16
+     - The paper's text relates delta to Eav, but its Table II does not: with Eav the standard cell's delta would be -230 % where the paper prints -100.05 %. Figures computed from the text could not be set beside the paper's.
+     - low
+     - delta is (Emax - Emin) over the extreme of larger magnitude, which gives both columns of Table II to their rounding. doc/nsd.rst says so.
+     - nsd-paper-table2 in tests/nsd.test prints a delta of 100.05 % and 3.28 % against the paper's 100.05 % and 3.29 %, with the paper's sign turned.
+     - yes
+   * - C17
+     - In the first NSD deck a control-language vector named ``time`` replaced the transient's scale, so every output level was read at the first time point. The energies were right and the figures looked plausible.
+     - medium
+     - The vector is renamed. The post script checks each cycle's output levels against the state of that cycle and fails the run on any that disagree, which is how this was found.
+     - nsd-levels-wrong and nsd-levels-just-right in tests/nsd.test, and every run of the nsd bench.
+     - yes
+   * - C18
+     - The NSD of the NSDDL mux is a difference of about 1 fJ in 78 fJ, so it depends on the time step. At 100 ps the ratio read 0.0147 and the rail imbalance -0.049 fF, against 0.0124 and -0.013 fF at 10 ps.
+     - low
+     - The bench uses a 20 ps maximum step, within 1.3 % of the 10 ps ratio, at 20 s a run on one core against 36 s, so that 32 runs fit the CI budget.
+     - Four runs of the bench at tt_025C_1v80 at 10, 20, 50 and 100 ps, given in doc/nsd.rst.
+     - yes

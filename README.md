@@ -145,7 +145,7 @@ Inside the cell, PRE and DIS of the two DNORs in each row are joined by met1 bus
 | `make` | all of the above | |
 | `make sim` | the block's testbench on its RTL and on the routed netlist | build/sim |
 | `make sta` | capture and launch slacks of the routed block at both corners | |
-| `make check` | `make`, the unit tests, the block's testbench and timing bounds, then `signoff run signoff/burail.toml` | build/signoff |
+| `make check` | `make`, the unit tests, the block's testbench and timing bounds, then `signoff run signoff/burail.toml`, which also runs the NSD bench | build/signoff |
 | `make views` | copies build/lef, build/lib and build/verilog over lef/, lib/ and verilog/ before a commit | lef, lib, verilog |
 
 CI never runs `make views`, so the `[[rebuilt]]` checks compare a fresh build with what was committed. LEF, Liberty and the specify blocks of the Verilog models are generated and say so. The schematics in cells/*.spice and the bodies of the Verilog models in verilog/ are source files, written apart from the layout. `make lib` uses as many ngspice workers as the machine has cores; set `JOBS=2` to use fewer.
@@ -196,9 +196,23 @@ block/burail_block_tb.v runs the datapath for 200 cycles from a fixed seed and c
 
 These figures come from `make sta` on the block routed at the commit that added it. The SPEF is the flow's single extraction, used at both corners.
 
+## The side-channel study
+
+The study sets the extracted burail_nsddl_mux2_1 beside the extracted sky130_fd_sc_hd__mux2i_1 in one ngspice session for each corner. The inputs visit all 64 ordered pairs of (A, B, S) states, one 10 ns cycle each, and benches/nsd.tcl prints the energy of every cycle and, for each cell, Emax, Emin, Eav, delta, sigma and NSD as the paper defines them. `signoff run` holds the ratio of the two NSDs below 1 at both corners and in 30 mismatch samples, and the rail imbalance of the NSDDL mux within 0.15 fF. doc/nsd.rst describes the method and gives the results.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| NSD of burail_nsddl_mux2_1 | 1.41 % | 1.31 % |
+| NSD of sky130_fd_sc_hd__mux2i_1 | 112.1 % | 109.9 % |
+| nsd_ratio | 0.0126 | 0.0119 |
+| Mean cycle energy, NSDDL mux and mux2i_1 | 78.1 fJ and 9.2 fJ | 62.1 fJ and 7.5 fJ |
+| rail_imbalance_ff | -0.0148 | -0.0146 |
+
+These figures come from `signoff sim signoff/burail.toml nsd --samples 0` on the cells of the commit that added the study. Over 30 mismatch samples at tt_025C_1v80 the ratio ran from 0.0119 to 0.0133.
+
 ## Tests
 
-`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser and the specify generator, and one of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, so run it after `make`. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
+`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser, the specify generator and the NSD analysis. One of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, and another runs a copy of the NSD bench with known capacitors, so run it after `make`. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
 
 ## Open items
 
