@@ -177,10 +177,10 @@ Checks of the measurement
 
 The unit tests in tests/nsd.test check the analysis against known answers:
 
-- The six statistics of four energies in tests/cases/nsd_statistics.csv, worked out by hand in that file.
-- The statistics of the ten 0.35 um energies of the paper's Table II, printed beside the paper's values. These are compared by eye and are not pass marks. Eav, sigma and NSD agree to the paper's rounding, for example an NSD of 70.96 % against 71.00 % and 1.202 % against 1.19 %.
+- The six statistics of four energies in tests/cases/nsd_statistics.csv, computed from the definitions with each step written in that file.
+- The statistics of the ten 0.35 um energies of the paper's Table II, printed beside the paper's values. They are printed for comparison and are not pass marks. Eav, sigma and NSD agree within about 1 %, for example an NSD of 70.96 % against 71.00 % and 1.202 % against 1.19 %.
 - A copy of the bench at tt_025C_1v80 with a 100 fF capacitor charged once in cycle 10 from a supply of its own reads 323.5 fJ in that cycle against C VDD squared of 324.0 fJ. The same copy with 1 fF more on Y_F reads a rail imbalance of +0.991 fF.
-- A missing, empty or garbled energies file, a missing cycle or energy line, and an output at the wrong level each fail with the cell and cycle they concern.
+- A missing, empty or garbled energies file, a missing cycle or energy line, and an output at the wrong level each fail. Where the fault lies in one cycle, the message names the cell and the cycle.
 
 The maximum time step was chosen from four runs of the bench at tt_025C_1v80 on one core. The NSD ratio was 0.01243, 0.01259, 0.01322 and 0.01468 at 10, 20, 50 and 100 ps, and the rail imbalance -0.013, -0.015, -0.019 and -0.049 fF. One run took 36 s at 10 ps and 20 s at 20 ps, so the bench uses 20 ps, within 1.3 % of the 10 ps ratio.
 

@@ -196,7 +196,7 @@ test nsd-levels-just-right {an output just on the right side of half the supply 
         "level nsddl 9 y_t [expr {$y ? 0.91 : 0.89}]"]]]]
 } -result {}
 
-# Rail imbalance by hand: 2 fJ more in every evaluation where one rail rises, at 1.8 V
+# Rail imbalance of a known case: 2 fJ more in every evaluation where one rail rises, at 1.8 V
 foreach {rail sign} {f 1 t -1} {
     test nsd-imbalance-$rail "2 fJ more where Y_[string toupper $rail] rises reads [expr {$sign > 0 ? "+" : "-"}]0.617 fF" -body {
         set changes {}
