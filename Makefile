@@ -98,8 +98,8 @@ sim: block
 	tclsh block/sim.tcl -netlist block/burail_block.v -name rtl
 	tclsh block/sim.tcl -netlist build/block/6_final.v -name routed
 
-# Capture and launch bounds of the routed block at each corner; a negative slack is printed
-# as measured and listed in signoff/pending
+# Capture, launch and evaluation bounds of the routed block at each corner, which signoff
+# also runs as the bench sta; a negative slack is printed as measured
 sta: block
 	tclsh block/sta.tcl -corner tt_025C_1v80
 	tclsh block/sta.tcl -corner ss_100C_1v60

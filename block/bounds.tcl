@@ -1,8 +1,9 @@
-# Capture and launch bound arithmetic
+# Timing bound arithmetic
 
 namespace eval bounds {
-    variable capture_fields {dis_at_dnor dnor_delay wire dis_at_register hold}
+    variable capture_fields {dis_at_dnor dnor_delay path dis_at_register hold}
     variable launch_fields {dis_at_register clock_to_q wire dis_at_mux mux_delay}
+    variable evaluation_fields {period pre_latency path dis_latency setup}
 }
 
 # Check one figure
@@ -40,12 +41,42 @@ proc bounds::least {values} {
     return $least
 }
 
+# Take the greatest of a list of numbers
+proc bounds::greatest {values} {
+    if {[llength $values] == 0} {
+        error "no values to take the greatest of"
+    }
+    set greatest [Number "value 1" [lindex $values 0]]
+    set index 1
+    foreach value [lrange $values 1 end] {
+        incr index
+        if {[Number "value $index" $value] > $greatest} {
+            set greatest $value
+        }
+    }
+    return $greatest
+}
+
+# Take the earliest of a list of times that comes after a given time
+proc bounds::following {times after} {
+    set later {}
+    foreach time $times {
+        if {[Number "time" $time] > [Number "time" $after]} {
+            lappend later $time
+        }
+    }
+    if {[llength $later] == 0} {
+        error "no time in {$times} comes after $after"
+    }
+    return [least $later]
+}
+
 # Work out one capture row's slack, the DNOR discharge at D against the register's hold
 proc bounds::capture_slack {row} {
     variable capture_fields
     lassign [Figures "capture row" $capture_fields $row] \
-        dis_at_dnor dnor_delay wire dis_at_register hold
-    return [expr {($dis_at_dnor + $dnor_delay + $wire) - ($dis_at_register + $hold)}]
+        dis_at_dnor dnor_delay path dis_at_register hold
+    return [expr {($dis_at_dnor + $dnor_delay + $path) - ($dis_at_register + $hold)}]
 }
 
 # Work out one launch row's slack, the select at S against the DNOR nodes low in the multiplexer
@@ -54,6 +85,15 @@ proc bounds::launch_slack {row} {
     lassign [Figures "launch row" $launch_fields $row] \
         dis_at_register clock_to_q wire dis_at_mux mux_delay
     return [expr {($dis_at_register + $clock_to_q + $wire) - ($dis_at_mux + $mux_delay)}]
+}
+
+# Work out one evaluation row's slack, the CLK period from the PRE rise to the capturing DIS
+# rise against the path from PRE, the register's setup and the PRE-to-DIS skew
+proc bounds::evaluation_slack {row} {
+    variable evaluation_fields
+    lassign [Figures "evaluation row" $evaluation_fields $row] \
+        period pre_latency path dis_latency setup
+    return [expr {($period + $dis_latency) - ($pre_latency + $path + $setup)}]
 }
 
 # Take the least slack over the rows of each bound
@@ -71,13 +111,22 @@ proc bounds::launch {rows} {
     return [least [lmap row $rows {launch_slack $row}]]
 }
 
-# Read the OpenSTA report into a dict of capture {register figures} and launch
-# {register pin figures} rows. The end line carries the row counts, so that a report cut
-# short or a row lost on the way fails here rather than giving a bound over fewer paths.
+proc bounds::evaluation {rows} {
+    if {[llength $rows] == 0} {
+        error "no evaluation rows"
+    }
+    return [least [lmap row $rows {evaluation_slack $row}]]
+}
+
+# Read the OpenSTA report into a dict of capture {register figures}, launch
+# {register pin figures} and evaluation {register start figures} rows. The end line carries
+# the row counts, so that a report cut short or a row lost on the way fails here rather than
+# giving a bound over fewer paths.
 proc bounds::parse {text} {
     variable capture_fields
     variable launch_fields
-    set found [dict create capture {} launch {}]
+    variable evaluation_fields
+    set found [dict create capture {} launch {} evaluation {}]
     set end ""
     set number 0
     foreach line [split $text \n] {
@@ -97,15 +146,22 @@ proc bounds::parse {text} {
                 Figures "launch line $number ($register to $pin)" $launch_fields $figures
                 dict lappend found launch [list $register $pin $figures]
             }
+            evaluation {
+                lassign $words - register start
+                set figures [lrange $words 3 end]
+                Figures "evaluation line $number ($register from $start)" $evaluation_fields $figures
+                dict lappend found evaluation [list $register $start $figures]
+            }
             end {
                 if {$end ne ""} {
                     error "the OpenSTA report has a second end line at line $number"
                 }
                 set line [string trim $line]
-                if {![regexp {^end capture ([0-9]+) launch ([0-9]+)$} $line -> captures launches]} {
+                set pattern {^end capture ([0-9]+) launch ([0-9]+) evaluation ([0-9]+)$}
+                if {![regexp $pattern $line -> captures launches evaluations]} {
                     error "garbled end line $number: \"$line\""
                 }
-                set end [list $captures $launches]
+                set end [list $captures $launches $evaluations]
             }
         }
     }
@@ -114,7 +170,7 @@ proc bounds::parse {text} {
     if {$end eq ""} {
         error "the OpenSTA report has no end line, so it stopped early"
     }
-    foreach kind {capture launch} count $end {
+    foreach kind {capture launch evaluation} count $end {
         set seen [llength [dict get $found $kind]]
         if {$seen == 0} {
             error "the OpenSTA report has no $kind lines"

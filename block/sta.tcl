@@ -1,10 +1,14 @@
-# Capture and launch bounds of the routed block
+# Timing bounds of the routed block
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set script [file normalize [info script]]
 source [file join $root block bounds.tcl]
 source [file join $root block command.tcl]
-set usage "usage: tclsh block/sta.tcl -corner CORNER ?-block FOLDER?"
+source [file join $root block netlist.tcl]
+set usage "usage: tclsh block/sta.tcl ?-corner CORNER? ?-block FOLDER? ?-extracted FOLDER?"
+
+# Datapath register cell and pins
+set register [dict create cell sky130_fd_sc_hd__dfxtp_1 clock CLK data {D} outputs {Q}]
 
 # Inside OpenSTA
 
@@ -23,17 +27,31 @@ proc ps {value} {
     return [format %.3f [expr {$value * $scale}]]
 }
 
-# Find the early rising DIS arrival at a pin, in ps
-proc dis_arrival {pin} {
-    set clocks [lmap clock [get_property $pin clocks] {get_property $clock name}]
-    if {$clocks ne "dis"} {
-        error "[get_full_name $pin] is reached by clocks {$clocks}, not by dis alone"
+# Find the rising arrival of one clock at a pin, in ps, from the min or max analysis
+proc clock_arrival {pin clock min_max} {
+    set clocks [lmap found [get_property $pin clocks] {get_property $found name}]
+    if {$clocks ne $clock} {
+        error "[get_full_name $pin] is reached by clocks {$clocks}, not by $clock alone"
     }
-    set path [sta::vertex_worst_arrival_path_rf [lindex [$pin vertices] 0] rise min]
+    set path [sta::vertex_worst_arrival_path_rf [lindex [$pin vertices] 0] rise $min_max]
     if {$path eq "NULL"} {
-        error "no rising DIS arrival at [get_full_name $pin]"
+        error "no rising [string toupper $clock] arrival at [get_full_name $pin]"
     }
     return [format %.3f [expr {[$path arrival] * 1e12}]]
+}
+
+# Find the early rising DIS arrival at a pin, in ps
+proc dis_arrival {pin} {
+    return [clock_arrival $pin dis min]
+}
+
+# List a clock's rising edges in the first period, in ps
+proc rises {clock} {
+    set rises {}
+    foreach {rise fall} [[get_clocks $clock] waveform] {
+        lappend rises [format %.3f [expr {$rise * 1e12}]]
+    }
+    return $rises
 }
 
 # Find an instance's pin by its Liberty name
@@ -132,6 +150,222 @@ proc checked_cell {name cell} {
     return $found
 }
 
+# Check whether a pin is one of the register's pins of a kind (data or outputs)
+proc register_pin {pin kind} {
+    global register
+    set instance [$pin instance]
+    if {[get_property $instance ref_name] ne [dict get $register cell]} {
+        return 0
+    }
+    return [expr {[get_property $pin lib_pin_name] in [dict get $register $kind]}]
+}
+
+# Find the one timing check of a role (setup or hold) at a register's data pin, from its clock
+proc register_check {pin role} {
+    global register
+    set checks [edges_into $pin $role]
+    if {[llength $checks] != 1} {
+        error "[get_full_name $pin] has [llength $checks] $role checks, not one"
+    }
+    set check [lindex $checks 0]
+    if {[get_property [$check from_pin] lib_pin_name] ne [dict get $register clock]} {
+        error "the $role check at [get_full_name $pin] is not from the register's clock pin"
+    }
+    return $check
+}
+
+# Check whether an instance is a precharged cell, one with PRE and DIS pins
+proc dynamic {instance} {
+    set names [lmap pin [get_pins -of_objects $instance] {get_property $pin lib_pin_name}]
+    return [expr {"PRE" in $names && "DIS" in $names}]
+}
+
+# Find the one pin that drives a pin's net
+proc driver {pin} {
+    set drivers [net_pins $pin output]
+    if {[llength $drivers] != 1} {
+        error "[get_full_name $pin] has [llength $drivers] driving pins, not one"
+    }
+    return [lindex $drivers 0]
+}
+
+# Find the cell output behind a pin, looking back through cells of one input and one output
+# such as buffers, or nothing for a pin that a port drives
+proc origin {pin} {
+    set drivers [net_pins $pin output]
+    if {[llength $drivers] == 0} {
+        return ""
+    }
+    set source [driver $pin]
+    set instance [$source instance]
+    set inputs [arc_inputs $source]
+    set outputs [get_pins -of_objects $instance -filter "direction == output"]
+    if {[dynamic $instance] || [register_pin $source outputs] || [llength $inputs] != 1
+            || [llength $outputs] != 1} {
+        return $source
+    }
+    return [origin [lindex $inputs 0]]
+}
+
+# Find the one output of a cell that is not a register or a precharged cell, such as a buffer
+proc buffer_output {instance} {
+    global register
+    set name [get_full_name $instance]
+    if {[get_property $instance ref_name] eq [dict get $register cell] || [dynamic $instance]} {
+        error "$name is a register or a precharged cell, not a buffer"
+    }
+    set outputs [get_pins -of_objects $instance -filter "direction == output"]
+    if {[llength $outputs] != 1} {
+        error "$name has [llength $outputs] outputs, not one"
+    }
+    return [lindex $outputs 0]
+}
+
+# List the input pins with combinational arcs to an output, in name order
+proc arc_inputs {output} {
+    set inputs [dict create]
+    foreach edge [edges_into $output combinational] {
+        dict set inputs [get_full_name [$edge from_pin]] [$edge from_pin]
+    }
+    return [lmap name [lsort [dict keys $inputs]] {dict get $inputs $name}]
+}
+
+# Read the slowest delay in ps over the timing groups between two pins, for one input and
+# one output transition, as a group without a when condition would give it
+proc slowest {from to from_change to_change} {
+    set delays {}
+    foreach edge [edges $from $to combinational] {
+        if {$to_change in [transitions $edge $from_change]} {
+            lappend delays [arc_delay $edge $from_change $to_change max]
+        }
+    }
+    if {[llength $delays] == 0} {
+        error "no $from_change to $to_change arc from [get_full_name $from] to [get_full_name $to]"
+    }
+    return [bounds::greatest $delays]
+}
+
+# List the register data pins that an output reaches through wires and buffers, each with
+# the delay to it and the transition there. A cell with no output, such as an antenna
+# diode, is passed over.
+proc reach {output change min_max} {
+    set found {}
+    foreach load [net_pins $output input] {
+        set wire [arc_delay [edge $output $load wire] $change $change $min_max]
+        if {[register_pin $load data]} {
+            lappend found [list $load $wire $change]
+            continue
+        }
+        set instance [$load instance]
+        if {[llength [get_pins -of_objects $instance -filter "direction == output"]] == 0} {
+            continue
+        }
+        set next [buffer_output $instance]
+        set cell_edge [edge $load $next combinational]
+        set changes [transitions $cell_edge $change]
+        if {[llength $changes] != 1} {
+            error "[get_full_name $cell_edge] does not have one arc from a $change at its input"
+        }
+        set next_change [lindex $changes 0]
+        set delay [arc_delay $cell_edge $change $next_change $min_max]
+        foreach item [reach $next $next_change $min_max] {
+            lassign $item pin rest to
+            lappend found [list $pin [format %.3f [expr {$wire + $delay + $rest}]] $to]
+        }
+    }
+    return $found
+}
+
+# Find the transition of a precharged cell's output in evaluation, the one a PRE rise gives
+proc evaluation_change {output} {
+    set pre [pin_of [$output instance] PRE]
+    set changes {}
+    foreach edge [edges $pre $output combinational] {
+        lappend changes {*}[transitions $edge rise]
+    }
+    set changes [lsort -unique $changes]
+    if {[llength $changes] != 1} {
+        error "a PRE rise gives {$changes} at [get_full_name $output], not one transition"
+    }
+    return [lindex $changes 0]
+}
+
+# Find the one input transition whose arcs to an output give a transition there
+proc input_change {input output change} {
+    set found {}
+    foreach edge [edges $input $output combinational] {
+        foreach arc [$edge timing_arcs] {
+            if {[$arc to_edge_name] eq $change} {
+                lappend found [$arc from_edge_name]
+            }
+        }
+    }
+    set found [lsort -unique $found]
+    if {[llength $found] != 1} {
+        set between "[get_full_name $input] to [get_full_name $output]"
+        error "{$found} from $between give a $change, not one input transition"
+    }
+    return [lindex $found 0]
+}
+
+# List the evaluation paths into an input pin as {start delay through}: start is the PRE pin
+# of a first-level cell, delay runs from it to the input, and through lists the pins passed
+proc evaluation_paths {pin change} {
+    set source [driver $pin]
+    set wire [arc_delay [edge $source $pin wire] $change $change max]
+    set instance [$source instance]
+    set paths {}
+
+    # Follow a buffer back to its input
+    if {![dynamic $instance]} {
+        if {[buffer_output $instance] ne $source} {
+            error "[get_full_name $source] is not the output of a buffer"
+        }
+        set inputs [arc_inputs $source]
+        if {[llength $inputs] != 1} {
+            error "[get_full_name $instance] has [llength $inputs] inputs with arcs, not one"
+        }
+        set input [lindex $inputs 0]
+        set input_change [input_change $input $source $change]
+        set delay [slowest $input $source $input_change $change]
+        foreach path [evaluation_paths $input $input_change] {
+            lassign $path start before through
+            lappend paths [list $start [expr {$before + $delay + $wire}] [list {*}$through $pin]]
+        }
+        return $paths
+    }
+
+    # Follow each data input that a precharged cell drives
+    if {[evaluation_change $source] ne $change} {
+        error "[get_full_name $source] gives a $change at [get_full_name $pin], not its evaluation"
+    }
+    set inputs [arc_inputs $source]
+    foreach input $inputs {
+        if {[get_property $input lib_pin_name] in {PRE DIS}} {
+            continue
+        }
+        set feed [origin $input]
+        if {$feed eq "" || ![dynamic [$feed instance]]} {
+            continue
+        }
+        set input_change [input_change $input $source $change]
+        set delay [slowest $input $source $input_change $change]
+        foreach path [evaluation_paths $input $input_change] {
+            lassign $path start before through
+            lappend paths [list $start [expr {$before + $delay + $wire}] [list {*}$through $pin]]
+        }
+    }
+
+    # Start at PRE where no data input is evaluated upstream, since static inputs have
+    # settled before PRE rises
+    if {[llength $paths] == 0} {
+        set pre [pin_of $instance PRE]
+        set delay [slowest $pre $source rise $change]
+        lappend paths [list $pre [expr {$delay + $wire}] [list $pin]]
+    }
+    return $paths
+}
+
 # Fail on a driven net the SPEF leaves out, as a SPEF from an earlier route would. OpenSTA
 # times such a net with no wire and gives no warning.
 proc check_parasitics {spef} {
@@ -197,26 +431,18 @@ proc measure {} {
         set dnor_delay [arc_delay $fast rise $change min]
         set output_name [get_property $output lib_pin_name]
         puts "sta: u_dnor DIS to $output_name under [$fast cond], $dnor_delay ps"
-        set registers 0
-        foreach load [net_pins $output input] {
-            set holds [edges_into $load hold]
-            if {[llength $holds] == 0} {
-                continue
-            }
-            if {[llength $holds] != 1} {
-                error "[get_full_name $load] has [llength $holds] hold checks, not one"
-            }
-            set hold_edge [lindex $holds 0]
-            set wire [arc_delay [edge $output $load wire] $change $change min]
-            set hold [arc_delay $hold_edge rise $change min]
-            set dis_at_register [dis_arrival [$hold_edge from_pin]]
-            set register [get_full_name [$load instance]]
-            puts "capture $register $dis_at_dnor $dnor_delay $wire $dis_at_register $hold"
-            incr registers
-            incr captures
+        set loads [reach $output $change min]
+        if {[llength $loads] == 0} {
+            error "[get_full_name $output] reaches no register input"
         }
-        if {$registers == 0} {
-            error "[get_full_name $output] drives no register input directly"
+        foreach load $loads {
+            lassign $load pin path pin_change
+            set hold_edge [register_check $pin hold]
+            set hold [arc_delay $hold_edge rise $pin_change min]
+            set dis_at_register [dis_arrival [$hold_edge from_pin]]
+            set name [get_full_name $pin]
+            puts "capture $name $dis_at_dnor $dnor_delay $path $dis_at_register $hold"
+            incr captures
         }
     }
 
@@ -251,7 +477,7 @@ proc measure {} {
             }
             set q [lindex $drivers 0]
             set launch_edges [edges_into $q "Reg Clk to Q"]
-            if {[llength $launch_edges] != 1} {
+            if {![register_pin $q outputs] || [llength $launch_edges] != 1} {
                 error "$name/$select is driven by [get_full_name $q], not straight from a register"
             }
             set launch_edge [lindex $launch_edges 0]
@@ -270,7 +496,43 @@ proc measure {} {
             incr launches
         }
     }
-    puts "end capture $captures launch $launches"
+    # Measure each evaluation path from PRE to an output register, against the DIS rise one
+    # CLK period after the PRE rise
+    set masters [get_clocks -quiet -filter "is_generated == 0" *]
+    if {[llength $masters] != 1 || [llength [get_clocks -quiet pre]] != 1} {
+        error "[file tail $sdc] does not define one master clock and a clock pre"
+    }
+    set period [format %.3f [expr {[[lindex $masters 0] period] * 1e12}]]
+    set pre_rise [lindex [rises pre] 0]
+    set capture_rise [bounds::following [rises dis] $pre_rise]
+    if {abs($capture_rise - $pre_rise - $period) > 0.01} {
+        error "DIS does not rise one CLK period ($period ps) after PRE rises at $pre_rise ps"
+    }
+    puts "sta: PRE rises at $pre_rise ps and DIS captures at $capture_rise ps"
+    set evaluations 0
+    foreach output [get_pins -of_objects $dnor -filter "direction == output"] {
+        foreach load [reach $output [evaluation_change $output] max] {
+            lassign $load pin - pin_change
+            set setup_edge [register_check $pin setup]
+            set setup [arc_delay $setup_edge rise $pin_change max]
+            set dis_latency [format %.3f [expr {[dis_arrival [$setup_edge from_pin]] - $capture_rise}]]
+            set name [get_full_name $pin]
+            foreach path [evaluation_paths $pin $pin_change] {
+                lassign $path start delay through
+                set pre_latency [format %.3f [expr {[clock_arrival $start pre max] - $pre_rise}]]
+                set start [get_full_name $start]
+                set through [lmap pin $through {get_full_name $pin}]
+                puts "sta: $name from $start through [join $through {, }]"
+                puts [format "evaluation %s %s %s %s %.3f %s %s" $name $start $period \
+                    $pre_latency $delay $dis_latency $setup]
+                incr evaluations
+            }
+        }
+    }
+    if {$evaluations == 0} {
+        error "no evaluation path reaches an output register"
+    }
+    puts "end capture $captures launch $launches evaluation $evaluations"
 }
 
 # In tclsh
@@ -289,15 +551,20 @@ proc main {argv} {
     }
     set corner ""
     set block [file join $root build block]
+    set extracted [file join $root build extracted]
     foreach {option value} $argv {
         switch -- $option {
             -corner { set corner $value }
             -block { set block [file normalize $value] }
+            -extracted { set extracted [file normalize $value] }
             default { fail "unknown option \"$option\"\n$usage" }
         }
     }
+    if {$corner eq "" && [info exists env(SIGNOFF_CORNER)]} {
+        set corner $env(SIGNOFF_CORNER)
+    }
     if {$corner eq ""} {
-        fail "-corner is required\n$usage"
+        fail "-corner is required, or SIGNOFF_CORNER in the environment\n$usage"
     }
 
     # Check the views
@@ -318,6 +585,20 @@ proc main {argv} {
         fail "sta is not on PATH"
     }
 
+    # Under signoff, hold the cell's fresh extraction to the netlist that make lib
+    # characterised, because the figures come from that Liberty and not from a simulation
+    if {[info exists env(SIGNOFF_NETLIST)]} {
+        if {[catch {
+            set channel [open $env(SIGNOFF_NETLIST)]
+            set text [read $channel]
+            close $channel
+            netlist::same $text $extracted
+        } names]} {
+            fail "signoff's netlist: $names"
+        }
+        puts "sta: [join $names {, }] from signoff is the netlist in $extracted"
+    }
+
     # Run OpenSTA and read its rows
     set env(BURAIL_STA_LIBERTY) $libs
     set env(BURAIL_STA_NETLIST) [dict get $views netlist]
@@ -326,7 +607,7 @@ proc main {argv} {
     puts "sta: OpenSTA on $block at $corner"
     flush stdout
     # Print OpenSTA's own lines as they come, and keep the rows for the figures
-    if {[catch {command::run [list sta -no_init -no_splash -exit $script] "" {^(capture|launch|end) }} lines]} {
+    if {[catch {command::run [list sta -no_init -no_splash -exit $script] "" {^(capture|launch|evaluation|end) }} lines]} {
         fail "OpenSTA: $lines"
     }
     set text [join $lines \n]\n
@@ -336,7 +617,7 @@ proc main {argv} {
 
     # Print the capture figures
     puts "capture at $corner, ps"
-    puts [format "  %-16s %12s %11s %8s %16s %8s %9s" register dis_at_dnor dnor_delay wire \
+    puts [format "  %-16s %12s %11s %8s %16s %8s %9s" register dis_at_dnor dnor_delay path \
         dis_at_register hold slack]
     set least ""
     foreach row [dict get $rows capture] {
@@ -368,8 +649,26 @@ proc main {argv} {
     set launch [bounds::launch [lmap row [dict get $rows launch] {lindex $row 2}]]
     puts "  least at $worst"
 
+    # Print the evaluation figures
+    puts "evaluation at $corner, ps"
+    puts [format "  %-10s %-24s %9s %12s %9s %12s %8s %9s" register start period pre_latency \
+        path dis_latency setup slack]
+    set least ""
+    foreach row [dict get $rows evaluation] {
+        lassign $row register start figures
+        set slack [bounds::evaluation_slack $figures]
+        puts [format "  %-10s %-24s %9s %12s %9s %12s %8s %9.3f" $register $start {*}$figures $slack]
+        if {$least eq "" || $slack < $least} {
+            set least $slack
+            set worst "$register from $start"
+        }
+    }
+    set evaluation [bounds::evaluation [lmap row [dict get $rows evaluation] {lindex $row 2}]]
+    puts "  least at $worst"
+
     puts [format "capture_slack_ps = %.3f" $capture]
     puts [format "launch_slack_ps = %.3f" $launch]
+    puts [format "evaluation_slack_ps = %.3f" $evaluation]
 }
 
 if {[namespace exists ::sta]} {
