@@ -57,9 +57,14 @@ module burail_block (
         .S_T(s_t[2]), .S_F(s_f[2]), .PRE(pre), .DIS(dis), .Y_T(y_t), .Y_F(y_f));
 
     // DNOR pair on the result, and the output register
-    wire n_t, n_f;
+    wire n_t, n_f, held_t, held_f;
     burail_dnor_1 u_dnor (.A_T(y_t), .A_F(y_f), .PRE(pre), .DIS(dis), .Y_T(n_t), .Y_F(n_f));
-    sky130_fd_sc_hd__dfxtp_1 u_out_t (.CLK(dis), .D(n_t), .Q(Q_T));
-    sky130_fd_sc_hd__dfxtp_1 u_out_f (.CLK(dis), .D(n_f), .Q(Q_F));
+
+    // The clock tree brings DIS to the output register later than to the DNOR, so a buffer
+    // on each rail keeps the discharge off D until the register's hold time has passed
+    sky130_fd_sc_hd__buf_1 u_hold_t (.A(n_t), .X(held_t));
+    sky130_fd_sc_hd__buf_1 u_hold_f (.A(n_f), .X(held_f));
+    sky130_fd_sc_hd__dfxtp_1 u_out_t (.CLK(dis), .D(held_t), .Q(Q_T));
+    sky130_fd_sc_hd__dfxtp_1 u_out_f (.CLK(dis), .D(held_f), .Q(Q_F));
 
 endmodule

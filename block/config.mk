@@ -17,5 +17,6 @@ export ADDITIONAL_SITES = burail_dbl
 export CORE_UTILIZATION = 25
 export PLACE_DENSITY = 0.45
 export OR_SEED = 1
+export PRE_GLOBAL_PLACE_TCL = $(BLOCK_INPUTS)/pre_place.tcl
 export PDN_TCL = $(BLOCK_INPUTS)/pdn.tcl
 export POST_PDN_TCL = $(BLOCK_INPUTS)/post_pdn.tcl

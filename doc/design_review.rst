@@ -35,8 +35,8 @@ This table holds every finding made against the burail plan and design, with the
      - The clock plan bounded the register's clock-to-Q only from below. A select that changes in evaluation glitches the mux, so a rail charges twice and the energy depends on the data.
      - medium
      - Registers clock on DIS from the same tree as the DNORs. The project's STA script checks a capture bound and a launch bound on the routed block at every corner, and the NSD bench changes its inputs when the block's registers do.
-     - STA report of both bounds at tt_025C_1v80 and ss_100C_1v60.
-     - no, the block is not built
+     - STA report of both bounds at tt_025C_1v80 and ss_100C_1v60, from block/sta.tcl as the bench sta under the rows sta_capture and sta_launch.
+     - yes
    * - A5
      - The mux area budget took sky130_fd_sc_hd__mux2i_1 as 12.5 um2, where the kit gives 10.01 um2, and two DNORs and an AOI22 per row need about 14 sites.
      - medium
@@ -77,14 +77,14 @@ This table holds every finding made against the burail plan and design, with the
      - Nothing checks that evaluation ends before the register captures. At 100 MHz three muxes, the DNOR and the register setup must fit between PRE rising and the next DIS rise, 2.5 ns, while a register-to-register check on DIS allows 10 ns.
      - high
      - The STA script also bounds the latest PRE rise through the slowest evaluation path, plus register setup and PRE-to-DIS skew, below one CLK period at both corners, and CI fails on a miss.
-     - The STA script and its tests, written with the block.
-     - no, pending as miss:case:evaluation_setup
+     - block/sta.tcl as the bench sta under the row sta_evaluation at both corners, and the evaluation tests in tests/sta.test, one of which compares the slack with OpenSTA's own setup check from PRE.
+     - yes
    * - B3
      - The capture bound read slowest-state delays, while capture needs the earliest change. With S = 1 and B_T = 0 an AOI22 output rises sooner when A_T = 1, so STA can report margin where the register captures the discharged 1.
      - medium
      - DIS-to-output arcs are also characterised in their fastest legal state, and the capture bound uses those delays. Slowest-state delays stay for latest-arrival checks.
-     - The Liberty of both central cells holds a second DIS timing group under the ``when`` of the fastest side state, and the arcs check simulates it. The STA report is written with the block.
-     - Liberty yes; STA no, pending as miss:case:capture_fastest_state
+     - The Liberty of both central cells holds a second DIS timing group under the ``when`` of the fastest side state, and the arcs check simulates it. block/sta.tcl takes the capture slack from that group, under the row sta_capture.
+     - yes
    * - B4
      - ``make`` was defined to include ``make views``, so the README's ``make`` then ``make check`` copied fresh views over the committed ones and rebuilt compared a build with itself.
      - medium
@@ -179,8 +179,8 @@ This table holds every finding made against the burail plan and design, with the
      - The output register samples the DNOR outputs on the same DIS rise that discharges them. In a simulation without delays the testbench passed by event order alone; with a clock buffer on DIS it failed every cycle.
      - medium
      - The testbench compiles with the cells' specify delays, and the STA script reports the capture bound, the hold check of this path with the DNOR's fastest DIS arc, at both corners.
-     - ``make sim`` on the RTL and the routed netlist, and ``make sta``, which gives a capture slack of -23.4 ps at tt_025C_1v80 and -26.5 ps at ss_100C_1v60 on the routed block. The clock tree brings DIS to the output registers 113 ps after it reaches the DNOR, and the flow's hold repair, which runs before routing, did not touch this path.
-     - testbench yes; the capture bound is not met, pending as miss:case:capture_fastest_state
+     - ``make sim`` on the RTL and the routed netlist, and ``make sta``. Without a buffer the capture slack was -23.4 ps at tt_025C_1v80 and -26.5 ps at ss_100C_1v60, because the clock tree brings DIS to the output registers 113 ps after it reaches the DNOR and the flow's hold repair did not touch this path. A sky130_fd_sc_hd__buf_1 on each DNOR output gives 52.5 ps and 117.3 ps.
+     - yes
    * - C16
      - The paper's text relates delta to Eav, but its Table II does not: with Eav the standard cell's delta would be -230 % where the paper prints -100.05 %. Figures computed from the text could not be set beside the paper's.
      - low
@@ -198,4 +198,10 @@ This table holds every finding made against the burail plan and design, with the
      - low
      - The bench uses a 20 ps maximum step, within 1.3 % of the 10 ps ratio, at 20 s a run on one core against 36 s, so that 32 runs fit the CI budget.
      - Four runs of the bench at tt_025C_1v80 at 10, 20, 50 and 100 ps, given in doc/nsd.rst.
+     - yes
+   * - C19
+     - The hold buffers written into the block's netlist were gone from the routed block, because global placement removes every buffer left from synthesis. Marked dont_touch before the power grid, they stayed in the netlist but global_connect passed over them, and signoff's routed LVS found their supply pins open.
+     - medium
+     - block/pre_place.tcl marks the two buffers dont_touch after the grid is connected and before global placement.
+     - ``make block`` and ``signoff run signoff/burail.toml --only routed``, and the capture slack of ``make sta``, which falls below zero if the buffers are lost.
      - yes

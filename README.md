@@ -173,7 +173,7 @@ Each DNOR output is a stored node of a Liberty statetable, set while PRE is low,
 
 ## The routed block
 
-block/burail_block.v is a small NSDDL datapath that uses every cell of the library. Eight data bits and three select bits are held as static dual-rail pairs in registers clocked by DIS, a tree of seven burail_nsddl_mux2_1 selects one data bit, a burail_dnor_1 pair inverts it, and an output register pair captures the result on the next DIS rise. Until burail_drtspc_dff_1 and burail_phasegen_1 exist, each register is a pair of sky130_fd_sc_hd__dfxtp_1, and PRE and DIS come from a two-bit Johnson counter of kit cells on CLK with an active-low RESET_B.
+block/burail_block.v is a small NSDDL datapath that uses every cell of the library. Eight data bits and three select bits are held as static dual-rail pairs in registers clocked by DIS, a tree of seven burail_nsddl_mux2_1 selects one data bit, a burail_dnor_1 pair inverts it, and an output register pair captures the result on the next DIS rise. A sky130_fd_sc_hd__buf_1 on each DNOR output holds the discharge off the output register's D until its hold time has passed, because the clock tree brings DIS to the output register later than to the DNOR (113 ps later at tt_025C_1v80). Until burail_drtspc_dff_1 and burail_phasegen_1 exist, each register is a pair of sky130_fd_sc_hd__dfxtp_1, and PRE and DIS come from a two-bit Johnson counter of kit cells on CLK with an active-low RESET_B.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -183,18 +183,30 @@ block/burail_block.v is a small NSDDL datapath that uses every cell of the libra
 | S[2:0] | input | selects data bit number S, loaded with D |
 | Q_F, Q_T | output | the selected bit and its complement, one datapath cycle after D and S are loaded |
 
-`make block` copies the block's sources and the cells' LEF, Liberty and GDS into build/block/inputs and runs OpenROAD-flow-scripts on the sky130hd platform there, with ADDITIONAL_SITES = burail_dbl so that `initialize_floorplan -additional_sites` makes double-height rows over the unithd rows. The kit's tap cells stand in every row, and PRE and DIS are generated clocks for clock tree synthesis. The flow's seed is fixed (OR_SEED = 1). Note that pdngen gives a double-height row the rails of a single row, so block/pdn.tcl takes the burail_dbl rows out while the grid is made and block/post_pdn.tcl puts them back. `make block` stops with the file's name if a view is missing, and leaves 6_final.odb, .gds, .v, .spef and .sdc in build/block, which the routed check of `signoff` reads.
+`make block` copies the block's sources and the cells' LEF, Liberty and GDS into build/block/inputs and runs OpenROAD-flow-scripts on the sky130hd platform there, with ADDITIONAL_SITES = burail_dbl so that `initialize_floorplan -additional_sites` makes double-height rows over the unithd rows. The kit's tap cells stand in every row, and PRE and DIS are generated clocks for clock tree synthesis. The flow's seed is fixed (OR_SEED = 1). Note that pdngen gives a double-height row the rails of a single row, so block/pdn.tcl takes the burail_dbl rows out while the grid is made and block/post_pdn.tcl puts them back. Global placement removes every buffer left from synthesis, so block/pre_place.tcl marks the two hold buffers dont_touch after the grid is connected. `make block` stops with the file's name if a view is missing, and leaves 6_final.odb, .gds, .v, .spef and .sdc in build/block, which the routed check of `signoff` reads.
 
 block/burail_block_tb.v runs the datapath for 200 cycles from a fixed seed and checks each output pair against the selected bit. `make sim` runs it with block/sim.tcl on the RTL and on the routed netlist, and each run ends with a line "N passed, N failed". It compiles with the cells' specify delays, because the output register samples the DNOR outputs on the DIS rise that discharges them, which is the capture bound of the clocking plan.
 
-`make sta` runs block/sta.tcl, OpenSTA on the routed netlist with the flow's SPEF, at each corner. It prints two slacks in ps. The capture slack is the DIS arrival at the DNOR plus its fastest DIS arc and the wire, less the DIS arrival at each output register plus its hold time. The launch slack is the DIS arrival at each select register plus its least clock-to-Q and the wire, less the DIS arrival at each multiplexer it feeds plus the multiplexer's slowest DIS arc. A negative slack is printed as measured and stands in signoff/pending.
+`make sta` runs block/sta.tcl, OpenSTA on the routed netlist with the flow's SPEF, at each corner's Liberty. It prints three slacks in ps, one for each bound of the clocking plan, with every path it measured.
 
-| Corner | capture_slack_ps | launch_slack_ps |
+| Slack | Earlier event | Later event |
 |---|---|---|
-| tt_025C_1v80 | -23.370 | 136.715 |
-| ss_100C_1v60 | -26.456 | 322.656 |
+| capture_slack_ps | DIS arrival at each output register plus its hold time | DIS arrival at the DNOR plus its fastest DIS arc and the hold buffer to D |
+| launch_slack_ps | DIS arrival at each multiplexer plus its slowest DIS arc | DIS arrival at the select register plus its least clock-to-Q and the wire |
+| evaluation_slack_ps | PRE arrival at a first-level multiplexer plus the slowest path through the tree and the DNOR to D, plus setup | DIS arrival at the output register, one CLK period after the PRE rise |
 
-These figures come from `make sta` on the block routed at the commit that added it. The SPEF is the flow's single extraction, used at both corners.
+Each slack is the later event less the earlier one, taken over every path of its kind. The evaluation path starts at PRE of a multiplexer whose data inputs come from registers, because those inputs have settled before PRE rises, and follows each data input that a precharged cell drives. Every arc on it is read in its slowest legal state. The script stops with a non-zero status and prints no slack when a view is missing, the SPEF leaves a net out, OpenSTA fails or a line of its report cannot be read.
+
+`signoff` runs the same script at both corners as the bench sta, and the locked rows sta_capture, sta_launch and sta_evaluation hold each slack at or above zero. You can run it alone with `signoff sim signoff/burail.toml sta` after `make block`. Under signoff the script also compares the netlist that signoff extracted for burail_dnor_1 with build/extracted/burail_dnor_1.spice, from which `make lib` characterised the Liberty, and fails if they differ.
+
+| Corner | capture_slack_ps | launch_slack_ps | evaluation_slack_ps |
+|---|---|---|---|
+| tt_025C_1v80 | 52.500 | 160.576 | 1395.416 |
+| ss_100C_1v60 | 117.288 | 361.667 | 418.148 |
+
+These figures come from `make sta` on the block routed by `make block` at the commit that added the hold buffers. The SPEF is the flow's single extraction, used at both corners. Before the buffers, the same script gave a capture slack of -23.370 ps at tt_025C_1v80 and -26.456 ps at ss_100C_1v60.
+
+The register cell and its clock, data and output pins are named once, near the top of block/sta.tcl. When the registers change to burail_drtspc_dff_1, set the cell there with its data pins D_T and D_F and its outputs Q_T and Q_F.
 
 ## The side-channel study
 
