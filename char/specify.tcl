@@ -262,6 +262,101 @@ proc specify::Table {group templates} {
     return $table
 }
 
+# Data of each stored bit of a cell's ff groups: a dict from the bit, or its complement
+# with a leading minus, to the next_state it takes
+proc specify::States {body} {
+    set states {}
+    foreach ff [specify::Children $body group ff] {
+        lassign [dict get $ff args] bit complement
+        set data [string trim [specify::Attribute [dict get $ff body] next_state] " ()"]
+        dict set states $bit "+: $data"
+        if {$complement ne ""} {
+            dict set states $complement "-: $data"
+        }
+    }
+    return $states
+}
+
+# Timing checks of every cell: a dict from cell to its checks in Liberty order. A check is a
+# dict of kind (setup, hold or width), pin, related and edge, and value, the middle point in
+# ns of its larger constraint table. A width check of a pulse high has edge posedge.
+proc specify::checks {tree file} {
+    set library [dict get [lindex [specify::Children $tree group library] 0] body]
+    set templates {}
+    foreach template [specify::Children $library group lu_table_template] {
+        set name [lindex [dict get $template args] 0]
+        dict set templates $name {}
+        foreach key {index_1 index_2} {
+            set found [specify::Children [dict get $template body] complex $key]
+            if {[llength $found]} {
+                dict set templates $name $key [specify::Items {*}[dict get [lindex $found 0] args]]
+            }
+        }
+    }
+
+    set result {}
+    foreach cell [specify::Children $library group cell] {
+        set cell_name [lindex [dict get $cell args] 0]
+        set checks {}
+        foreach pin [specify::Children [dict get $cell body] group pin] {
+            set pin_body [dict get $pin body]
+            if {[specify::Attribute $pin_body direction] ne "input"} continue
+            foreach name [dict get $pin args] {
+
+                # Pulse widths given as attributes of the pin
+                foreach {attribute edge} {min_pulse_width_high posedge min_pulse_width_low negedge} {
+                    set width [specify::Attribute $pin_body $attribute]
+                    if {$width ne ""} {
+                        specify::Number $width "$file: cell $cell_name, pin $name, $attribute"
+                        lappend checks [dict create kind width pin $name related $name edge $edge \
+                            value [format %.3f $width]]
+                    }
+                }
+
+                # Constraint groups
+                foreach timing [specify::Children $pin_body group timing] {
+                    set body [dict get $timing body]
+                    set type [specify::Attribute $body timing_type]
+                    set related [specify::Attribute $body related_pin]
+                    set place "$file: cell $cell_name, pin $name, $type timing from $related"
+                    set tables {}
+                    foreach key {rise_constraint fall_constraint} {
+                        set groups [specify::Children $body group $key]
+                        if {[llength $groups] == 0} continue
+                        if {[catch {
+                            dict set tables $key [specify::middle [specify::Table [lindex $groups 0] $templates]]
+                        } message]} {
+                            error "$place, $key: $message"
+                        }
+                    }
+                    switch -glob -- $type {
+                        setup_* - hold_* {
+                            if {[dict size $tables] == 0} {
+                                error "$place: neither rise_constraint nor fall_constraint"
+                            }
+                            set value [tcl::mathfunc::max {*}[dict values $tables]]
+                            lappend checks [dict create kind [lindex [split $type _] 0] pin $name \
+                                related $related \
+                                edge [expr {[string match *_rising $type] ? "posedge" : "negedge"}] \
+                                value [format %.3f $value]]
+                        }
+                        min_pulse_width {
+                            foreach {key edge} {rise_constraint posedge fall_constraint negedge} {
+                                if {[dict exists $tables $key]} {
+                                    lappend checks [dict create kind width pin $name related $name \
+                                        edge $edge value [format %.3f [dict get $tables $key]]]
+                                }
+                            }
+                        }
+                    }
+                }
+            }
+        }
+        dict set result $cell_name $checks
+    }
+    return $result
+}
+
 # Timing arcs of every cell: a dict from cell to its arcs in Liberty order. An arc is a
 # dict of output, related (a list of pins), sense, when, and rise and fall, the middle
 # points of cell_rise and cell_fall in ns to three decimals, empty where a table is absent.
@@ -296,6 +391,7 @@ proc specify::arcs {tree file} {
     set result {}
     foreach cell [specify::Children $library group cell] {
         set cell_name [lindex [dict get $cell args] 0]
+        set states [specify::States [dict get $cell body]]
         set arcs {}
         foreach pin [specify::Children [dict get $cell body] group pin] {
             set pin_body [dict get $pin body]
@@ -312,7 +408,19 @@ proc specify::arcs {tree file} {
                     set place "$file: cell $cell_name, pin $output, timing from [join $related]"
                     set arc [dict create output $output related $related \
                         sense [specify::Attribute $body timing_sense] \
-                        when [specify::Attribute $body when] rise "" fall ""]
+                        when [specify::Attribute $body when] rise "" fall "" edge "" data ""]
+
+                    # Name the clock edge and the data that a register's output takes
+                    set type [specify::Attribute $body timing_type]
+                    if {$type in {rising_edge falling_edge}} {
+                        dict set arc edge [expr {$type eq "rising_edge" ? "posedge" : "negedge"}]
+                        set function [string trim [specify::Attribute $pin_body function] " ()"]
+                        if {![dict exists $states $function]} {
+                            error "$place: $type arc, but the function \"$function\" is no\
+                                stored bit of an ff group"
+                        }
+                        dict set arc data [dict get $states $function]
+                    }
 
                     # Take the middle points
                     foreach {key name} {rise cell_rise fall cell_fall} {
@@ -345,7 +453,7 @@ proc specify::arcs {tree file} {
 }
 
 # Specify block of one cell's arcs, marker lines included, indented for a module body
-proc specify::block {arcs lib} {
+proc specify::block {arcs lib {checks {}}} {
     variable first
     variable last
 
@@ -365,7 +473,38 @@ proc specify::block {arcs lib} {
             set delay $rise$fall
         }
         foreach related [dict get $arc related] {
-            lappend paths "        ($related => [dict get $arc output]) = $delay;"
+            if {[dict get $arc edge] ne ""} {
+                lappend paths "        ([dict get $arc edge] $related => ([dict get $arc output]\
+                    [dict get $arc data])) = $delay;"
+            } else {
+                lappend paths "        ($related => [dict get $arc output]) = $delay;"
+            }
+        }
+    }
+
+    # Write setup and hold of one pin and edge together, and each pulse width
+    set pairs {}
+    foreach check $checks {
+        set key [list [dict get $check pin] [dict get $check related] [dict get $check edge]]
+        switch -- [dict get $check kind] {
+            setup - hold {
+                dict set pairs $key [dict get $check kind] [dict get $check value]
+            }
+            width {
+                lappend paths "        \$width([dict get $check edge] [dict get $check pin],\
+                    [dict get $check value]);"
+            }
+        }
+    }
+    dict for {key limits} $pairs {
+        lassign $key pin related edge
+        if {[dict exists $limits setup] && [dict exists $limits hold]} {
+            lappend paths "        \$setuphold($edge $related, $pin, [dict get $limits setup],\
+                [dict get $limits hold]);"
+        } elseif {[dict exists $limits setup]} {
+            lappend paths "        \$setup($pin, $edge $related, [dict get $limits setup]);"
+        } else {
+            lappend paths "        \$hold($edge $related, $pin, [dict get $limits hold]);"
         }
     }
 
@@ -377,6 +516,9 @@ proc specify::block {arcs lib} {
             "    // when condition, the fastest side state, are left out."
     } else {
         lappend lines "    // Middle point of each delay table, at the slowest side state"
+    }
+    if {[llength $checks]} {
+        lappend lines "    // Timing checks at the middle point of the larger constraint table"
     }
     lappend lines "    specify" {*}$paths "    endspecify" "    $last"
     return [join $lines \n]
@@ -441,7 +583,9 @@ proc specify::main {arguments} {
     set lib [dict get $options -lib]
 
     # Read the Liberty
-    set all [specify::arcs [specify::parse [specify::Read $lib "Liberty file"] $lib] $lib]
+    set tree [specify::parse [specify::Read $lib "Liberty file"] $lib]
+    set all [specify::arcs $tree $lib]
+    set limits [specify::checks $tree $lib]
     set cells [dict get $options -cells]
     if {[llength $cells] == 0} {
         set cells [dict keys $all]
@@ -459,7 +603,7 @@ proc specify::main {arguments} {
             error "cell $cell: -out would write over the source $source"
         }
         set text [specify::Read $source "Verilog for cell $cell"]
-        set block [specify::block [dict get $all $cell] $lib]
+        set block [specify::block [dict get $all $cell] $lib [dict get $limits $cell]]
         dict set texts $target [specify::place $text $cell $block $source]
     }
 

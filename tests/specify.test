@@ -141,3 +141,54 @@ test specify-not-a-number {a word in a table names the cell, pin and table} -bod
     generate [garbled_lib word.lib 0.2496 0.2x96] $cases none
 } -returnCodes error -match glob \
     -result {*word.lib: cell specify_small, pin Y, timing from PRE, cell_rise: *"0.2x96" is not a number}
+
+# Registers
+set ff_lib [file join $cases specify_ff.lib]
+
+# Written Verilog of the register from a Liberty, or from the register's Liberty with one
+# piece of text changed
+proc ff_verilog {out {from {}} {to {}}} {
+    global cases scratch ff_lib
+    set lib $ff_lib
+    if {$from ne ""} {
+        set text [read_text $ff_lib]
+        if {[string first $from $text] < 0} {
+            error "ff_verilog: \"$from\" is not in $ff_lib"
+        }
+        set lib [scratch_file $out.lib [string map [list $from $to] $text]]
+    }
+    generate $lib $cases $out
+    return [read_text [file join $scratch $out specify_ff.v]]
+}
+
+test specify-ff-edge {a rising_edge arc is a posedge path with the data and sense of its ff group} -body {
+    paths [ff_verilog edge]
+} -result {{        (posedge CLK => (Q_T +: D_T)) = (0.251, 0.152);} {        (posedge CLK => (Q_F -: D_F)) = 0.253;}}
+
+test specify-ff-checks {setup and hold of a pin come together, each from its larger table} -body {
+    regexp -all -inline -line {^\s*\$\w+\(.*\);$} [ff_verilog checks]
+} -result {{        $width(posedge CLK, 0.210);} {        $width(negedge CLK, 0.180);} {        $setuphold(posedge CLK, D_T, 0.102, -0.024);} {        $setup(D_F, posedge CLK, 0.093);}}
+
+test specify-ff-larger-rise {with the larger middle point in the rise table, the rise table gives the limit} -body {
+    regexp -inline -line {^\s*\$setuphold\(.*\);$} [ff_verilog rise {"0.09, 0.102, 0.11"} {"0.09, 0.085, 0.11"}]
+} -result {{        $setuphold(posedge CLK, D_T, 0.091, -0.024);}}
+
+test specify-ff-no-bit {a rising_edge arc on an output that is no stored bit names the cell and pin} -body {
+    ff_verilog nobit {function : "IQ_T";} {function : "D_T";}
+} -returnCodes error -match glob -result {*cell specify_ff, pin Q_T, timing from CLK: rising_edge arc, but the function "D_T" is no stored bit*}
+
+test specify-ff-no-table {a setup group with no constraint table names the cell and pin} -body {
+    ff_verilog notable {rise_constraint (constraint_3x3) {
+                    values ("0.05, 0.06, 0.07", "0.08, 0.093, 0.10", "0.11, 0.12, 0.13");
+                }} {}
+} -returnCodes error -match glob -result {*cell specify_ff, pin D_F, setup_rising timing from CLK: neither rise_constraint nor fall_constraint}
+
+test specify-ff-garbled-width {a pulse width that is no number names the cell and pin} -body {
+    ff_verilog width {min_pulse_width_low : 0.18;} {min_pulse_width_low : 0.1x8;}
+} -returnCodes error -match glob -result {*cell specify_ff, pin CLK, min_pulse_width_low: "0.1x8" is not a number}
+
+test specify-ff-compiles {the written register compiles with its specify block} -body {
+    ff_verilog ffcompile
+    exec iverilog -g2012 -gspecify -o [file join $scratch ffcompile ff.vvp] \
+        [file join $scratch ffcompile specify_ff.v] 2>@1
+} -match glob -result {*}
