@@ -300,6 +300,65 @@ test mux-rebuild {building the multiplexer again, after a DNOR, gives the same l
     list [burail::cell nsddl_mux2] [expr {[layout::snapshot] eq $before}]
 } -result {burail_nsddl_mux2_1 1}
 
+# Dual-rail TSPC register
+test cell-dff {burail::cell builds burail_drtspc_dff_1 at the least drive} -body {
+    burail::cell drtspc_dff -drive 1
+} -result burail_drtspc_dff_1
+
+test views-dff {burail::views writes the register's mag, gds and lef views} -body {
+    burail::views drtspc_dff -to $views
+    set dff [layout::parse [file join $views mag burail_drtspc_dff_1.mag]]
+    lmap kind {mag gds lef} {file size [file join $views $kind burail_drtspc_dff_1.$kind]}
+} -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
+
+test dff-size {burail_drtspc_dff_1 is whole sites wide, at most 12, and 5.44 um high} -body {
+    set width [lindex [dict get [dict get $dff properties] FIXED_BBOX] 2]
+    list [size_problems $dff] [expr {$width <= 12 * 92}]
+} -result {{} 1}
+
+test dff-rails {burail_drtspc_dff_1 has its met1 rails at 0, 2.72 and 5.44 um} -body {
+    rail_problems $dff
+} -result {}
+
+test dff-pins {every signal pin of burail_drtspc_dff_1 is on li1 over a track crossing} -body {
+    pin_problems $dff
+} -result {}
+
+test dff-ports {every port of the register has a labelled pin} -body {
+    port_names $dff
+} -result [lsort {D_T D_F CLK VGND VNB VPB VPWR Q_T Q_F}]
+
+test dff-mirror {the false register is the true one flipped about y = 2.72 on every layer} -body {
+    mirror_problems $dff
+} -result {}
+
+test dff-labels {the register's labels flip with _T and _F exchanged} -body {
+    label_problems $dff
+} -result {}
+
+test dff-implant-bands {the register keeps its nsdm, psdm, hvtp and npc bands across the width} -body {
+    band_problems $dff
+} -result {}
+
+test dff-pwell-inside {no p-well of burail_drtspc_dff_1 lies past its sides} -body {
+    pwell_problems $dff
+} -result {}
+
+test dff-schematic-w {every device of the register's schematic is at least 0.42 um wide} -body {
+    narrow_devices [file join $root cells burail_drtspc_dff_1.spice]
+} -result {}
+
+test dff-drc {burail_drtspc_dff_1 is clean} -body {
+    load burail_drtspc_dff_1 -silent
+    layout::violations
+} -result {}
+
+test dff-rebuild {building the register again gives the same layout} -body {
+    load burail_drtspc_dff_1 -silent
+    set before [layout::snapshot]
+    list [burail::cell drtspc_dff] [expr {[layout::snapshot] eq $before}]
+} -result {burail_drtspc_dff_1 1}
+
 # Cell and view errors
 test cell-drive-zero {a drive of 0} -body {
     layout::fresh

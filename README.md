@@ -134,6 +134,38 @@ The legal inputs are `(S_T ^ S_F) & (PRE | !DIS)`. Data inputs take static or re
 
 Inside the cell, PRE and DIS of the two DNORs in each row are joined by met1 buses, which the LEF gives as part of the PRE and DIS pins. S_T crosses from one row to the other on a poly line beside the left DNOR, and S_F as a poly jog under the centre rail between the two select gates. The inner node of each pull-up is joined on met1 over the pfets.
 
+### burail_drtspc_dff_1
+
+A pair of positive-edge true single-phase clock (TSPC) registers on one CLK, the true rail in the upper row and the false rail in the lower. In a datapath CLK is DIS, so each register captures its rail at the end of evaluation, and its output changes during discharge. The cell is 11 sites wide (5.06 by 5.44 um, 27.5 um2).
+
+| Port | Direction | Function |
+|---|---|---|
+| D_T, D_F | input | data, true and false rail |
+| CLK | input | captures on the rising edge |
+| Q_T, Q_F | output | D_T and D_F at the last CLK rise |
+| VPWR, VGND | supply | power and ground rails |
+| VPB, VNB | body | n-well and p-well |
+
+Each register has four stages. While CLK is low, stage 1 (P1, P2, N1) drives X to !D and stage 2 precharges Y through P3. When CLK rises, stage 2 evaluates Y = !X through N2 and N3, and stage 3 (P4, N5, N4) drives QB = !Y. The output inverter (P6, N6) gives Q = !QB. Once Y has evaluated, D may change, because with CLK high stage 1 can only pull X low, which leaves Y as it is. While CLK is low, QB is held on its own capacitance.
+
+| Device | W (um) | L (um) |
+|---|---|---|
+| P1, P2, P3, N1, N2, N3 | 0.42 | 0.15 |
+| P4, N5 | 0.42 | 0.3 |
+| N4, N6 | 0.42 | 0.5 |
+| P6 | 0.6 | 0.5 |
+
+N4 and the output inverter are long, so that the least CLK-to-Q stays longer than the time DIS takes to pull the first DNOR outputs low. N4 sits at the ground side of stage 3, where it keeps the pulse of a held 0 small. Note that a held 0 still pulses at every CLK rise, because QB sags while Y discharges. The figures below come from the extracted cell with a 10 ps CLK edge and 0.5 fF on each output, with CLK high for 2.5 ns of each 10 ns.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| CLK-to-Q rise | 0.260 ns | 0.443 ns |
+| CLK-to-Q fall | 0.315 to 0.323 ns | 0.513 to 0.543 ns |
+| CLK-to-Q rise, 15 fF | 0.826 ns | 1.32 ns |
+| Pulse of a held 0 | 12 mV | 13 mV |
+
+CLK crosses between the rows on a poly bar under the VPWR rail. In each row Y runs on met1 and the other nodes on li1.
+
 ## Building
 
 | Target | Does | Writes |
