@@ -19,7 +19,7 @@ BLOCK_VIEWS := block/burail_block.v block/burail_block.sdc block/config.mk block
 	block/pdn.tcl block/post_pdn.tcl lef/burail_site.lef lef/burail_dnor_1.lef lef/burail_nsddl_mux2_1.lef \
 	lib/burail__$(TYPICAL).lib build/gds/burail_dnor_1.gds build/gds/burail_nsddl_mux2_1.gds
 
-.PHONY: all cells extract lib block views check test sim sta signoff clean
+.PHONY: all cells extract lib block views check test sim sta signoff kit clean
 
 all: cells extract lib block
 
@@ -44,7 +44,7 @@ build/extract.stamp: build/cells.stamp $(wildcard cells/*.spice) signoff/burail.
 # models with their specify blocks from the typical corner's Liberty
 lib: build/verilog.stamp
 
-build/lib.stamp: build/extract.stamp $(filter-out char/specify.tcl,$(wildcard char/*.tcl))
+build/lib.stamp: build/extract.stamp $(filter-out char/specify.tcl char/kit.tcl,$(wildcard char/*.tcl))
 	@start=$$SECONDS; tclsh char/char.tcl -jobs $(JOBS) -out build/lib || exit 1; \
 		echo "make lib: characterised in $$(( SECONDS - start )) s with $(JOBS) workers"
 	@touch $@
@@ -52,6 +52,14 @@ build/lib.stamp: build/extract.stamp $(filter-out char/specify.tcl,$(wildcard ch
 build/verilog.stamp: build/lib.stamp char/specify.tcl $(wildcard verilog/*.v)
 	tclsh char/specify.tcl -lib build/lib/burail__$(TYPICAL).lib -verilog verilog -out build/verilog
 	@touch $@
+
+# The kit register through the project's own decks, printed beside the kit's Liberty. It
+# checks the characteriser's flip-flop figures, and no view uses its Liberty.
+kit: build/kit/sky130_fd_sc_hd__dfxtp_1.spice
+	tclsh char/kit.tcl -jobs $(JOBS)
+
+build/kit/sky130_fd_sc_hd__dfxtp_1.spice: signoff/burail.toml
+	$(SIGNOFF) extract signoff/burail.toml sky130_fd_sc_hd__dfxtp_1 --to build/kit
 
 # The routed block: OpenROAD-flow-scripts on a copy of its inputs in build/block/inputs, with
 # its work folders and final views under build/block

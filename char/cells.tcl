@@ -51,4 +51,31 @@ namespace eval char {
             settle 100
         }
     }
+
+    # Positive-edge flip-flops. Each bit takes its data pin at a clock rise, and each output
+    # follows one bit. Data pins named in rails are one dual-rail pair, so the bits they store
+    # are complementary in every state that is characterised.
+    dict set cells burail_drtspc_dff_1 {
+        kind flop
+        clock CLK
+        inputs {D_T D_F CLK}
+        bits {IQ_T D_T IQ_F D_F}
+        outputs {Q_T IQ_T Q_F IQ_F}
+        rails {D_T D_F}
+        loads {0.0005 0.0013 0.0032 0.0075 0.016 0.032 0.064}
+        settle 100
+    }
+    dict set cells sky130_fd_sc_hd__dfxtp_1 {
+        kind flop
+        clock CLK
+        inputs {CLK D}
+        bits {IQ D}
+        outputs {Q IQ}
+        loads {0.0005 0.0013104 0.0034346 0.0090016 0.023592 0.061833 0.16206}
+        settle 20
+    }
+
+    # Cells of the burail Liberty. The kit register is described only for the second
+    # measurement of the flip-flop figures, and burail_drtspc_dff_1 joins once it is drawn.
+    variable library_cells {burail_dnor_1 burail_nsddl_mux2_1}
 }

@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] tcl]
 package require burail
-foreach part {cells model deck run liberty} {
+foreach part {cells model deck run liberty flop search} {
     source [file join $here $part.tcl]
 }
 
@@ -65,10 +65,122 @@ proc char::pin_names {measures} {
     return $names
 }
 
+# Decks and search sessions of a flip-flop at one corner. Returns the batch jobs, the plan
+# that flop_figures reads back, and the sessions, each {label folder deck key cell corner
+# session}.
+proc char::flop_plan {cell corner netlist folder step} {
+    set jobs {}
+    set plan {}
+    set clock [dict get [char::cell $cell] clock]
+
+    # CLK-to-Q tables
+    lassign [char::clock_deck $cell $corner $netlist $step] text measures copies
+    set deck [file join $folder $clock deck.sp]
+    char::Write $deck $text
+    lappend jobs [list "$cell $clock $corner" [file dirname $deck] $deck]
+    dict set plan clock [list $measures $copies]
+
+    # Pins
+    lassign [char::flop_pins_deck $cell $corner $netlist] text measures
+    set deck [file join $folder pins deck.sp]
+    char::Write $deck $text
+    lappend jobs [list "$cell pins $corner" [file dirname $deck] $deck]
+    dict set plan pins $measures
+
+    # Leakage, a few states to a deck
+    set states [char::flop_states $cell]
+    set part 0
+    for {set at 0} {$at < [llength $states]} {incr at $char::leakage_copies} {
+        set chunk [lrange $states $at [expr {$at + $char::leakage_copies - 1}]]
+        lassign [char::flop_leakage_deck $cell $corner $netlist $chunk $at] text measures
+        set deck [file join $folder leakage$part deck.sp]
+        char::Write $deck $text
+        lappend jobs [list "$cell leakage$part $corner" [file dirname $deck] $deck]
+        dict set plan leakage$part $measures
+        incr part
+    }
+    dict set plan leakage_parts $part
+
+    # Setup, hold and pulse width sessions
+    set talks {}
+    foreach session [char::sessions_of $cell] {
+        set name [dict get $session name]
+        set deck [file join $folder [string map {" " _} $name] deck.sp]
+        char::Write $deck [char::search_deck $cell $corner $netlist $session]
+        set key "$cell $corner $name"
+        lappend talks [list "$cell $name $corner" [file dirname $deck] $deck $key $cell $corner $session]
+        dict lappend plan sessions [list $key $session]
+    }
+    return [list $jobs $plan $talks]
+}
+
+# Values that an earlier search left in its folder
+proc char::Load {file label} {
+    if {![file readable $file]} {
+        error "$label: no earlier search values $file"
+    }
+    set in [open $file]
+    set values [lindex [read $in] 0]
+    close $in
+    return $values
+}
+
+# Liberty text of a flip-flop from the outputs of its decks and the values of its searches
+proc char::flop_figures {cell corner plan outputs found area} {
+    set vdd [dict get [char::corner $corner] vdd]
+    set clock [dict get [char::cell $cell] clock]
+    set measures [dict get $plan pins]
+    set values [char::point_results [dict get $outputs "$cell pins $corner"] \
+        [char::pin_names $measures] $cell "pins at $corner"]
+    set pins [char::flop_pin_figures $cell $corner $measures $values]
+
+    set leakage {}
+    for {set part 0} {$part < [dict get $plan leakage_parts]} {incr part} {
+        set states [dict get $plan leakage$part]
+        set values [char::point_results [dict get $outputs "$cell leakage$part $corner"] \
+            [lmap state $states {lindex $state 0}] $cell "leakage at $corner"]
+        foreach state $states {
+            lassign $state name levels
+            lappend leakage $levels [expr {-$vdd * [dict get $values $name] * 1e9}]
+        }
+    }
+    set mean [expr {[tcl::mathop::+ {*}[dict values $leakage]] / [dict size $leakage]}]
+
+    lassign [dict get $plan clock] measures copies
+    set results [char::table_results [dict get $outputs "$cell $clock $corner"] \
+        $measures $cell "$clock arc at $corner"]
+    set clocks [char::clock_tables $cell $corner $copies $results $mean]
+
+    # Setup and hold tables in rows of clock slew; each pulse width the greatest of both levels
+    set constraints {}
+    set pulses {}
+    set count [llength $char::constraint_slews]
+    foreach item [dict get $plan sessions] {
+        lassign $item key session
+        set values [dict get $found $key]
+        set searches [dict get $session searches]
+        if {[llength $values] != [llength $searches]} {
+            error "$cell [dict get $session name] at $corner: [llength $values] values for [llength $searches] searches"
+        }
+        set first [lindex $searches 0]
+        if {[dict get $first check] in {setup hold}} {
+            set rows {}
+            for {set row 0} {$row < $count} {incr row} {
+                lappend rows [lrange $values [expr {$row * $count}] [expr {($row + 1) * $count - 1}]]
+            }
+            dict set constraints [list [dict get $first pin] [dict get $first check] [dict get $first edge]] $rows
+        } else {
+            set pulses [char::pulse_widths $searches $values]
+        }
+    }
+    return [char::flop_liberty $cell $corner $area $clocks $constraints $pulses $pins $leakage]
+}
+
 # Characterise cells at corners and write one Liberty file for each corner
 proc char::main {arguments} {
     set defaults [list -jobs [char::cores] -corners {} -cells {} -extracted build/extracted \
-        -lef build/lef -out build/lib -work build/char -step $char::step -simulate 1 -reuse {}]
+        -lef build/lef -out build/lib -work build/char -step $char::step -simulate 1 -reuse {} \
+        -name ""]
     set options [burail::Options char.tcl $defaults $arguments]
     set corners [dict get $options -corners]
     if {$corners eq ""} {
@@ -76,7 +188,7 @@ proc char::main {arguments} {
     }
     set cells [dict get $options -cells]
     if {$cells eq ""} {
-        set cells [dict keys $char::cells]
+        set cells $char::library_cells
     }
     foreach cell $cells {
         char::check_indices $cell $char::slews [dict get [char::cell $cell] loads] $char::max_transition
@@ -89,12 +201,20 @@ proc char::main {arguments} {
 
     # Decks
     set queue {}
+    set sessions {}
     set plan {}
     foreach corner $corners {
         char::corner $corner
         foreach cell $cells {
             set netlist [file join [dict get $options -extracted] $cell.spice]
             set folder [file join [dict get $options -work] $corner $cell]
+            if {[char::flop $cell]} {
+                lassign [char::flop_plan $cell $corner $netlist $folder $step] decks cell_plan talks
+                lappend queue {*}$decks
+                lappend sessions {*}$talks
+                dict set plan $corner $cell $cell_plan
+                continue
+            }
             foreach scenario [char::scenarios $cell] {
                 set copies [char::copies $cell $scenario]
                 if {[llength $copies] == 0} continue
@@ -149,12 +269,46 @@ proc char::main {arguments} {
     }
     set outputs [dict merge [char::outputs $kept] [char::pool $run $jobs]]
 
+    # Searches of setup, hold and pulse width, each step one transient of an ngspice session
+    set found {}
+    set talks {}
+    foreach session $sessions {
+        lassign $session label folder deck key cell corner description
+        if {![dict get $options -simulate] || $cell in [dict get $options -reuse]} {
+            dict set found $key [char::Load [file join $folder values.tcl] $label]
+        } else {
+            char::search_start $key $cell $corner $description
+            lappend talks [list $label $folder $deck [list char::search_next $key]]
+        }
+    }
+    if {[llength $talks] > 0} {
+        puts "char: [llength $talks] search sessions"
+        flush stdout
+    }
+    char::converse $talks $jobs
+    foreach session $sessions {
+        lassign $session label folder deck key
+        if {![dict exists $found $key]} {
+            dict set found $key [char::search_values $key]
+            char::Write [file join $folder values.tcl] "[list [dict get $found $key]]\n"
+        }
+    }
+
     # Tables and Liberty
     file mkdir [dict get $options -out]
     set written {}
     foreach corner $corners {
         set texts {}
         foreach cell $cells {
+            if {[char::flop $cell]} {
+                set lef [dict get $options -lef]
+                if {[file isdirectory $lef]} {
+                    set lef [file join $lef $cell.lef]
+                }
+                lappend texts [char::flop_figures $cell $corner [dict get $plan $corner $cell] \
+                    $outputs $found [char::area $lef $cell]]
+                continue
+            }
             set measures [dict get $plan $corner $cell pins]
             set values [char::point_results [dict get $outputs "$cell pins $corner"] \
                 [char::pin_names $measures] $cell "pins at $corner"]
@@ -186,9 +340,12 @@ proc char::main {arguments} {
             set lef [file join [dict get $options -lef] $cell.lef]
             lappend texts [char::cell_liberty $cell $corner [char::area $lef $cell] $tables $pins $leakage]
         }
-        set file [file join [dict get $options -out] burail__$corner.lib]
+        set name [dict get $options -name]
+        set flops [llength [lmap cell $cells {expr {[char::flop $cell] ? $cell : [continue]}}]]
+        set text [char::library $corner $texts [expr {$name eq "" ? "" : "${name}__$corner"}] $flops]
+        set file [file join [dict get $options -out] [expr {$name eq "" ? "burail" : $name}]__$corner.lib]
         set out [open $file w]
-        puts -nonewline $out [char::library $corner $texts]
+        puts -nonewline $out $text
         close $out
         puts "wrote $file"
         lappend written $file

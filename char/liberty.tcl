@@ -191,6 +191,12 @@ proc char::Statetable {description} {
 # Area of a cell from its LEF
 proc char::area {lef cell} {
     set text [char::Read $lef $cell LEF cells]
+
+    # Take the cell's own macro from a LEF of many
+    set start [string first "MACRO $cell\n" $text]
+    if {$start >= 0} {
+        set text [string range $text $start [string first "END $cell" $text $start]]
+    }
     if {![regexp {\n\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;} $text -> width height]} {
         error "$cell: LEF $lef has no SIZE"
     }
@@ -324,16 +330,24 @@ proc char::cell_liberty {cell corner area tables pins leakage} {
 }
 
 # Whole Liberty file of one corner
-proc char::library {corner cells} {
+proc char::library {corner cells {name ""} {flops 0}} {
     variable slews
     variable max_transition
+    variable constraint_slews
     set loads [dict get [char::cell burail_dnor_1] loads]
     set settings [char::corner $corner]
     set vdd [dict get $settings vdd]
     set process [dict get {tt 1 ss 1 ff 1 sf 1 fs 1} [dict get $settings process]]
-    lappend lines "/* burail library at $corner. Written by char/char.tcl from ngspice runs on the" \
-        "   netlists of signoff extract; make lib writes it and make views copies it. */" \
-        "library (burail__$corner) {" \
+    if {$name eq ""} {
+        lappend lines "/* burail library at $corner. Written by char/char.tcl from ngspice runs on the" \
+            "   netlists of signoff extract; make lib writes it and make views copies it. */" \
+            "library (burail__$corner) \{"
+    } else {
+        lappend lines "/* $name at $corner. Written by char/char.tcl from ngspice runs on the" \
+            "   netlists of signoff extract, as a check of the characteriser; no view uses it. */" \
+            "library ($name) \{"
+    }
+    lappend lines \
         "    technology (cmos);" "    delay_model : table_lookup;" \
         "    time_unit : \"1ns\";" "    voltage_unit : \"1V\";" "    current_unit : \"1mA\";" \
         "    pulling_resistance_unit : \"1kohm\";" "    leakage_power_unit : \"1nW\";" \
@@ -362,9 +376,132 @@ proc char::library {corner cells} {
         "        variable_1 : input_transition_time;" \
         "        variable_2 : total_output_net_capacitance;" \
         "        index_1 (\"[join $slews {, }]\");" "        index_2 (\"[join $loads {, }]\");" "    }"
+    if {$flops} {
+        lappend lines "    lu_table_template (constraint_template_3x3) {" \
+            "        variable_1 : related_pin_transition;" \
+            "        variable_2 : constrained_pin_transition;" \
+            "        index_1 (\"[join $constraint_slews {, }]\");" \
+            "        index_2 (\"[join $constraint_slews {, }]\");" "    }"
+    }
     foreach text $cells {
         lappend lines $text
     }
-    lappend lines "}"
+    lappend lines "\}"
     return [join $lines \n]\n
+}
+
+# A 3 by 3 constraint table over clock transition (index_1) and data transition (index_2)
+proc char::Constraint {indent name rows} {
+    variable constraint_slews
+    set pad [string repeat " " $indent]
+    lappend lines "$pad$name (constraint_template_3x3) {" \
+        "$pad    index_1 (\"[join $constraint_slews {, }]\");" \
+        "$pad    index_2 (\"[join $constraint_slews {, }]\");"
+    set text [lmap row $rows {
+        string cat \" [join [lmap value $row {char::Number $value}] {, }] \"
+    }]
+    lappend lines "$pad    values ([join $text ", \\\n$pad            "]);" "$pad}"
+    return [join $lines \n]
+}
+
+# Liberty text of one flip-flop at one corner. clocks holds the CLK-to-Q tables by output and
+# direction, constraints the setup and hold tables by {pin check edge}, pulses the least high
+# and low clock widths, pins the capacitance and energy of each input, and leakage a list of
+# state and power.
+proc char::flop_liberty {cell corner area clocks constraints pulses pins leakage} {
+    variable max_transition
+    set description [char::cell $cell]
+    set loads [dict get $description loads]
+    set clock [dict get $description clock]
+
+    lappend lines "    cell ($cell) {" "        area : [char::Number $area];"
+    set total 0.0
+    foreach {levels power} $leakage {
+        set total [expr {$total + $power}]
+    }
+    lappend lines "        cell_leakage_power : [char::Number [expr {$total / ([llength $leakage] / 2)}]];"
+    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
+        lappend lines "        pg_pin ($pin) {" "            pg_type : $type;"
+        if {$type in {pwell nwell}} {
+            lappend lines "            physical_connection : device_layer;"
+        }
+        lappend lines "            voltage_name : \"$pin\";" "        }"
+    }
+    foreach {levels power} $leakage {
+        lappend lines "        leakage_power () {" "            value : [char::Number $power];" \
+            "            when : \"[char::flop_when $cell $levels]\";" "        }"
+    }
+
+    # Stored bits
+    dict for {bit pin} [dict get $description bits] {
+        lappend lines "        ff ($bit, ${bit}_N) {" "            clocked_on : \"$clock\";" \
+            "            next_state : \"$pin\";" "        }"
+    }
+
+    # Inputs, with the clock's pulse widths and each data pin's setup and hold
+    foreach pin [dict get $description inputs] {
+        set rise [dict get $pins $pin rise]
+        set fall [dict get $pins $pin fall]
+        lappend lines "        pin ($pin) {" "            direction : input;"
+        if {$pin eq $clock} {
+            lappend lines "            clock : true;"
+        }
+        lassign [dict get $pins $pin energy] up down
+        lappend lines "            capacitance : [char::Number [expr {($rise + $fall) / 2}]];" \
+            "            rise_capacitance : [char::Number $rise];" \
+            "            fall_capacitance : [char::Number $fall];" \
+            "            max_transition : $max_transition;" \
+            "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" \
+            "            internal_power () {" \
+            "                rise_power (scalar) {" "                    values (\"[char::Number $up]\");" "                }" \
+            "                fall_power (scalar) {" "                    values (\"[char::Number $down]\");" "                }" \
+            "            }"
+        if {$pin eq $clock} {
+            lappend lines "            timing () {" "                related_pin : \"$clock\";" \
+                "                timing_type : min_pulse_width;" \
+                "                rise_constraint (scalar) {" \
+                "                    values (\"[char::Number [dict get $pulses high]]\");" "                }" \
+                "                fall_constraint (scalar) {" \
+                "                    values (\"[char::Number [dict get $pulses low]]\");" "                }" \
+                "            }"
+        } else {
+            foreach check {setup hold} {
+                lappend lines "            timing () {" "                related_pin : \"$clock\";" \
+                    "                timing_type : ${check}_rising;"
+                foreach edge {rise fall} {
+                    lappend lines [char::Constraint 16 ${edge}_constraint [dict get $constraints [list $pin $check $edge]]]
+                }
+                lappend lines "            }"
+            }
+        }
+        lappend lines "        }"
+    }
+
+    # Outputs
+    dict for {output bit} [dict get $description outputs] {
+        lappend lines "        pin ($output) {" "            direction : output;" \
+            "            function : \"$bit\";"
+        set limit [lindex $loads end]
+        foreach direction {rise fall} {
+            set row [lindex [dict get $clocks [list $output $direction] slew] end]
+            set limit [expr {min($limit, [char::load_at $loads $row $max_transition])}]
+        }
+        lappend lines "            max_capacitance : [char::Number $limit];" \
+            "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" \
+            "            timing () {" "                related_pin : \"$clock\";" \
+            "                timing_sense : non_unate;" "                timing_type : rising_edge;"
+        foreach direction {rise fall} {
+            set table [dict get $clocks [list $output $direction]]
+            lappend lines [char::Table 16 cell_$direction delay_template_7x7 [dict get $table delay] $loads] \
+                [char::Table 16 ${direction}_transition delay_template_7x7 [dict get $table slew] $loads]
+        }
+        lappend lines "            }" "            internal_power () {" "                related_pin : \"$clock\";"
+        foreach direction {rise fall} {
+            lappend lines [char::Table 16 ${direction}_power energy_template_7x7 \
+                [dict get $clocks [list $output $direction] energy] $loads]
+        }
+        lappend lines "            }" "        }"
+    }
+    lappend lines "    }"
+    return [join $lines \n]
 }

@@ -179,3 +179,109 @@ proc char::point_results {text names cell what} {
     }
     return $values
 }
+
+# Run sessions of ngspice in pipe mode, at most $workers at a time, one thread each. Each
+# session is {label folder deck next}: ngspice loads the deck once, and the command prefix
+# next, called with what ngspice printed for the last batch of commands (empty at first),
+# returns the next batch or an empty list to end. A session's transcript is kept in its
+# folder as run.out.
+proc char::converse {sessions workers {program ngspice}} {
+    variable talking
+    variable failure
+    variable channels
+    set failure ""
+    set talking 0
+    array unset channels
+    set queue $sessions
+    while {([llength $queue] > 0 || $talking > 0) && $failure eq ""} {
+        while {$talking < $workers && [llength $queue] > 0 && $failure eq ""} {
+            set queue [lassign $queue session]
+            lassign $session label folder deck next
+            file mkdir $folder
+            set command [list sh -c {cd "$1" && OMP_NUM_THREADS=1 exec "$2" -p "$3" 2>&1} \
+                sh $folder $program [file tail $deck]]
+            if {[catch {open |$command r+} channel]} {
+                error "$label: ngspice cannot start: $channel"
+            }
+            fconfigure $channel -blocking 0 -buffering line
+            set channels($channel) [dict create label $label folder $folder next $next \
+                reply "" transcript "" started [clock milliseconds] ended 0]
+            incr talking
+            char::Say $channel [list "set num_threads=1"]
+            fileevent $channel readable [list char::Hear $channel]
+        }
+        vwait char::talking
+    }
+    if {$failure ne ""} {
+        foreach channel [array names channels] {
+            catch {exec kill [pid $channel]}
+            catch {close $channel}
+        }
+        array unset channels
+        error $failure
+    }
+}
+
+# Send a batch of commands to a session and mark its end
+proc char::Say {channel commands} {
+    variable channels
+    foreach command $commands {
+        puts $channel $command
+    }
+    puts $channel "echo @done"
+    flush $channel
+    dict set channels($channel) reply ""
+}
+
+# Read a session's output; at each end mark, ask its next batch
+proc char::Hear {channel} {
+    variable channels
+    variable talking
+    variable failure
+    if {![info exists channels($channel)]} return
+    set label [dict get $channels($channel) label]
+    while {[gets $channel line] >= 0} {
+        dict append channels($channel) transcript $line\n
+        if {$line ne "@done"} {
+            dict append channels($channel) reply $line\n
+            continue
+        }
+        if {[catch {{*}[dict get $channels($channel) next] [dict get $channels($channel) reply]} commands]} {
+            set failure $commands
+            incr talking -1
+            return
+        }
+        if {[llength $commands] == 0} {
+            dict set channels($channel) ended 1
+            puts $channel quit
+            flush $channel
+            fconfigure $channel -blocking 1
+            catch {read $channel} rest
+            dict append channels($channel) transcript $rest
+            char::Finish $channel
+            return
+        }
+        char::Say $channel $commands
+    }
+    if {[eof $channel]} {
+        set failure "$label: ngspice ended before the session did\n[string range \
+            [dict get $channels($channel) transcript] end-2000 end]"
+        char::Finish $channel
+    }
+}
+
+# Close a session, keep its transcript and report its time
+proc char::Finish {channel} {
+    variable channels
+    variable talking
+    set session $channels($channel)
+    unset channels($channel)
+    catch {close $channel}
+    set out [open [file join [dict get $session folder] run.out] w]
+    puts -nonewline $out [dict get $session transcript]
+    close $out
+    puts [format "  %-40s %6.1f s" [dict get $session label] \
+        [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]]
+    flush stdout
+    incr talking -1
+}

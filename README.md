@@ -179,6 +179,7 @@ CLK crosses between the rows on a poly bar under the VPWR rail. In each row Y ru
 | `make sta` | capture and launch slacks of the routed block at both corners | |
 | `make check` | `make`, the unit tests, the block's testbench and timing bounds, then `signoff run signoff/burail.toml`, which also runs the NSD bench | build/signoff |
 | `make views` | copies build/lef, build/lib and build/verilog over lef/, lib/ and verilog/ before a commit | lef, lib, verilog |
+| `make kit` | characterises the extracted sky130_fd_sc_hd__dfxtp_1 and prints it beside the kit's Liberty; neither `make` nor CI runs it | build/kit |
 
 CI never runs `make views`, so the `[[rebuilt]]` checks compare a fresh build with what was committed. LEF, Liberty and the specify blocks of the Verilog models are generated and say so. The schematics in cells/*.spice and the bodies of the Verilog models in verilog/ are source files, written apart from the layout. `make lib` uses as many ngspice workers as the machine has cores; set `JOBS=2` to use fewer.
 
@@ -202,6 +203,47 @@ Each arc is simulated in every legal side state of its output's inputs at once, 
 Note that an event that switches both outputs, such as PRE falling, draws its energy once from the supply, but each output's internal power carries all of it. A power tool that adds both outputs counts such an event twice.
 
 Each DNOR output is a stored node of a Liberty statetable, set while PRE is low, cleared by DIS or by PRE with its input, and held otherwise. The multiplexer's outputs are `state_function`s of the four nodes. The selects have no arc, because they may change only while the DNOR outputs are low, where both outputs are 1 whatever S.
+
+### Flip-flops
+
+A flip-flop is described in char/cells.tcl by its clock pin, its stored bits with the data pin that each takes at a clock rise, the bit that each output follows, and its dual-rail pairs. burail_drtspc_dff_1 stores IQ_T from D_T and IQ_F from D_F, so Q_T and Q_F are each a positive-edge flip-flop on the shared CLK. sky130_fd_sc_hd__dfxtp_1 is described the same way with one bit, so that you can check the flip-flop figures against the kit. Only the cells listed in `char::library_cells` go into the burail Liberty, and burail_drtspc_dff_1 joins that list once its netlist is extracted.
+
+The Liberty of a flip-flop has an ff group for each stored bit (for burail_drtspc_dff_1, IQ_T and IQ_F, clocked on CLK with next_state D_T and D_F), a function on each output, and the groups below.
+
+| Figure | Liberty | Measured |
+|---|---|---|
+| CLK to Q | rising_edge, cell_rise, cell_fall and transitions, 7 by 7 over CLK transition and load | one copy for each valid data state, each holding the complement first, so that every output switches |
+| Setup and hold | setup_rising and hold_rising, rise and fall constraints, 3 by 3 over CLK transition (index_1) and data transition (index_2) of 0.01, 0.5 and 1.5 ns | by bisection, times at 50% of each swing |
+| Pulse width | min_pulse_width, rise_constraint for CLK high and fall_constraint for CLK low, one value each | by bisection at a 0.01 ns CLK transition, the greater of capturing 0 and capturing 1 |
+| Pin capacitance and energy | capacitance and scalar rise_power and fall_power on every input | CLK rises and falls with its data already captured, and each data pin moves with CLK low |
+| Output energy | internal_power related to CLK, 7 by 7 | the supply energy of the CLK-to-Q transient, less the load's CV2 and leakage |
+| Leakage | leakage_power in every state of CLK, the data pins and the stored bits, with the bits of a pair complementary | each state set by a clock rise, its supply current averaged from 0.9 to 1 us |
+
+A capture works when Q has crossed 50% of its swing toward the captured level within 1.1 times the CLK-to-Q delay of the same point with settled data, stays past 50% until the transient ends, and ends within 10% of the rail. This is the 10% delay degradation of the kit's own Liberty. The setup, hold and pulse width written are the working end of each search plus 2 ps, because a capture at the working end itself failed once when it was simulated again with other edge times. Leakage is taken 1 us after the state is set, because the nodes between off devices of a stack settle by leakage alone.
+
+Each search starts from a bracket of -1.25 to 1.25 ns for setup and hold, and 0 to 1.25 ns for a pulse width, times 2 at ss_100C_1v60. A first transient measures the reference delay at the working end of every search, a second checks that the far end fails, and bisection steps follow until the bracket is at most 2 ps wide, 11 steps at tt_025C_1v80 and 12 at ss_100C_1v60. All searches of one table run as copies of the cell in one transient, and each table is one ngspice session (`ngspice -p`) that loads the models once, so a step costs one transient. The sessions share the worker pool, one thread each. A reference that fails, a far end that works, a failure above a working value, or a measure that is missing or cannot be read stops the run with the cell, arc and point.
+
+### The kit register as a second measurement
+
+`make kit` extracts sky130_fd_sc_hd__dfxtp_1 with `signoff extract` into build/kit, characterises it with the same decks at both corners, and prints every figure beside the kit's own Liberty (libs.ref/sky130_fd_sc_hd/lib). Delay and slew are compared at CLK transitions of 0.01 and 1.5 ns, which both grids hold, and at three loads. Where the kit's table has no such load, its value is taken on a straight line between its neighbours and the row is marked. The Liberty that it writes, build/kit/dfxtp_check__CORNER.lib, is used by no view. `make kit` then simulates every setup, hold and pulse width again, at its value and 30% short of it, and prints whether the capture works and whether Q still ends at the captured level.
+
+The differences below come from `make kit JOBS=2` at the commit that added it, each the characteriser's figure less the kit's. CLK-to-Q is compared at CLK transitions of 0.01 and 1.5 ns and loads of 0.5, 9.0 and 162 fF, setup and hold at all 9 points of each table, and pulse widths at a 0.01 ns CLK transition.
+
+| Figure | tt_025C_1v80, median and largest difference | ss_100C_1v60, median and largest difference |
+|---|---|---|
+| CLK to Q delay, Q rising | 25 ps, +156 ps at 162 fF | 162 ps, -211 ps |
+| CLK to Q delay, Q falling | 17 ps, -24 ps | 125 ps, -338 ps |
+| CLK to Q transition, Q rising | 15 ps, +223 ps at 162 fF | 3 ps, -16 ps |
+| CLK to Q transition, Q falling | 3 ps, -37 ps | 19 ps, -320 ps at 162 fF |
+| Setup, rise and fall | 26 ps, +73 ps | 32 ps, +94 ps |
+| Hold, rise and fall | 12 ps, -29 ps | 28 ps, -88 ps |
+| Least CLK pulse, high and low | -4 ps and +28 ps | -89 ps and -47 ps |
+| Pin capacitance, CLK and D | +10% and +9% | +15% and +13% |
+| Cell leakage | 0.087 nW against 0.0084 nW | 0.074 nW against 14.6 nW |
+
+At ss_100C_1v60 the characteriser's CLK-to-Q is 20% to 25% faster than the kit's Liberty at every point, and at tt_025C_1v80 it agrees within 30 ps except for Q rising into 162 fF, where its transition is 15% slower. The kit's leakage rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's changes little. Of the 80 setup, hold and pulse width values, every one works when simulated again, and 78 are disturbed 30% short of it. The two that are not are setups of 2.0 ps and -4.1 ps, where 30% is less than 1.3 ps.
+
+On 2 cores the run took 7.3 minutes: 5.5 minutes to characterise both corners and 1.8 minutes to simulate the constraints again.
 
 ## The routed block
 
