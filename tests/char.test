@@ -567,3 +567,22 @@ test kit-figure-missing {a timing group without its table fails} -body {
 test kit-netlist-missing {the comparison without the extracted kit register fails and says how to extract it} -body {
     kit::main [list -extracted [file join $scratch none] -jobs 1]
 } -returnCodes error -match glob -result {sky130_fd_sc_hd__dfxtp_1: netlist */none/sky130_fd_sc_hd__dfxtp_1.spice is missing; run signoff extract*}
+
+test char-check-time {each copy is checked a tenth past its own reference delay} -body {
+    set session [lindex [char::sessions_of sky130_fd_sc_hd__dfxtp_1] 0]
+    set values [lrepeat 9 0.1]
+    set references {}
+    for {set copy 0} {$copy < 9} {incr copy} {
+        dict set references d_${copy}_q [expr {(3 + $copy) * 1e-10}]
+    }
+    set times [char::search_times tt_025C_1v80 [dict get $session searches] $values $references]
+    lassign [char::step_commands sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 $session $values $references check] commands
+    set wanted [format %.6gn [expr {[dict get $times t0] + 1.1 * 0.8}]]
+    list [llength [lsearch -all -glob $commands "meas tran v_5_q find v(o5_q) at=$wanted"]] \
+        [expr {[dict get $times end] > [dict get $times t0] + 1.1 * 1.1}]
+} -result {1 1}
+
+test char-flop-pin-sign {a pin charge of the wrong sign fails with the pin and edge} -body {
+    char::flop_pin_figures sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 {{a_p0_clk CLK rise} {b_p0_clk CLK fall}} \
+        {a_p0_clk 3e-15 b_p0_clk 3e-15 a_supply0 -1e-14 b_supply0 -1e-14}
+} -returnCodes error -match glob -result {sky130_fd_sc_hd__dfxtp_1 CLK: the rise charge 3e-15 C has the wrong sign}
