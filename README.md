@@ -229,7 +229,7 @@ Each search starts from a bracket of -1.25 to 1.25 ns for setup and hold, and 0 
 
 The differences below come from `make kit JOBS=2` at the commit that added it, each the characteriser's figure less the kit's. CLK-to-Q is compared at CLK transitions of 0.01 and 1.5 ns and loads of 0.5, 9.0 and 162 fF, setup and hold at all 9 points of each table, and pulse widths at a 0.01 ns CLK transition.
 
-| Figure | tt_025C_1v80, median and largest difference | ss_100C_1v60, median and largest difference |
+| Figure | tt_025C_1v80, median size and largest difference | ss_100C_1v60, median size and largest difference |
 |---|---|---|
 | CLK to Q delay, Q rising | 25 ps, +156 ps at 162 fF | 162 ps, -211 ps |
 | CLK to Q delay, Q falling | 17 ps, -24 ps | 125 ps, -338 ps |
@@ -241,7 +241,7 @@ The differences below come from `make kit JOBS=2` at the commit that added it, e
 | Pin capacitance, CLK and D | +10% and +9% | +15% and +13% |
 | Cell leakage | 0.087 nW against 0.0084 nW | 0.074 nW against 14.6 nW |
 
-At ss_100C_1v60 the characteriser's CLK-to-Q is 20% to 25% faster than the kit's Liberty at every point, and at tt_025C_1v80 it agrees within 30 ps except for Q rising into 162 fF, where its transition is 15% slower. The kit's leakage rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's changes little. Of the 80 setup, hold and pulse width values, every one works when simulated again, and 78 are disturbed 30% short of it. The two that are not are setups of 2.0 ps and -4.1 ps, where 30% is less than 1.3 ps.
+At ss_100C_1v60 the characteriser's CLK-to-Q is 6% to 20% faster than the kit's Liberty at every point compared. At tt_025C_1v80 it agrees within 30 ps except for Q rising into 162 fF, where its delay is some 10% and its transition 15% longer. The kit's leakage rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's changes little. Of the 80 setup, hold and pulse width values, every one works when simulated again, and 78 are disturbed 30% short of it. The two that are not are setups of 2.0 ps and -4.1 ps, where 30% is less than 1.3 ps.
 
 On 2 cores the run took 7.3 minutes: 5.5 minutes to characterise both corners and 1.8 minutes to simulate the constraints again.
 
