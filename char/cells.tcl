@@ -62,8 +62,8 @@ namespace eval char {
         bits {IQ_T D_T IQ_F D_F}
         outputs {Q_T IQ_T Q_F IQ_F}
         rails {D_T D_F}
-        loads {0.0005 0.0013 0.0032 0.0075 0.016 0.032 0.064}
-        settle 100
+        loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}
+        settle 200
     }
     dict set cells sky130_fd_sc_hd__dfxtp_1 {
         kind flop
@@ -76,6 +76,6 @@ namespace eval char {
     }
 
     # Cells of the burail Liberty. The kit register is described only for the second
-    # measurement of the flip-flop figures, and burail_drtspc_dff_1 joins once it is drawn.
-    variable library_cells {burail_dnor_1 burail_nsddl_mux2_1}
+    # measurement of the flip-flop figures.
+    variable library_cells {burail_dnor_1 burail_nsddl_mux2_1 burail_drtspc_dff_1}
 }

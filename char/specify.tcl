@@ -277,6 +277,23 @@ proc specify::States {body} {
     return $states
 }
 
+# Value of a constraint group: its one value under the scalar template, else the middle point
+proc specify::Constraint {group templates} {
+    if {[lindex [dict get $group args] 0] ne "scalar"} {
+        return [specify::middle [specify::Table $group $templates]]
+    }
+    set found [specify::Children [dict get $group body] complex values]
+    if {[llength $found] == 0} {
+        error "no values"
+    }
+    set items [specify::Items {*}[dict get [lindex $found 0] args]]
+    if {[llength $items] != 1} {
+        error "a scalar table has [llength $items] values"
+    }
+    specify::Number [lindex $items 0] values
+    return [lindex $items 0]
+}
+
 # Timing checks of every cell: a dict from cell to its checks in Liberty order. A check is a
 # dict of kind (setup, hold or width), pin, related and edge, and value, the middle point in
 # ns of its larger constraint table. A width check of a pulse high has edge posedge.
@@ -324,7 +341,7 @@ proc specify::checks {tree file} {
                         set groups [specify::Children $body group $key]
                         if {[llength $groups] == 0} continue
                         if {[catch {
-                            dict set tables $key [specify::middle [specify::Table [lindex $groups 0] $templates]]
+                            dict set tables $key [specify::Constraint [lindex $groups 0] $templates]
                         } message]} {
                             error "$place, $key: $message"
                         }

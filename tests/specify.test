@@ -167,7 +167,11 @@ test specify-ff-edge {a rising_edge arc is a posedge path with the data and sens
 
 test specify-ff-checks {setup and hold of a pin come together, each from its larger table} -body {
     regexp -all -inline -line {^\s*\$\w+\(.*\);$} [ff_verilog checks]
-} -result {{        $width(posedge CLK, 0.210);} {        $width(negedge CLK, 0.180);} {        $setuphold(posedge CLK, D_T, 0.102, -0.024);} {        $setup(D_F, posedge CLK, 0.093);}}
+} -result {{        $width(posedge CLK, 0.210);} {        $width(negedge CLK, 0.180);} {        $width(posedge CLK, 0.227);} {        $width(negedge CLK, 0.126);} {        $setuphold(posedge CLK, D_T, 0.102, -0.024);} {        $setup(D_F, posedge CLK, 0.093);}}
+
+test specify-ff-scalar-garbled {a scalar pulse width with two values names the cell and pin} -body {
+    ff_verilog scalar {values ("0.227");} {values ("0.227, 0.3");}
+} -returnCodes error -match glob -result {*cell specify_ff, pin CLK, min_pulse_width timing from CLK, rise_constraint: a scalar table has 2 values}
 
 test specify-ff-larger-rise {with the larger middle point in the rise table, the rise table gives the limit} -body {
     regexp -inline -line {^\s*\$setuphold\(.*\);$} [ff_verilog rise {"0.09, 0.102, 0.11"} {"0.09, 0.085, 0.11"}]

@@ -28,5 +28,19 @@ module burail_drtspc_dff_1 (
     assign Q_T = q_t;
     assign Q_F = q_f;
 
+    // Specify block from char/specify.tcl
+    // From build/lib/burail__tt_025C_1v80.lib
+    // Middle point of each delay table, at the slowest side state
+    // Timing checks at the middle point of the larger constraint table
+    specify
+        (posedge CLK => (Q_T +: D_T)) = (0.471, 0.424);
+        (posedge CLK => (Q_F +: D_F)) = (0.471, 0.424);
+        $width(posedge CLK, 0.228);
+        $width(negedge CLK, 0.127);
+        $setuphold(posedge CLK, D_T, 0.457, 0.180);
+        $setuphold(posedge CLK, D_F, 0.457, 0.180);
+    endspecify
+    // End of the specify block from char/specify.tcl
+
 endmodule
 `endcelldefine

@@ -31,6 +31,16 @@ library (specify_ff) {
             capacitance : 0.002;
             min_pulse_width_high : 0.21;
             min_pulse_width_low : 0.18;
+            timing () {
+                related_pin : "CLK";
+                timing_type : min_pulse_width;
+                rise_constraint (scalar) {
+                    values ("0.227");
+                }
+                fall_constraint (scalar) {
+                    values ("0.126");
+                }
+            }
         }
         pin (D_T) {
             direction : input;

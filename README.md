@@ -190,7 +190,7 @@ char/char.tcl characterises every cell at tt_025C_1v80 and ss_100C_1v60 from bui
 | Item | Value |
 |---|---|
 | Delay and slew tables | 7 by 7, input transition 0.01 to 1.5 ns by output load |
-| Loads | burail_dnor_1 0.5 to 64 fF, burail_nsddl_mux2_1 0.5 to 32 fF |
+| Loads | burail_dnor_1 0.5 to 64 fF, burail_nsddl_mux2_1 and burail_drtspc_dff_1 0.5 to 32 fF |
 | Thresholds | 50% for delay, 20% to 80% for slew |
 | Input waveform | a straight ramp, 0% to 100% in the slew divided by 0.6 |
 | Time step | at most 10 ps |
@@ -206,7 +206,7 @@ Each DNOR output is a stored node of a Liberty statetable, set while PRE is low,
 
 ### Flip-flops
 
-A flip-flop is described in char/cells.tcl by its clock pin, its stored bits with the data pin that each takes at a clock rise, the bit that each output follows, and its dual-rail pairs. burail_drtspc_dff_1 stores IQ_T from D_T and IQ_F from D_F, so Q_T and Q_F are each a positive-edge flip-flop on the shared CLK. sky130_fd_sc_hd__dfxtp_1 is described the same way with one bit, so that you can check the flip-flop figures against the kit. Only the cells listed in `char::library_cells` go into the burail Liberty, and burail_drtspc_dff_1 joins that list once its netlist is extracted.
+A flip-flop is described in char/cells.tcl by its clock pin, its stored bits with the data pin that each takes at a clock rise, the bit that each output follows, and its dual-rail pairs. burail_drtspc_dff_1 stores IQ_T from D_T and IQ_F from D_F, so Q_T and Q_F are each a positive-edge flip-flop on the shared CLK. sky130_fd_sc_hd__dfxtp_1 is described the same way with one bit, so that you can check the flip-flop figures against the kit. Only the cells listed in `char::library_cells` go into the burail Liberty.
 
 The Liberty of a flip-flop has an ff group for each stored bit (for burail_drtspc_dff_1, IQ_T and IQ_F, clocked on CLK with next_state D_T and D_F), a function on each output, and the groups below.
 
