@@ -19,20 +19,20 @@ module burail_block (
     sky130_fd_sc_hd__or2_1 u_pre (.A(q0), .B(q1), .X(pre));
     sky130_fd_sc_hd__and2_1 u_dis (.A(q0), .B(q1), .X(dis));
 
-    // Input registers on DIS, a pair for each dual-rail bit
+    // Input registers on DIS, one dual-rail register for each bit
     wire [7:0] d_n, d_t, d_f;
     wire [2:0] s_n, s_t, s_f;
     genvar index;
     generate
         for (index = 0; index < 8; index = index + 1) begin : data
             sky130_fd_sc_hd__inv_1 u_n (.A(D[index]), .Y(d_n[index]));
-            sky130_fd_sc_hd__dfxtp_1 u_t (.CLK(dis), .D(D[index]), .Q(d_t[index]));
-            sky130_fd_sc_hd__dfxtp_1 u_f (.CLK(dis), .D(d_n[index]), .Q(d_f[index]));
+            burail_drtspc_dff_1 u_reg (.CLK(dis), .D_T(D[index]), .D_F(d_n[index]),
+                .Q_T(d_t[index]), .Q_F(d_f[index]));
         end
         for (index = 0; index < 3; index = index + 1) begin : select
             sky130_fd_sc_hd__inv_1 u_n (.A(S[index]), .Y(s_n[index]));
-            sky130_fd_sc_hd__dfxtp_1 u_t (.CLK(dis), .D(S[index]), .Q(s_t[index]));
-            sky130_fd_sc_hd__dfxtp_1 u_f (.CLK(dis), .D(s_n[index]), .Q(s_f[index]));
+            burail_drtspc_dff_1 u_reg (.CLK(dis), .D_T(S[index]), .D_F(s_n[index]),
+                .Q_T(s_t[index]), .Q_F(s_f[index]));
         end
     endgenerate
 
@@ -64,7 +64,6 @@ module burail_block (
     // on each rail keeps the discharge off D until the register's hold time has passed
     sky130_fd_sc_hd__buf_1 u_hold_t (.A(n_t), .X(held_t));
     sky130_fd_sc_hd__buf_1 u_hold_f (.A(n_f), .X(held_f));
-    sky130_fd_sc_hd__dfxtp_1 u_out_t (.CLK(dis), .D(held_t), .Q(Q_T));
-    sky130_fd_sc_hd__dfxtp_1 u_out_f (.CLK(dis), .D(held_f), .Q(Q_F));
+    burail_drtspc_dff_1 u_out (.CLK(dis), .D_T(held_t), .D_F(held_f), .Q_T(Q_T), .Q_F(Q_F));
 
 endmodule

@@ -8,7 +8,7 @@ source [file join $root block netlist.tcl]
 set usage "usage: tclsh block/sta.tcl ?-corner CORNER? ?-block FOLDER? ?-extracted FOLDER?"
 
 # Datapath register cell and pins
-set register [dict create cell sky130_fd_sc_hd__dfxtp_1 clock CLK data {D} outputs {Q}]
+set register [dict create cell burail_drtspc_dff_1 clock CLK data {D_T D_F} outputs {Q_T Q_F}]
 
 # Inside OpenSTA
 
@@ -205,6 +205,46 @@ proc origin {pin} {
         return $source
     }
     return [origin [lindex $inputs 0]]
+}
+
+# Trace a pin back to the register output that drives it, through cells of one input such as
+# the buffers that the flow puts on a long net. Returns the register output and the hops from
+# it to the pin, each a list of from pin, to pin and edge role (wire or combinational).
+proc hops {pin} {
+    set hops {}
+    set current $pin
+    while 1 {
+        set source [driver $current]
+        set hops [linsert $hops 0 [list $source $current wire]]
+        if {[register_pin $source outputs]} {
+            return [list $source $hops]
+        }
+        set instance [$source instance]
+        set inputs [arc_inputs $source]
+        if {[dynamic $instance] || [llength $inputs] != 1} {
+            error "[get_full_name $pin] is driven by [get_full_name $source], which is no register\
+                and no cell of one input"
+        }
+        set hops [linsert $hops 0 [list [lindex $inputs 0] $source combinational]]
+        set current [lindex $inputs 0]
+    }
+}
+
+# Add up the least delay in ps along hops for a transition at their start
+proc hops_delay {hops change} {
+    set total 0.0
+    foreach hop $hops {
+        lassign $hop from to role
+        set hop_edge [edge $from $to $role]
+        set changes [transitions $hop_edge $change]
+        if {[llength $changes] != 1} {
+            error "[get_full_name $hop_edge] does not have one arc from a $change at its input"
+        }
+        set next [lindex $changes 0]
+        set total [expr {$total + [arc_delay $hop_edge $change $next min]}]
+        set change $next
+    }
+    return [format %.3f $total]
 }
 
 # Find the one output of a cell that is not a register or a precharged cell, such as a buffer
@@ -471,21 +511,16 @@ proc measure {} {
         # Trace each select input back to its register
         foreach select {S_T S_F} {
             set pin [pin_of $mux $select]
-            set drivers [net_pins $pin output]
-            if {[llength $drivers] != 1} {
-                error "$name/$select has [llength $drivers] driving pins, not one"
-            }
-            set q [lindex $drivers 0]
+            lassign [hops $pin] q hops
             set launch_edges [edges_into $q "Reg Clk to Q"]
-            if {![register_pin $q outputs] || [llength $launch_edges] != 1} {
-                error "$name/$select is driven by [get_full_name $q], not straight from a register"
+            if {[llength $launch_edges] != 1} {
+                error "[get_full_name $q] has [llength $launch_edges] CLK-to-Q arcs, not one"
             }
             set launch_edge [lindex $launch_edges 0]
-            set wire_edge [edge $q $pin wire]
             set best ""
             foreach change [transitions $launch_edge rise] {
                 set clock_to_q [arc_delay $launch_edge rise $change min]
-                set wire [arc_delay $wire_edge $change $change min]
+                set wire [hops_delay $hops $change]
                 if {$best eq "" || $clock_to_q + $wire < [lindex $best 0] + [lindex $best 1]} {
                     set best [list $clock_to_q $wire]
                 }

@@ -205,3 +205,33 @@ This table holds every finding made against the burail plan and design, with the
      - block/pre_place.tcl marks the two buffers dont_touch after the grid is connected and before global placement.
      - ``make block`` and ``signoff run signoff/burail.toml --only routed``, and the capture slack of ``make sta``, which falls below zero if the buffers are lost.
      - yes
+   * - C20
+     - A TSPC register drawn with short devices throughout switches its output early after CLK, while the launch bound needs the register's least CLK-to-Q to outlast the time DIS takes to pull the first DNOR outputs low.
+     - medium
+     - burail_drtspc_dff_1 has a long clocked nfet in stage 3 (L = 0.5 um) and a long output inverter, so its output stage is slower, as the clocking plan asks, rather than DIS faster.
+     - ``make sta`` on the block with burail_drtspc_dff_1 gives a launch slack of 355.0 ps at tt_025C_1v80 and 609.2 ps at ss_100C_1v60, and the sta bench holds it at both corners.
+     - yes
+   * - C21
+     - The kit's ss models stop with "Fatal: Pclm not positive" (bin 45) for a 0.42 um pfet_01v8_hvt at L = 0.6 um, so a register sized that way cannot be characterised at ss_100C_1v60.
+     - medium
+     - The register's devices use sizes that no fatal bin covers at tt, ss, ff, sf or fs.
+     - ``make lib`` at ss_100C_1v60 on burail_drtspc_dff_1.
+     - yes
+   * - C22
+     - With burail_drtspc_dff_1 in the block, the flow put a buffer on each select net of the first two mux levels, and the launch bound stopped because a select pin was not driven straight from a register.
+     - medium
+     - block/sta.tcl follows the wire and any cells of one input from the register to the select pin, at their least delays, and stops at anything else.
+     - ``make sta`` and the sta bench on the routed block. No unit test yet runs the script on a netlist with a buffer on a select net.
+     - run yes; unit test no
+   * - C23
+     - The characterised leakage of burail_drtspc_dff_1 at ss_100C_1v60 is negative in 10 of its 16 states, 1 us after each state is set, with the same figures at an abstol of 1e-15. signoff compares none of these states, because the DC operating point loses each of them.
+     - low
+     - None yet; the cause is not found.
+     - miss:case:dff_leakage_ss in signoff/pending.
+     - no
+   * - C24
+     - Setup and hold searches cost one ngspice session of 11 or 12 transients for each 3 by 3 table, 43 to 62 s each on one core, and burail_drtspc_dff_1 has 16 tables over both corners. Characterisation of the three cells on 2 cores then runs past its 16-minute stage budget.
+     - low
+     - All candidates of a bisection step run as copies in one transient, and each table loads the models once. The stage minutes are printed by CI.
+     - The minutes of the characterisation stage in .ci/run.
+     - yes

@@ -248,7 +248,7 @@ test sta-script-register-once {the register cell is named in one place in the sc
     set channel [open [file join $root block sta.tcl]]
     set text [read $channel]
     close $channel
-    regexp -all {sky130_fd_sc_hd__dfxtp_1} $text
+    regexp -all {burail_drtspc_dff_1} $text
 } -result 1
 
 test sta-script-no-corner {the script stops without a corner} -body {
@@ -284,7 +284,7 @@ test sta-script-routed {the capture slack at tt_025C_1v80 matches OpenSTA's hold
     puts $out "read_spef [file join $block 6_final.spef]"
     puts $out "read_sdc [file join $block 6_final.sdc]"
     puts $out "set_propagated_clock \[all_clocks\]"
-    puts $out "report_checks -path_delay min -through u_dnor/DIS -to \[get_pins {u_out_t/D u_out_f/D}\] -digits 4"
+    puts $out "report_checks -path_delay min -through u_dnor/DIS -to \[get_pins {u_out/D_T u_out/D_F}\] -digits 4"
     close $out
     set report [exec sta -no_init -no_splash -exit $script 2>@1]
     regexp -line {^\s*(-?[0-9.]+)\s+slack} $report -> theirs
@@ -377,7 +377,7 @@ test sta-script-evaluation {the evaluation slack at tt_025C_1v80 matches OpenSTA
     puts $out "read_spef [file join $block 6_final.spef]"
     puts $out "read_sdc [file join $block 6_final.sdc]"
     puts $out "set_propagated_clock \[all_clocks\]"
-    puts $out "report_checks -path_delay max -through \[get_pins {level1\[*\].u_mux/PRE}\] -to \[get_pins {u_out_t/D u_out_f/D}\] -digits 4"
+    puts $out "report_checks -path_delay max -through \[get_pins {level1\[*\].u_mux/PRE}\] -to \[get_pins {u_out/D_T u_out/D_F}\] -digits 4"
     close $out
     set report [exec sta -no_init -no_splash -exit $script 2>@1]
     regexp -line {^\s*(-?[0-9.]+)\s+slack} $report -> theirs

@@ -166,6 +166,22 @@ N4 and the output inverter are long, so that the least CLK-to-Q stays longer tha
 
 CLK crosses between the rows on a poly bar under the VPWR rail. In each row Y runs on met1 and the other nodes on li1.
 
+The table sets the cell beside the two sky130_fd_sc_hd__dfxtp_1 that it replaces in a dual-rail datapath. Delays and constraints are read from the Liberty of each cell at a CLK and data transition of 0.01 ns and a load of 0.5 fF, burail's from lib/burail__CORNER.lib as `make lib` wrote it and the kit's from its own Liberty. Setup and hold are the greater of the rise and fall constraints. The energies come from `signoff sim signoff/burail.toml register --samples 0` on the extracted cells, where each side has its own supply and clock source and every output drives one sky130_fd_sc_hd__inv_1. The energy per clock is the cell's supply energy over seven clocks, and the clock pin's energy is the charge into CLK at one rise times VDD, which the clock driver draws.
+
+| Figure | burail_drtspc_dff_1, tt_025C_1v80 | two dfxtp_1, tt_025C_1v80 | burail_drtspc_dff_1, ss_100C_1v60 | two dfxtp_1, ss_100C_1v60 |
+|---|---|---|---|---|
+| Area | 27.53 um2 | 40.04 um2 | 27.53 um2 | 40.04 um2 |
+| CLK-to-Q, Q rising | 0.265 ns | 0.269 ns | 0.449 ns | 0.566 ns |
+| CLK-to-Q, Q falling | 0.320 ns | 0.265 ns | 0.538 ns | 0.523 ns |
+| Setup | 0.127 ns | 0.103 ns | 0.225 ns | 0.260 ns |
+| Hold | 0.064 ns | -0.029 ns | 0.117 ns | -0.068 ns |
+| Cell energy per clock, D toggling | 51.8 fJ | 165.8 fJ | 41.5 fJ | 131.7 fJ |
+| Cell energy per clock, D steady | 13.2 fJ | 84.1 fJ | 11.1 fJ | 66.8 fJ |
+| Clock pin energy per clock | 23.4 fJ | 13.1 fJ | 18.0 fJ | 10.1 fJ |
+| Leakage, cell_leakage_power | 0.047 nW | 0.017 nW | -0.010 nW | 29.3 nW |
+
+The TSPC register takes less area and much less energy, but its clock pin carries twice the charge of the kit pair's, because CLK drives four gates in each rail with no buffer of its own. Its hold time is positive, which the capture bound of the block covers. The leakage figures are not comparable. The kit's Liberty rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's figure for the kit's own extracted register is 0.087 nW and 0.074 nW (`make kit`). burail's figure at ss_100C_1v60 is negative, which signoff/pending lists as a miss.
+
 ## Building
 
 | Target | Does | Writes |
@@ -247,7 +263,7 @@ On 2 cores the run took 7.3 minutes: 5.5 minutes to characterise both corners an
 
 ## The routed block
 
-block/burail_block.v is a small NSDDL datapath that uses every cell of the library. Eight data bits and three select bits are held as static dual-rail pairs in registers clocked by DIS, a tree of seven burail_nsddl_mux2_1 selects one data bit, a burail_dnor_1 pair inverts it, and an output register pair captures the result on the next DIS rise. A sky130_fd_sc_hd__buf_1 on each DNOR output holds the discharge off the output register's D until its hold time has passed, because the clock tree brings DIS to the output register later than to the DNOR (113 ps later at tt_025C_1v80). Until burail_drtspc_dff_1 and burail_phasegen_1 exist, each register is a pair of sky130_fd_sc_hd__dfxtp_1, and PRE and DIS come from a two-bit Johnson counter of kit cells on CLK with an active-low RESET_B.
+block/burail_block.v is a small NSDDL datapath that uses every cell of the library. Eight data bits and three select bits are held as static dual-rail pairs in burail_drtspc_dff_1 registers clocked by DIS, a tree of seven burail_nsddl_mux2_1 selects one data bit, a burail_dnor_1 pair inverts it, and an output burail_drtspc_dff_1 captures the result on the next DIS rise. A sky130_fd_sc_hd__buf_1 on each DNOR output holds the discharge off the output register's D until its hold time has passed, because the clock tree brings DIS to the output register later than to the DNOR. Until burail_phasegen_1 exists, PRE and DIS come from a two-bit Johnson counter of kit cells on CLK with an active-low RESET_B.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -266,21 +282,21 @@ block/burail_block_tb.v runs the datapath for 200 cycles from a fixed seed and c
 | Slack | Earlier event | Later event |
 |---|---|---|
 | capture_slack_ps | DIS arrival at each output register plus its hold time | DIS arrival at the DNOR plus its fastest DIS arc and the hold buffer to D |
-| launch_slack_ps | DIS arrival at each multiplexer plus its slowest DIS arc | DIS arrival at the select register plus its least clock-to-Q and the wire |
+| launch_slack_ps | DIS arrival at each multiplexer plus its slowest DIS arc | DIS arrival at the select register plus its least clock-to-Q and the path to the select pin |
 | evaluation_slack_ps | PRE arrival at a first-level multiplexer plus the slowest path through the tree and the DNOR to D, plus setup | DIS arrival at the output register, one CLK period after the PRE rise |
 
-Each slack is the later event less the earlier one, taken over every path of its kind. The evaluation path starts at PRE of a multiplexer whose data inputs come from registers, because those inputs have settled before PRE rises, and follows each data input that a precharged cell drives. Every arc on it is read in its slowest legal state. The script stops with a non-zero status and prints no slack when a view is missing, the SPEF leaves a net out, OpenSTA fails or a line of its report cannot be read.
+Each slack is the later event less the earlier one, taken over every path of its kind. The flow puts a buffer on a select net that drives several multiplexers, so the launch path follows the wire and any such buffers from the register to the select pin, at their least delays. The evaluation path starts at PRE of a multiplexer whose data inputs come from registers, because those inputs have settled before PRE rises, and follows each data input that a precharged cell drives. Every arc on it is read in its slowest legal state. The script stops with a non-zero status and prints no slack when a view is missing, the SPEF leaves a net out, OpenSTA fails or a line of its report cannot be read.
 
 `signoff` runs the same script at both corners as the bench sta, and the locked rows sta_capture, sta_launch and sta_evaluation hold each slack at or above zero. You can run it alone with `signoff sim signoff/burail.toml sta` after `make block`. Under signoff the script also compares the netlist that signoff extracted for burail_dnor_1 with build/extracted/burail_dnor_1.spice, from which `make lib` characterised the Liberty, and fails if they differ.
 
 | Corner | capture_slack_ps | launch_slack_ps | evaluation_slack_ps |
 |---|---|---|---|
-| tt_025C_1v80 | 52.500 | 160.576 | 1395.416 |
-| ss_100C_1v60 | 117.288 | 361.667 | 418.148 |
+| tt_025C_1v80 | 131.499 | 354.987 | 1382.481 |
+| ss_100C_1v60 | 272.168 | 609.206 | 474.798 |
 
-These figures come from `make sta` on the block routed by `make block` at the commit that added the hold buffers. The SPEF is the flow's single extraction, used at both corners. Before the buffers, the same script gave a capture slack of -23.370 ps at tt_025C_1v80 and -26.456 ps at ss_100C_1v60.
+These figures come from `make sta` on the block routed by `make block` at the commit that put burail_drtspc_dff_1 in place of the kit registers. The SPEF is the flow's single extraction, used at both corners. With pairs of sky130_fd_sc_hd__dfxtp_1 as registers the same script gave a capture slack of -23.370 ps at tt_025C_1v80 and -26.456 ps at ss_100C_1v60 before the hold buffers, and 52.500 ps and 117.288 ps with them.
 
-The register cell and its clock, data and output pins are named once, near the top of block/sta.tcl. When the registers change to burail_drtspc_dff_1, set the cell there with its data pins D_T and D_F and its outputs Q_T and Q_F.
+The register cell and its clock, data and output pins are named once, near the top of block/sta.tcl.
 
 ## The side-channel study
 
