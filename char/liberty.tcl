@@ -203,15 +203,10 @@ proc char::area {lef cell} {
     return [expr {$width * $height}]
 }
 
-# Liberty text of one cell at one corner
-proc char::cell_liberty {cell corner area tables pins leakage} {
-    variable max_transition
-    variable slews
-    set description [char::cell $cell]
-    set loads [dict get $description loads]
-    set nodes [dict get $description nodes]
-
-    lappend lines "    cell ($cell) {" "        area : [char::Number $area];"
+# Opening lines of a cell: area, leakage in each state with its when condition from the
+# command prefix condition, and the supply pins
+proc char::Head {cell area leakage condition} {
+    lappend lines "    cell ($cell) \{" "        area : [char::Number $area];"
     set total 0.0
     foreach {levels power} $leakage {
         set total [expr {$total + $power}]
@@ -226,8 +221,20 @@ proc char::cell_liberty {cell corner area tables pins leakage} {
     }
     foreach {levels power} $leakage {
         lappend lines "        leakage_power () {" "            value : [char::Number $power];" \
-            "            when : \"[char::When $levels]\";" "        }"
+            "            when : \"[{*}$condition $levels]\";" "        }"
     }
+    return $lines
+}
+
+# Liberty text of one cell at one corner
+proc char::cell_liberty {cell corner area tables pins leakage} {
+    variable max_transition
+    variable slews
+    set description [char::cell $cell]
+    set loads [dict get $description loads]
+    set nodes [dict get $description nodes]
+
+    set lines [char::Head $cell $area $leakage char::When]
 
     # DNOR nodes
     lassign [char::Statetable $description] header rows
@@ -325,7 +332,7 @@ proc char::cell_liberty {cell corner area tables pins leakage} {
         }
         lappend lines "        }"
     }
-    lappend lines "    }"
+    lappend lines "    \}"
     return [join $lines \n]
 }
 
@@ -414,23 +421,7 @@ proc char::flop_liberty {cell corner area clocks constraints pulses pins leakage
     set loads [dict get $description loads]
     set clock [dict get $description clock]
 
-    lappend lines "    cell ($cell) {" "        area : [char::Number $area];"
-    set total 0.0
-    foreach {levels power} $leakage {
-        set total [expr {$total + $power}]
-    }
-    lappend lines "        cell_leakage_power : [char::Number [expr {$total / ([llength $leakage] / 2)}]];"
-    foreach {pin type} {VGND primary_ground VNB pwell VPB nwell VPWR primary_power} {
-        lappend lines "        pg_pin ($pin) {" "            pg_type : $type;"
-        if {$type in {pwell nwell}} {
-            lappend lines "            physical_connection : device_layer;"
-        }
-        lappend lines "            voltage_name : \"$pin\";" "        }"
-    }
-    foreach {levels power} $leakage {
-        lappend lines "        leakage_power () {" "            value : [char::Number $power];" \
-            "            when : \"[char::flop_when $cell $levels]\";" "        }"
-    }
+    set lines [char::Head $cell $area $leakage [list char::flop_when $cell]]
 
     # Stored bits
     dict for {bit pin} [dict get $description bits] {
@@ -502,6 +493,6 @@ proc char::flop_liberty {cell corner area clocks constraints pulses pins leakage
         }
         lappend lines "            }" "        }"
     }
-    lappend lines "    }"
+    lappend lines "    \}"
     return [join $lines \n]
 }
