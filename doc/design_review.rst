@@ -221,8 +221,8 @@ This table holds every finding made against the burail plan and design, with the
      - With burail_drtspc_dff_1 in the block, the flow put a buffer on each select net of the first two mux levels, and the launch bound stopped because a select pin was not driven straight from a register.
      - medium
      - block/sta.tcl follows the wire and any cells of one input from the register to the select pin, at their least delays, and stops at anything else.
-     - ``make sta`` and the sta bench on the routed block. No unit test yet runs the script on a netlist with a buffer on a select net.
-     - run yes; unit test no
+     - ``make sta``, the sta bench and the test sta-script-routed, which run the script on the routed block, whose select nets of the first two levels carry the flow's buffers. The launch slack through a buffer has no second calculation yet.
+     - yes; no second calculation of that path
    * - C23
      - The characterised leakage of burail_drtspc_dff_1 at ss_100C_1v60 is negative in 10 of its 16 states, 1 us after each state is set, with the same figures at an abstol of 1e-15. signoff compares none of these states, because the DC operating point loses each of them.
      - low
