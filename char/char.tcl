@@ -7,8 +7,9 @@ foreach part {cells model deck run liberty flop search} {
     source [file join $here $part.tcl]
 }
 
-# Pin capacitance and select energy from the pins deck
-proc char::pin_figures {cell corner measures values} {
+# Pin capacitance from the pins deck, and the energy of each pin in energized, by default the
+# select pairs
+proc char::pin_figures {cell corner measures values {energized {}}} {
     set vdd [dict get [char::corner $corner] vdd]
     set pins {}
     foreach measure $measures {
@@ -25,20 +26,38 @@ proc char::pin_figures {cell corner measures values} {
     # window in which it made each edge. Leakage over the 1 ns window, some 0.03 fJ at most, is
     # left in.
     set description [char::cell $cell]
-    if {[dict exists $description pairs]} {
-        foreach measure $measures {
-            lassign $measure name pin edge
-            if {$pin ni [dict get $description pairs]} continue
-            set index [regsub {^[ab]_p([0-9]+)_.*$} $name {\1}]
-            set window [string index $name 0]
-            set energy [expr {-$vdd * [dict get $values ${window}_supply$index] * 1e12}]
-            dict set pins $pin energy_$edge $energy
-        }
-        foreach pin [dict get $description pairs] {
-            dict set pins $pin energy [list [dict get $pins $pin energy_rise] [dict get $pins $pin energy_fall]]
-        }
+    if {[llength $energized] == 0 && [dict exists $description pairs]} {
+        set energized [dict get $description pairs]
+    }
+    foreach measure $measures {
+        lassign $measure name pin edge
+        if {$pin ni $energized} continue
+        set index [regsub {^[ab]_p([0-9]+)_.*$} $name {\1}]
+        set window [string index $name 0]
+        set energy [expr {-$vdd * [dict get $values ${window}_supply$index] * 1e12}]
+        dict set pins $pin energy_$edge $energy
+    }
+    foreach pin $energized {
+        dict set pins $pin energy [list [dict get $pins $pin energy_rise] [dict get $pins $pin energy_fall]]
     }
     return $pins
+}
+
+# Leakage in each state of one cell at one corner, from the leakage decks of its plan, as a
+# list of levels and power in nW
+proc char::leakage_figures {cell corner plan outputs} {
+    set vdd [dict get [char::corner $corner] vdd]
+    set leakage {}
+    for {set part 0} {$part < [dict get $plan leakage_parts]} {incr part} {
+        set states [dict get $plan leakage$part]
+        set values [char::point_results [dict get $outputs "$cell leakage$part $corner"] \
+            [lmap state $states {lindex $state 0}] $cell "leakage at $corner"]
+        foreach state $states {
+            lassign $state name levels
+            lappend leakage $levels [expr {-$vdd * [dict get $values $name] * 1e9}]
+        }
+    }
+    return $leakage
 }
 
 # Write a deck into its own folder
@@ -132,18 +151,10 @@ proc char::flop_figures {cell corner plan outputs found area} {
     set measures [dict get $plan pins]
     set values [char::point_results [dict get $outputs "$cell pins $corner"] \
         [char::pin_names $measures] $cell "pins at $corner"]
-    set pins [char::flop_pin_figures $cell $corner $measures $values]
+    set pins [char::pin_figures $cell $corner $measures $values \
+        [lsort -unique [lmap measure $measures {lindex $measure 1}]]]
 
-    set leakage {}
-    for {set part 0} {$part < [dict get $plan leakage_parts]} {incr part} {
-        set states [dict get $plan leakage$part]
-        set values [char::point_results [dict get $outputs "$cell leakage$part $corner"] \
-            [lmap state $states {lindex $state 0}] $cell "leakage at $corner"]
-        foreach state $states {
-            lassign $state name levels
-            lappend leakage $levels [expr {-$vdd * [dict get $values $name] * 1e9}]
-        }
-    }
+    set leakage [char::leakage_figures $cell $corner $plan $outputs]
     set mean [expr {[tcl::mathop::+ {*}[dict values $leakage]] / [dict size $leakage]}]
 
     lassign [dict get $plan clock] measures copies
@@ -315,16 +326,7 @@ proc char::main {arguments} {
             set pins [char::pin_figures $cell $corner $measures $values]
 
             set vdd [dict get [char::corner $corner] vdd]
-            set leakage {}
-            for {set part 0} {$part < [dict get $plan $corner $cell leakage_parts]} {incr part} {
-                set states [dict get $plan $corner $cell leakage$part]
-                set values [char::point_results [dict get $outputs "$cell leakage$part $corner"] \
-                    [lmap state $states {lindex $state 0}] $cell "leakage at $corner"]
-                foreach state $states {
-                    lassign $state name levels
-                    lappend leakage $levels [expr {-$vdd * [dict get $values $name] * 1e9}]
-                }
-            }
+            set leakage [char::leakage_figures $cell $corner [dict get $plan $corner $cell] $outputs]
             set mean [expr {[tcl::mathop::+ {*}[dict values $leakage]] / [dict size $leakage]}]
 
             set tables {}

@@ -310,28 +310,6 @@ proc char::flop_pins_deck {cell corner netlist} {
     return [list [join $lines \n]\n $measures]
 }
 
-# Capacitance of each input and its rise and fall energy, from the pins deck
-proc char::flop_pin_figures {cell corner measures values} {
-    set vdd [dict get [char::corner $corner] vdd]
-    set pins {}
-    foreach measure $measures {
-        lassign $measure name pin edge
-        set charge [dict get $values $name]
-        set capacitance [expr {($edge eq "rise" ? -$charge : $charge) / $vdd * 1e12}]
-        if {$capacitance <= 0} {
-            error "$cell $pin: the $edge charge [format %.3g $charge] C has the wrong sign"
-        }
-        dict set pins $pin $edge $capacitance
-        set index [regsub {^[ab]_p([0-9]+)_.*$} $name {\1}]
-        set window [string index $name 0]
-        dict set pins $pin energy_$edge [expr {-$vdd * [dict get $values ${window}_supply$index] * 1e12}]
-    }
-    dict for {pin figures} $pins {
-        dict set pins $pin energy [list [dict get $figures energy_rise] [dict get $figures energy_fall]]
-    }
-    return $pins
-}
-
 # Every leakage state of a flip-flop: clock, data pins and stored bits, the bits of a pair
 # complementary, as dicts of pin or bit to level
 proc char::flop_states {cell} {

@@ -583,6 +583,6 @@ test char-check-time {each copy is checked a tenth past its own reference delay}
 } -result {1 1}
 
 test char-flop-pin-sign {a pin charge of the wrong sign fails with the pin and edge} -body {
-    char::flop_pin_figures sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 {{a_p0_clk CLK rise} {b_p0_clk CLK fall}} \
-        {a_p0_clk 3e-15 b_p0_clk 3e-15 a_supply0 -1e-14 b_supply0 -1e-14}
+    char::pin_figures sky130_fd_sc_hd__dfxtp_1 tt_025C_1v80 {{a_p0_clk CLK rise} {b_p0_clk CLK fall}} \
+        {a_p0_clk 3e-15 b_p0_clk 3e-15 a_supply0 -1e-14 b_supply0 -1e-14} CLK
 } -returnCodes error -match glob -result {sky130_fd_sc_hd__dfxtp_1 CLK: the rise charge 3e-15 C has the wrong sign}
