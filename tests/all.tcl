@@ -189,5 +189,6 @@ source [file join $root tests char.test]
 source [file join $root tests specify.test]
 source [file join $root tests sta.test]
 source [file join $root tests nsd.test]
+source [file join $root tests phasegen.test]
 
 finish
