@@ -54,7 +54,7 @@ The bench is benches/phasegen_glitch.sp, the ``[[bench]]`` named phasegen in sig
    * - RESET_B
      - low through the first two CLK pulses, rising at 5.2 ns with a 60 ps edge, 0.8 ns before a CLK rise
    * - Run
-     - 37 ns with a maximum time step of 5 ps; the CLK rises at 6 ns to 36 ns close 12 states, three whole counter cycles
+     - 37 ns with a maximum time step of 5 ps, so the CLK rises at 6 ns to 36 ns close 12 states, three whole counter cycles
 
 The deck writes CLK, RESET_B, both counters' PRE and DIS, VDD and each counter's supply current to waveforms.txt in its run folder. The analysis, benches/phasegen.tcl, runs as the bench's post script and reads that file.
 
@@ -75,7 +75,7 @@ The analysis prints these figures for ``burail_phasegen_1`` and, with the prefix
    * - Figure
      - Definition
    * - glitch_pct
-     - largest excursion of the held output from its rail, in percent of VDD; the row phasegen_glitch bounds it at 10
+     - largest excursion of the held output from its rail, in percent of VDD, which the row phasegen_glitch bounds at 10
    * - delay_clk_pre_rise_ps, delay_clk_pre_fall_ps, delay_clk_dis_rise_ps, delay_clk_dis_fall_ps
      - time from the CLK rise at 50% of VDD to the moving output at 50% of VDD, in ps, the mean over every state in which that edge occurs
    * - energy_per_clk_fj
