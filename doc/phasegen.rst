@@ -108,6 +108,8 @@ The unit tests in tests/phasegen.test run the analysis on synthetic waveforms wi
 
 The maximum time step was chosen from four ngspice runs of the deck that ``signoff sim signoff/burail.toml phasegen --schematic`` wrote at tt_025C_1v80. glitch_pct read 1.4894, 1.4889, 1.4878 and 1.4771 at 1, 2, 5 and 10 ps, and every delay stayed within 0.2 ps of the 1 ps run up to 5 ps. One run took 56 s at 1 ps and 16 s at 5 ps, so the bench uses 5 ps.
 
+The figure hardly depends on the CLK edge. In the same decks with only the CLK source changed to 200 ps and 400 ps edges, glitch_pct read 1.500 and 1.519 against 1.488 at tt_025C_1v80, and 1.299 and 1.308 against 1.291 at ss_100C_1v60.
+
 Limits of the bench
 -------------------
 
