@@ -17,8 +17,8 @@ XNI10 B_0 S2_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * bit 0 master NAND: M2_0 = !(M1_0 & RESET_B), high while RESET_B is low
 XPM10 M2_0 M1_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPM20 M2_0 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNM10 M2_0 M1_0 C_0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNM20 C_0 RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNM10 C_0 M1_0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNM20 M2_0 RESET_B C_0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * bit 0 master feedback: M1_0 = !M2_0 through a clocked inverter on while CLK is high
 XPF10 E_0 M2_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -39,8 +39,8 @@ XPK10 G_0 S2_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPK20 G_0 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPK30 S1_0 CP G_0 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNK30 S1_0 CN H_0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNK10 H_0 S2_0 K_0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNK20 K_0 RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNK10 K_0 S2_0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNK20 H_0 RESET_B K_0 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * bit 1 master: M1_1 = !S1_0 (that is, Q0)
 XPI11 A_1 S1_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -51,8 +51,8 @@ XNI11 B_1 S1_0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 * bit 1 master NAND
 XPM11 M2_1 M1_1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPM21 M2_1 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNM11 M2_1 M1_1 C_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNM21 C_1 RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNM11 C_1 M1_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNM21 M2_1 RESET_B C_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * bit 1 master feedback
 XPF11 E_1 M2_1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
@@ -73,14 +73,14 @@ XPK11 G_1 S2_1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPK21 G_1 RESET_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPK31 S1_1 CP G_1 VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XNK31 S1_1 CN H_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNK11 H_1 S2_1 K_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNK21 K_1 RESET_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNK11 K_1 S2_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNK21 H_1 RESET_B K_1 VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * PRE = Q0 | Q1 = !(S1_0 & S1_1)
 XPP0 PRE S1_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
 XPP1 PRE S1_1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15
-XNP0 PRE S1_0 NP VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-XNP1 NP S1_1 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNP0 NP S1_0 VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XNP1 PRE S1_1 NP VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 
 * DIS = Q0 & Q1 = !(S1_0 | S1_1)
 XPD0 PD S1_0 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15

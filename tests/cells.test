@@ -359,6 +359,75 @@ test dff-rebuild {building the register again gives the same layout} -body {
     list [burail::cell drtspc_dff] [expr {[layout::snapshot] eq $before}]
 } -result {burail_drtspc_dff_1 1}
 
+# Phase generator
+test cell-phasegen {burail::cell builds burail_phasegen_1 at the least drive} -body {
+    burail::cell phasegen -drive 1
+} -result burail_phasegen_1
+
+test views-phasegen {burail::views writes the phase generator's mag, gds and lef views} -body {
+    burail::views phasegen -to $views
+    set phase [layout::parse [file join $views mag burail_phasegen_1.mag]]
+    lmap kind {mag gds lef} {file size [file join $views $kind burail_phasegen_1.$kind]}
+} -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
+
+# The kit counter it replaces, two sky130_fd_sc_hd__dfrtp_1, an inv_1, an or2_1 and an and2_1,
+# covers 66.3 um2, which is about 26 of these sites
+test phasegen-size {burail_phasegen_1 is whole sites wide, at most 21, and 5.44 um high} -body {
+    set width [lindex [dict get [dict get $phase properties] FIXED_BBOX] 2]
+    list [size_problems $phase] [expr {$width <= 21 * 92}]
+} -result {{} 1}
+
+test phasegen-lef-size {the phase generator's LEF size is whole sites by 5.44 um} -body {
+    set in [open [file join $views lef burail_phasegen_1.lef]]
+    set text [read $in]
+    close $in
+    regexp {SIZE ([0-9.]+) BY ([0-9.]+)} $text -> width height
+    list [expr {round($width * 1000) % 460}] $height
+} -result {0 5.440}
+
+test phasegen-rails {burail_phasegen_1 has its met1 rails at 0, 2.72 and 5.44 um} -body {
+    rail_problems $phase
+} -result {}
+
+test phasegen-pins {every signal pin of burail_phasegen_1 is on li1 over a track crossing} -body {
+    pin_problems $phase
+} -result {}
+
+test phasegen-ports {every port of the phase generator has a labelled pin} -body {
+    port_names $phase
+} -result [lsort {CLK RESET_B VGND VNB VPB VPWR PRE DIS}]
+
+# The mirror checks do not apply: the rows hold different bits of the counter, the upper row is
+# drawn in the opposite column order so that its clock columns meet the lower row's, and the
+# ports come in no _T and _F pairs. The test holds that the layout is indeed no mirror image.
+test phasegen-no-mirror {the phase generator's rows are no mirror images, on any layer, devices or labels} -body {
+    list [expr {[mirror_problems $phase] ne ""}] [expr {[device_mirror_problems $phase] ne ""}] \
+        [expr {[label_problems $phase] ne ""}]
+} -result {1 1 1}
+
+test phasegen-implant-bands {the phase generator keeps its nsdm, psdm, hvtp and npc bands across the width} -body {
+    band_problems $phase
+} -result {}
+
+test phasegen-pwell-inside {no p-well of burail_phasegen_1 lies past its sides} -body {
+    pwell_problems $phase
+} -result {}
+
+test phasegen-schematic-w {every device of the phase generator's schematic is at least 0.42 um wide} -body {
+    narrow_devices [file join $root cells burail_phasegen_1.spice]
+} -result {}
+
+test phasegen-drc {burail_phasegen_1 is clean} -body {
+    load burail_phasegen_1 -silent
+    layout::violations
+} -result {}
+
+test phasegen-rebuild {building the phase generator again gives the same layout} -body {
+    load burail_phasegen_1 -silent
+    set before [layout::snapshot]
+    list [burail::cell phasegen] [expr {[layout::snapshot] eq $before}]
+} -result {burail_phasegen_1 1}
+
 # Cell and view errors
 test cell-drive-zero {a drive of 0} -body {
     layout::fresh

@@ -617,6 +617,49 @@ test via-turn-missing-value {-turn with nothing after it} -body {
     refused {burail::via poly li1 -at {0 0} -turn}
 } -match glob -result {*-turn needs a value*}
 
+test via-pad-size {-pad sets a pad's width and height} -body {
+    layout::fresh
+    burail::via li1 met1 -at {0 0} -pad {met1 {0.29 0.23}}
+    layout::bbox [layout::tiles [layout::parse [layout::saved]] met1]
+} -result {-29 -23 29 23}
+
+test via-pad-term {-pad on the top layer sizes the terminal} -body {
+    layout::fresh
+    dict get [burail::via li1 met1 -at {0 0} -pad {met1 {0.23 0.29}}] rect
+} -result {-0.115 -0.145 0.115 0.145}
+
+test via-pad-clean {least mcon pads on li1 and met1, joined to wires, paint clean} -body {
+    placed {
+        burail::wire li1 {-0.5 -0.085 0 0.085}
+        burail::wire met1 {0 -0.07 0.5 0.07}
+        dict create met1 [burail::via li1 met1 -at {0 0} -pad {li1 {0.17 0.17} met1 {0.29 0.23}}]
+    }
+} -result {}
+
+test via-pad-below-cut {a pad smaller than the cut it holds} -body {
+    refused {burail::via li1 met1 -at {0 0} -pad {met1 {0.165 0.29}}}
+} -match glob -result {*-pad met1 w 0.165 is below the minimum 0.17 um for the cut it holds*}
+
+test via-pad-shared-cut {a shared pad is held to the larger of its two cuts} -body {
+    refused {burail::via li1 met2 -at {0 0} -pad {met1 {0.25 0.32}}}
+} -match glob -result {*-pad met1 w 0.25 is below the minimum 0.26 um*}
+
+test via-pad-outside {-pad names a layer that is no pad of the via} -body {
+    refused {burail::via poly li1 -at {0 0} -pad {met1 {0.3 0.3}}}
+} -match glob -result {*-pad names met1, which is not a pad of this via*}
+
+test via-pad-garbled-size {a pad size of one number} -body {
+    refused {burail::via li1 met1 -at {0 0} -pad {met1 0.3}}
+} -match glob -result {*-pad met1 "0.3" must be two lengths*}
+
+test via-pad-odd {a layer with no size after it} -body {
+    refused {burail::via li1 met1 -at {0 0} -pad {met1}}
+} -match glob -result {*-pad "met1" must pair layers with sizes*}
+
+test via-pad-off-grid {a pad size off the grid} -body {
+    refused {burail::via li1 met1 -at {0 0} -pad {met1 {0.291 0.23}}}
+} -match glob -result {*-pad met1 w 0.291 is off the 0.005 um grid*}
+
 # Wires
 test wire-ndiff {wire ndiff paints Magic's ndiffusion} -body {
     layout::fresh

@@ -378,7 +378,7 @@ proc burail::via {args} {
     if {$top <= $bottom} {
         error "$cmd: $to does not stack above $from; the order is [join $stack {, }]"
     }
-    set opts [Options $cmd {-at "" -turn {}} [lrange $args 2 end] {-at}]
+    set opts [Options $cmd {-at "" -turn {} -pad {}} [lrange $args 2 end] {-at}]
     lassign [Point $cmd -at [dict get $opts -at]] x y
     set turn [dict get $opts -turn]
     foreach layer $turn {
@@ -406,6 +406,31 @@ proc burail::via {args} {
             dict set pads $on [list $pw $ph]
         }
     }
+    # Pads sized by the caller, each at least as large as the cuts it holds
+    set sized [dict get $opts -pad]
+    if {[llength $sized] % 2} {
+        error "$cmd: -pad \"$sized\" must pair layers with sizes {w h}"
+    }
+    foreach {layer size} $sized {
+        if {![dict exists $pads $layer]} {
+            error "$cmd: -pad names $layer, which is not a pad of this via ([join [lrange $stack $bottom $top] {, }])"
+        }
+        if {[llength $size] != 2} {
+            error "$cmd: -pad $layer \"$size\" must be two lengths {w h}"
+        }
+        set index [lsearch $stack $layer]
+        set cut 0
+        foreach i [list [expr {$index - 1}] $index] {
+            if {$i >= $bottom && $i < $top} {
+                set cut [expr {max($cut, [dict get $vias [lindex $stack $i] cut])}]
+            }
+        }
+        lassign $size pw ph
+        set pw [Length $cmd "-pad $layer w" $pw $cut "the cut it holds"]
+        set ph [Length $cmd "-pad $layer h" $ph $cut "the cut it holds"]
+        dict set pads $layer [list $pw $ph]
+    }
+
     set result ""
     dict for {layer size} $pads {
         lassign $size pw ph

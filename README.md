@@ -33,12 +33,12 @@ Every procedure paints and labels its own geometry with `box`, `paint`, `label` 
 | `burail::fet DEVICE -w W -l L ?-nf N? ?-name NAME? ?-at {x y}? ?-gate s\|n\|none? ?-gx DX? ?-gy DY? ?-bare COLUMNS?` | Diffusion, gates, and a licon with li1 on every source, drain and gate. Fingers share their diffusion and the gate contacts of a multi-finger device are strapped. | A dict of terminals g0 s0 d0 (and g1 s1 d1 and so on) and body, each `{layer L rect {x1 y1 x2 y2}}` |
 | `burail::tap ptap\|ntap -w W ?-at {x y}?` | A contacted substrate or well tap | Its li1 terminal |
 | `burail::ring ntap\|ptap -around GROUP ?-gap G?` | A tap ring around named devices, closed in li1 | Its li1 terminals |
-| `burail::via FROM TO -at {x y} ?-turn LAYERS?` | The contacts and pads from FROM up to TO | TO's terminal |
+| `burail::via FROM TO -at {x y} ?-turn LAYERS? ?-pad {LAYER {W H} ...}?` | The contacts and pads from FROM up to TO | TO's terminal |
 | `burail::cell FAMILY ?-drive N?` | burail_FAMILY_N from cells/FAMILY.tcl, in a fresh cell | The cell name |
 | `burail::views FAMILY ?-to DIR?` | DIR/mag, DIR/gds and DIR/lef for the built cells of FAMILY (DIR defaults to build) | The files written |
 | `burail::uses FAMILY` | Nothing. It loads cells/FAMILY.tcl for a generator that draws with another family's procedures. | |
 
-DEVICE is nfet_01v8, pfet_01v8 or pfet_01v8_hvt. Devices are drawn as Magic's standard-cell types, so areaid.standardc (81/4) covers the cell. `-gate` puts the gate contacts south or north of the diffusion, and `-gx` and `-gy` move them sideways and further out. With `-gate none` every gate gets an endcap on both sides and no contact, and its terminal is the gate's poly, which you then wire yourself. `-bare` names source and drain columns, 0 at the left end up to N at the right, that get neither contact nor li1. Use it where devices drawn one by one share a diffusion and one contact serves both, and the bare column's terminal is left out of the dict. GROUP is a list of device names or glob patterns, and the words `nfets` and `pfets` stand for every device of that kind in the edit cell. Via layers are poly, li1 and met1 to met5, and `-turn` turns the pads on the layers it names by 90 degrees. A poly contact with `-turn li1` keeps its li1 to the contact's own height, so li1 on the tracks above and below stays clear.
+DEVICE is nfet_01v8, pfet_01v8 or pfet_01v8_hvt. Devices are drawn as Magic's standard-cell types, so areaid.standardc (81/4) covers the cell. `-gate` puts the gate contacts south or north of the diffusion, and `-gx` and `-gy` move them sideways and further out. With `-gate none` every gate gets an endcap on both sides and no contact, and its terminal is the gate's poly, which you then wire yourself. `-bare` names source and drain columns, 0 at the left end up to N at the right, that get neither contact nor li1. Use it where devices drawn one by one share a diffusion and one contact serves both, and the bare column's terminal is left out of the dict. GROUP is a list of device names or glob patterns, and the words `nfets` and `pfets` stand for every device of that kind in the edit cell. Via layers are poly, li1 and met1 to met5, and `-turn` turns the pads on the layers it names by 90 degrees. A poly contact with `-turn li1` keeps its li1 to the contact's own height, so li1 on the tracks above and below stays clear. `-pad` sets the size of a pad after any turn, for example `-pad {met1 {0.29 0.23}}` for the least met1 around an mcon where met1 runs on from it, since a lone pad that small is below met1's least area.
 
 Bad input raises a Tcl error that names the argument and its limit, and nothing is painted. The limits are in tcl/burail/rules.tcl.
 
@@ -52,7 +52,8 @@ Bad input raises a Tcl error that names the argument and its limit, and nothing 
 | `-w` of a tap | at least 0.25 um |
 | `-gap` of a ring | at least 0.27 um |
 | every length | on the 0.005 um grid |
-| via | TO above FROM in the stack, and `-turn` only on its own layers |
+| via | TO above FROM in the stack, and `-turn` and `-pad` only on its own layers |
+| `-pad` size | at least the cut the pad holds, the larger one where two cuts meet |
 | `-drive` | an integer the generator offers |
 
 Note that the SKY130 models have no nfet_01v8 below W = 0.42 um, and Magic extracts a narrower standard-cell nfet as sky130_fd_pr__special_nfet_01v8. The cells therefore use W of at least 0.42 um on every device.
