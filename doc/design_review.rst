@@ -71,8 +71,8 @@ This table holds every finding made against the burail plan and design, with the
      - A held 0 on a TSPC output pulses high on a CLK rise, because the precharged internal node is still high when the output stage turns on. In burail_phasegen_1 this puts false pulses on DIS at the steps 10 to 00 and 00 to 01, so registers can capture a discharged pair and DNOR nodes that must hold 1 can be cleared. The settled levels stay right, so logic passes.
      - high
      - The counter of burail_phasegen_1 must use flip-flops whose held outputs do not pulse on a clock edge, such as static master-slave ones. A project test bounds the PRE and DIS disturbance at all four CLK steps at both corners.
-     - That test, written with the cell.
-     - no, pending as miss:case:phasegen_glitch
+     - The bench phasegen, whose analysis takes the largest excursion of the held output over every state after reset, under the locked row phasegen_glitch (at most 10% of VDD) at both corners. ``signoff sim signoff/burail.toml phasegen`` on the extracted cell read 1.26% at tt_025C_1v80 and 1.10% at ss_100C_1v60.
+     - yes
    * - B2
      - Nothing checks that evaluation ends before the register captures. At 100 MHz three muxes, the DNOR and the register setup must fit between PRE rising and the next DIS rise, 2.5 ns, while a register-to-register check on DIS allows 10 ns.
      - high

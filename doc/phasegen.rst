@@ -54,7 +54,7 @@ The bench is benches/phasegen_glitch.sp, the ``[[bench]]`` named phasegen in sig
    * - RESET_B
      - low through the first two CLK pulses, rising at 5.2 ns with a 60 ps edge, 0.8 ns before a CLK rise
    * - Run
-     - 37 ns with a maximum time step of 5 ps, so the CLK rises at 6 ns to 36 ns close 12 states, three whole counter cycles
+     - 37 ns with a maximum time step of 5 ps. The CLK rises at 6 ns to 36 ns close 12 states, three whole counter cycles.
 
 The deck writes CLK, RESET_B, both counters' PRE and DIS, VDD and each counter's supply current to waveforms.txt in its run folder. The analysis, benches/phasegen.tcl, runs as the bench's post script and reads that file.
 
@@ -106,9 +106,9 @@ The unit tests in tests/phasegen.test run the analysis on synthetic waveforms wi
 - A DIS that never rises, a kit counter that holds both outputs low, a reset state that is not 00, too few states, a RESET_B that never rises, and a missing, empty, garbled or short file each fail.
 - tests/cases/phasegen_known.sp drives both pairs of outputs from ideal sources through 10 kohm into 10 fF, couples a 10 ps aggressor step onto a held output of each side through 2 fF and 1 fF, and charges a capacitor from each supply a known number of times. The analysis must read the excursions, the delays and the energies that the circuit gives by construction, within 2%.
 
-The maximum time step was chosen from four ngspice runs of the deck that ``signoff sim signoff/burail.toml phasegen --schematic`` wrote at tt_025C_1v80. glitch_pct read 1.4894, 1.4889, 1.4878 and 1.4771 at 1, 2, 5 and 10 ps, and every delay stayed within 0.2 ps of the 1 ps run up to 5 ps. One run took 56 s at 1 ps and 16 s at 5 ps, so the bench uses 5 ps.
+The maximum time step of 5 ps was chosen on the schematic and checked with four ngspice runs of the deck that ``signoff sim signoff/burail.toml phasegen`` wrote at tt_025C_1v80 on the extracted cells of the layout's first commit. glitch_pct read 1.2651, 1.2649, 1.2644 and 1.2639 at 1, 2, 5 and 10 ps, every delay stayed within 0.1 ps of the 1 ps run up to 5 ps, and the energies within 0.02%. One run took 52 s at 1 ps and 13 s at 5 ps.
 
-The figure hardly depends on the CLK edge. In the same decks with only the CLK source changed to 200 ps and 400 ps edges, glitch_pct read 1.500 and 1.519 against 1.488 at tt_025C_1v80, and 1.299 and 1.308 against 1.291 at ss_100C_1v60.
+The figure hardly depends on the CLK edge. In the same decks with only the CLK source changed to 200 ps and 400 ps edges, glitch_pct read 1.266 and 1.272 against 1.264 at tt_025C_1v80, and 1.097 and 1.100 against 1.097 at ss_100C_1v60.
 
 Limits of the bench
 -------------------
