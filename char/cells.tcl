@@ -52,9 +52,10 @@ namespace eval char {
         }
     }
 
-    # Positive-edge flip-flops. Each bit takes its data pin at a clock rise, and each output
-    # follows one bit. Data pins named in rails are one dual-rail pair, so the bits they store
-    # are complementary in every state that is characterised.
+    # Positive-edge flip-flops. At a clock rise each stored bit takes its next state, a function
+    # of the inputs and the bits, and while a clear is true every bit is held at 0. Each output
+    # is a function of the bits. Data pins named in rails are one dual-rail pair, so the bits
+    # they store are complementary in every state that is characterised.
     dict set cells burail_drtspc_dff_1 {
         kind flop
         clock CLK
@@ -75,7 +76,20 @@ namespace eval char {
         settle 20
     }
 
+    # The phase generator: a two-bit Johnson counter on CLK, cleared while RESET_B is low,
+    # whose outputs drive clock trees
+    dict set cells burail_phasegen_1 {
+        kind flop
+        clock CLK
+        clear !RESET_B
+        inputs {CLK RESET_B}
+        bits {IQ0 !IQ1 IQ1 IQ0}
+        outputs {PRE {IQ0 | IQ1} DIS {IQ0 & IQ1}}
+        loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}
+        settle 200
+    }
+
     # Cells of the burail Liberty. The kit register is described only for the second
     # measurement of the flip-flop figures.
-    variable library_cells {burail_dnor_1 burail_nsddl_mux2_1 burail_drtspc_dff_1}
+    variable library_cells {burail_dnor_1 burail_nsddl_mux2_1 burail_drtspc_dff_1 burail_phasegen_1}
 }

@@ -84,20 +84,47 @@ proc char::pin_names {measures} {
     return $names
 }
 
-# Decks and search sessions of a flip-flop at one corner. Returns the batch jobs, the plan
-# that flop_figures reads back, and the sessions, each {label folder deck key cell corner
-# session}.
-proc char::flop_plan {cell corner netlist folder step} {
+# Screen decks of a flip-flop at one corner: for each input edge that switches some output
+# edge in more than one state, every copy at the middle slew and load. Returns the batch jobs
+# and the measures of each screen by pin.
+proc char::flop_screens {cell corner netlist folder step} {
+    variable slews
+    set loads [dict get [char::cell $cell] loads]
+    set point [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
+    set jobs {}
+    set screens {}
+    foreach {pin edge} [char::flop_arcs $cell] {
+        set copies [char::flop_copies $cell $pin $edge]
+        if {![char::contested $copies]} continue
+        lassign [char::arc_deck $cell $corner $netlist $pin $edge $copies $step [list $point]] text measures
+        set deck [file join $folder ${pin}_screen deck.sp]
+        char::Write $deck $text
+        lappend jobs [list "$cell $pin screen $corner" [file dirname $deck] $deck]
+        dict set screens $pin $measures
+    }
+    return [list $jobs $screens]
+}
+
+# Decks and search sessions of a flip-flop at one corner, after its screens. Returns the batch
+# jobs, the plan that flop_figures reads back, and the sessions, each {label folder deck key
+# cell corner session}.
+proc char::flop_plan {cell corner netlist folder step screens outputs} {
     set jobs {}
     set plan {}
-    set clock [dict get [char::cell $cell] clock]
 
-    # CLK-to-Q tables
-    lassign [char::clock_deck $cell $corner $netlist $step] text measures copies
-    set deck [file join $folder $clock deck.sp]
-    char::Write $deck $text
-    lappend jobs [list "$cell $clock $corner" [file dirname $deck] $deck]
-    dict set plan clock [list $measures $copies]
+    # Tables of each input edge that switches an output, in the states that can set them
+    foreach {pin edge} [char::flop_arcs $cell] {
+        set copies [char::flop_copies $cell $pin $edge]
+        if {[dict exists $screens $pin]} {
+            set copies [char::screened $cell $copies [dict get $screens $pin] \
+                [dict get $outputs "$cell $pin screen $corner"] $corner $pin]
+        }
+        lassign [char::arc_deck $cell $corner $netlist $pin $edge $copies $step] text measures
+        set deck [file join $folder $pin deck.sp]
+        char::Write $deck $text
+        lappend jobs [list "$cell $pin $corner" [file dirname $deck] $deck]
+        dict set plan arcs $pin [list $edge $measures $copies]
+    }
 
     # Pins
     lassign [char::flop_pins_deck $cell $corner $netlist] text measures
@@ -120,7 +147,7 @@ proc char::flop_plan {cell corner netlist folder step} {
     }
     dict set plan leakage_parts $part
 
-    # Setup, hold and pulse width sessions
+    # Constraint and pulse width sessions
     set talks {}
     foreach session [char::sessions_of $cell] {
         set name [dict get $session name]
@@ -146,7 +173,6 @@ proc char::Load {file label} {
 
 # Liberty text of a flip-flop from the outputs of its decks and the values of its searches
 proc char::flop_figures {cell corner plan outputs found area} {
-    set vdd [dict get [char::corner $corner] vdd]
     set clock [dict get [char::cell $cell] clock]
     set measures [dict get $plan pins]
     set values [char::point_results [dict get $outputs "$cell pins $corner"] \
@@ -157,12 +183,18 @@ proc char::flop_figures {cell corner plan outputs found area} {
     set leakage [char::leakage_figures $cell $corner $plan $outputs]
     set mean [expr {[tcl::mathop::+ {*}[dict values $leakage]] / [dict size $leakage]}]
 
-    lassign [dict get $plan clock] measures copies
-    set results [char::table_results [dict get $outputs "$cell $clock $corner"] \
-        $measures $cell "$clock arc at $corner"]
-    set clocks [char::clock_tables $cell $corner $copies $results $mean]
+    # Tables of each input edge, by related pin, output and direction
+    set arcs {}
+    dict for {pin arc} [dict get $plan arcs] {
+        lassign $arc edge measures copies
+        set results [char::table_results [dict get $outputs "$cell $pin $corner"] \
+            $measures $cell "$pin arc at $corner"]
+        dict for {key table} [char::flop_tables $cell $corner $pin $edge $copies $results $mean] {
+            dict set arcs [concat [list $pin] $key] $table
+        }
+    }
 
-    # Setup and hold tables in rows of clock slew; each pulse width the greatest of both levels
+    # Constraint tables in rows of clock slew, and each pulse width the greatest of its states
     set constraints {}
     set pulses {}
     set count [llength $char::constraint_slews]
@@ -174,17 +206,36 @@ proc char::flop_figures {cell corner plan outputs found area} {
             error "$cell [dict get $session name] at $corner: [llength $values] values for [llength $searches] searches"
         }
         set first [lindex $searches 0]
-        if {[dict get $first check] in {setup hold}} {
+        set pin [dict get $first pin]
+        if {[dict get $first check] in {setup hold recovery removal}} {
             set rows {}
             for {set row 0} {$row < $count} {incr row} {
                 lappend rows [lrange $values [expr {$row * $count}] [expr {($row + 1) * $count - 1}]]
             }
-            dict set constraints [list [dict get $first pin] [dict get $first check] [dict get $first edge]] $rows
+            dict set constraints [list $pin [dict get $first check] [dict get $first edge]] $rows
         } else {
-            set pulses [char::pulse_widths $searches $values]
+            set checks [expr {$pin eq $clock ? {high low} \
+                : [lsort -unique [lmap search $searches {dict get $search check}]]}]
+            dict set pulses $pin [char::pulse_widths $searches $values $checks]
         }
     }
-    return [char::flop_liberty $cell $corner $area $clocks $constraints $pulses $pins $leakage]
+    return [char::flop_liberty $cell $corner $area $arcs $constraints $pulses $pins $leakage]
+}
+
+# Outputs of decks from the pool. Decks of cells named by -reuse, or every deck without
+# -simulate, are read from the outputs that an earlier run left in their folders.
+proc char::Outputs {queue options} {
+    set run {}
+    set kept {}
+    foreach job $queue {
+        set cell [lindex [lindex $job 0] 0]
+        if {![dict get $options -simulate] || $cell in [dict get $options -reuse]} {
+            lappend kept $job
+        } else {
+            lappend run $job
+        }
+    }
+    return [dict merge [char::outputs $kept] [char::pool $run [dict get $options -jobs]]]
 }
 
 # Characterise cells at corners and write one Liberty file for each corner
@@ -210,17 +261,36 @@ proc char::main {arguments} {
     }
     set step [dict get $options -step]
 
+    # Screens of the flip-flops' side states, ahead of the decks that they choose
+    set queue {}
+    set screens {}
+    foreach corner $corners {
+        char::corner $corner
+        foreach cell $cells {
+            if {![char::flop $cell]} continue
+            lassign [char::flop_screens $cell $corner [file join [dict get $options -extracted] $cell.spice] \
+                [file join [dict get $options -work] $corner $cell] $step] decks measures
+            lappend queue {*}$decks
+            dict set screens $corner $cell $measures
+        }
+    }
+    if {[llength $queue] > 0} {
+        puts "char: [llength $queue] screens of side states, $jobs workers"
+        flush stdout
+    }
+    set screened [char::Outputs $queue $options]
+
     # Decks
     set queue {}
     set sessions {}
     set plan {}
     foreach corner $corners {
-        char::corner $corner
         foreach cell $cells {
             set netlist [file join [dict get $options -extracted] $cell.spice]
             set folder [file join [dict get $options -work] $corner $cell]
             if {[char::flop $cell]} {
-                lassign [char::flop_plan $cell $corner $netlist $folder $step] decks cell_plan talks
+                lassign [char::flop_plan $cell $corner $netlist $folder $step \
+                    [dict get $screens $corner $cell] $screened] decks cell_plan talks
                 lappend queue {*}$decks
                 lappend sessions {*}$talks
                 dict set plan $corner $cell $cell_plan
@@ -266,19 +336,7 @@ proc char::main {arguments} {
     }
     puts "char: [llength $queue] decks for [join $cells {, }] at [join $corners {, }], $jobs workers"
     flush stdout
-    # Decks of cells named by -reuse, or every deck without -simulate, are read from the
-    # outputs that an earlier run left in their folders
-    set run {}
-    set kept {}
-    foreach job $queue {
-        set cell [lindex [lindex $job 0] 0]
-        if {![dict get $options -simulate] || $cell in [dict get $options -reuse]} {
-            lappend kept $job
-        } else {
-            lappend run $job
-        }
-    }
-    set outputs [dict merge [char::outputs $kept] [char::pool $run $jobs]]
+    set outputs [char::Outputs $queue $options]
 
     # Searches of setup, hold and pulse width, each step one transient of an ngspice session
     set found {}

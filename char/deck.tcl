@@ -208,20 +208,7 @@ proc char::table_deck {cell corner scenario netlist {step ""}} {
             set node [string tolower o${index}_$output]
             lappend lines "c$node $node 0 {load}"
         }
-        dict for {output direction} [dict get $copy switching] {
-            set node [string tolower o${index}_$output]
-            set tag [string tolower ${index}_$output]
-            lappend measures [list d_$tag $index $output delay \
-                "trig v(pin) val=HALF td=T0 $edge=1 targ v($node) val=HALF td=T0 $direction=1"]
-            if {$direction eq "rise"} {
-                lappend measures [list s_$tag $index $output slew \
-                    "trig v($node) val=LOW td=T0 rise=1 targ v($node) val=HIGH td=T0 rise=1"]
-            } else {
-                lappend measures [list s_$tag $index $output slew \
-                    "trig v($node) val=HIGH td=T0 fall=1 targ v($node) val=LOW td=T0 fall=1"]
-            }
-        }
-        lappend measures [list q_$index $index "" charge "integ i(vp$index) from=T0 to=END"]
+        lappend measures {*}[char::edge_measures $index $index [dict get $copy switching] pin $edge T0 END]
         incr index
     }
 
@@ -246,6 +233,41 @@ proc char::table_deck {cell corner scenario netlist {step ""}} {
     }
     lappend lines "quit" ".endc" ".end"
     return [list [join $lines \n]\n [lmap measure $measures {lrange $measure 0 3}] $copies]
+}
+
+# Measures of one copy's edge in an instance of the cell: the delay from the trigger node's
+# edge to each output that switches, and its slew, after the time mark at, and the supply's
+# charge from at to ends. Each is {name copy output what text}.
+proc char::edge_measures {copy instance switching trigger edge at ends} {
+    set measures {}
+    dict for {output direction} $switching {
+        set node [string tolower o${instance}_$output]
+        set tag [string tolower ${copy}_$output]
+        lappend measures [list d_$tag $copy $output delay \
+            "trig v($trigger) val=HALF td=$at $edge=1 targ v($node) val=HALF td=$at $direction=1"]
+        if {$direction eq "rise"} {
+            lappend measures [list s_$tag $copy $output slew \
+                "trig v($node) val=LOW td=$at rise=1 targ v($node) val=HIGH td=$at rise=1"]
+        } else {
+            lappend measures [list s_$tag $copy $output slew \
+                "trig v($node) val=HIGH td=$at fall=1 targ v($node) val=LOW td=$at fall=1"]
+        }
+    }
+    lappend measures [list q_$copy $copy "" charge "integ i(vp$instance) from=$at to=$ends"]
+    return $measures
+}
+
+# Copies that switch each output edge: a dict of {output direction} to copy indices
+proc char::switchers {copies} {
+    set result {}
+    set index 0
+    foreach copy $copies {
+        dict for {output direction} [dict get $copy switching] {
+            dict lappend result [list $output $direction] $index
+        }
+        incr index
+    }
+    return $result
 }
 
 # Source of a pin that rises at 1 ns and falls at 3 ns, or the reverse

@@ -75,18 +75,8 @@ proc char::arc_tables {cell corner scenario copies results leakage} {
         lappend groups fastest
     }
 
-    # Outputs and directions, with the copies that switch each
-    set arcs {}
-    set index 0
-    foreach copy $copies {
-        dict for {output direction} [dict get $copy switching] {
-            dict lappend arcs [list $output $direction] $index
-        }
-        incr index
-    }
-
     set tables {}
-    dict for {arc candidates} $arcs {
+    dict for {arc candidates} [char::switchers $copies] {
         lassign $arc output direction
         set tag [string tolower $output]
         foreach group $groups {
@@ -411,11 +401,11 @@ proc char::Constraint {indent name rows} {
     return [join $lines \n]
 }
 
-# Liberty text of one flip-flop at one corner. clocks holds the CLK-to-Q tables by output and
-# direction, constraints the setup and hold tables by {pin check edge}, pulses the least high
-# and low clock widths, pins the capacitance and energy of each input, and leakage a list of
-# state and power.
-proc char::flop_liberty {cell corner area clocks constraints pulses pins leakage} {
+# Liberty text of one flip-flop at one corner. arcs holds the tables of each input edge by
+# related pin, output and direction, constraints the setup, hold, recovery and removal tables
+# by {pin check edge}, pulses the least high and low widths of each pulsed pin, pins the
+# capacitance and energy of each input, and leakage a list of state and power.
+proc char::flop_liberty {cell corner area arcs constraints pulses pins leakage} {
     variable max_transition
     set description [char::cell $cell]
     set loads [dict get $description loads]
@@ -424,12 +414,16 @@ proc char::flop_liberty {cell corner area clocks constraints pulses pins leakage
     set lines [char::Head $cell $area $leakage [list char::flop_when $cell]]
 
     # Stored bits
-    dict for {bit pin} [dict get $description bits] {
+    dict for {bit next} [dict get $description bits] {
         lappend lines "        ff ($bit, ${bit}_N) {" "            clocked_on : \"$clock\";" \
-            "            next_state : \"$pin\";" "        }"
+            "            next_state : \"$next\";"
+        if {[dict exists $description clear]} {
+            lappend lines "            clear : \"[dict get $description clear]\";"
+        }
+        lappend lines "        }"
     }
 
-    # Inputs, with the clock's pulse widths and each data pin's setup and hold
+    # Inputs, with each pin's constraints against the clock and its least pulses
     foreach pin [dict get $description inputs] {
         set rise [dict get $pins $pin rise]
         set fall [dict get $pins $pin fall]
@@ -447,51 +441,79 @@ proc char::flop_liberty {cell corner area clocks constraints pulses pins leakage
             "                rise_power (scalar) {" "                    values (\"[char::Number $up]\");" "                }" \
             "                fall_power (scalar) {" "                    values (\"[char::Number $down]\");" "                }" \
             "            }"
-        if {$pin eq $clock} {
-            lappend lines "            timing () {" "                related_pin : \"$clock\";" \
-                "                timing_type : min_pulse_width;" \
-                "                rise_constraint (scalar) {" \
-                "                    values (\"[char::Number [dict get $pulses high]]\");" "                }" \
-                "                fall_constraint (scalar) {" \
-                "                    values (\"[char::Number [dict get $pulses low]]\");" "                }" \
-                "            }"
-        } else {
-            foreach check {setup hold} {
-                lappend lines "            timing () {" "                related_pin : \"$clock\";" \
-                    "                timing_type : ${check}_rising;"
-                foreach edge {rise fall} {
-                    lappend lines [char::Constraint 16 ${edge}_constraint [dict get $constraints [list $pin $check $edge]]]
+        foreach check {setup hold recovery removal} {
+            set tables {}
+            foreach edge {rise fall} {
+                if {[dict exists $constraints [list $pin $check $edge]]} {
+                    lappend tables [char::Constraint 16 ${edge}_constraint [dict get $constraints [list $pin $check $edge]]]
                 }
-                lappend lines "            }"
             }
+            if {[llength $tables] > 0} {
+                lappend lines "            timing () {" "                related_pin : \"$clock\";" \
+                    "                timing_type : ${check}_rising;" {*}$tables "            }"
+            }
+        }
+        if {[dict exists $pulses $pin]} {
+            lappend lines "            timing () {" "                related_pin : \"$pin\";" \
+                "                timing_type : min_pulse_width;"
+            foreach {check table} {high rise_constraint low fall_constraint} {
+                if {[dict exists $pulses $pin $check]} {
+                    lappend lines "                $table (scalar) {" \
+                        "                    values (\"[char::Number [dict get $pulses $pin $check]]\");" \
+                        "                }"
+                }
+            }
+            lappend lines "            }"
         }
         lappend lines "        }"
     }
 
-    # Outputs
-    dict for {output bit} [dict get $description outputs] {
+    # Outputs, with their timing and energy by related pin: rising_edge from the clock, clear
+    # from a clear pin
+    set clears [char::clear_pins $cell]
+    dict for {output function} [dict get $description outputs] {
         lappend lines "        pin ($output) {" "            direction : output;" \
-            "            function : \"$bit\";"
+            "            function : \"$function\";"
         set limit [lindex $loads end]
-        foreach direction {rise fall} {
-            set row [lindex [dict get $clocks [list $output $direction] slew] end]
+        dict for {key table} $arcs {
+            lassign $key related arcoutput direction
+            if {$arcoutput ne $output} continue
+            set row [lindex [dict get $table slew] end]
             set limit [expr {min($limit, [char::load_at $loads $row $max_transition])}]
         }
         lappend lines "            max_capacitance : [char::Number $limit];" \
-            "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";" \
-            "            timing () {" "                related_pin : \"$clock\";" \
-            "                timing_sense : non_unate;" "                timing_type : rising_edge;"
-        foreach direction {rise fall} {
-            set table [dict get $clocks [list $output $direction]]
-            lappend lines [char::Table 16 cell_$direction delay_template_7x7 [dict get $table delay] $loads] \
-                [char::Table 16 ${direction}_transition delay_template_7x7 [dict get $table slew] $loads]
+            "            related_ground_pin : \"VGND\";" "            related_power_pin : \"VPWR\";"
+        foreach related [dict get $description inputs] {
+            set parts {}
+            foreach direction {rise fall} {
+                if {[dict exists $arcs [list $related $output $direction]]} {
+                    dict set parts $direction [dict get $arcs [list $related $output $direction]]
+                }
+            }
+            if {[dict size $parts] == 0} continue
+            if {$related eq $clock} {
+                set sense non_unate
+                set type rising_edge
+            } elseif {$related in $clears} {
+                set sense [lsort -unique [lmap table [dict values $parts] {dict get $table sense}]]
+                set sense [expr {[llength $sense] > 1 ? "non_unate" : $sense}]
+                set type clear
+            } else {
+                error "$cell: $related switches $output, and is neither the clock nor a clear pin"
+            }
+            lappend lines "            timing () {" "                related_pin : \"$related\";" \
+                "                timing_sense : $sense;" "                timing_type : $type;"
+            dict for {direction table} $parts {
+                lappend lines [char::Table 16 cell_$direction delay_template_7x7 [dict get $table delay] $loads] \
+                    [char::Table 16 ${direction}_transition delay_template_7x7 [dict get $table slew] $loads]
+            }
+            lappend lines "            }" "            internal_power () {" "                related_pin : \"$related\";"
+            dict for {direction table} $parts {
+                lappend lines [char::Table 16 ${direction}_power energy_template_7x7 [dict get $table energy] $loads]
+            }
+            lappend lines "            }"
         }
-        lappend lines "            }" "            internal_power () {" "                related_pin : \"$clock\";"
-        foreach direction {rise fall} {
-            lappend lines [char::Table 16 ${direction}_power energy_template_7x7 \
-                [dict get $clocks [list $output $direction] energy] $loads]
-        }
-        lappend lines "            }" "        }"
+        lappend lines "        }"
     }
     lappend lines "    \}"
     return [join $lines \n]

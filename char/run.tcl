@@ -95,11 +95,18 @@ proc char::Collect {channel label folder started} {
 }
 
 # Measures of a table deck's output: a dict of {slew load} to a dict of measure name to value.
-# Every measure of every point must be there as one number, or the run fails with the cell,
-# arc and point.
-proc char::table_results {text measures cell arc} {
+# Every measure of every point, by default every slew and load of the cell, must be there as
+# one number, or the run fails with the cell, arc and point.
+proc char::table_results {text measures cell arc {points ""}} {
     variable slews
     set loads [dict get [char::cell $cell] loads]
+    if {$points eq ""} {
+        foreach slew $slews {
+            foreach load $loads {
+                lappend points [list $slew $load]
+            }
+        }
+    }
     set names [lmap measure $measures {lindex $measure 0}]
     set blocks {}
     set point ""
@@ -133,16 +140,14 @@ proc char::table_results {text measures cell arc} {
         }
     }
 
-    foreach slew $slews {
-        foreach load $loads {
-            set point [list $slew $load]
-            if {![dict exists $blocks $point]} {
-                error "$cell $arc at slew $slew ns, load $load pF: ngspice printed no results"
-            }
-            foreach name $names {
-                if {![dict exists $blocks $point $name]} {
-                    error "$cell $arc at slew $slew ns, load $load pF: measure $name is missing"
-                }
+    foreach point $points {
+        lassign $point slew load
+        if {![dict exists $blocks $point]} {
+            error "$cell $arc at slew $slew ns, load $load pF: ngspice printed no results"
+        }
+        foreach name $names {
+            if {![dict exists $blocks $point $name]} {
+                error "$cell $arc at slew $slew ns, load $load pF: measure $name is missing"
             }
         }
     }

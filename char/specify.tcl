@@ -295,8 +295,10 @@ proc specify::Constraint {group templates} {
 }
 
 # Timing checks of every cell: a dict from cell to its checks in Liberty order. A check is a
-# dict of kind (setup, hold or width), pin, related and edge, and value, the middle point in
-# ns of its larger constraint table. A width check of a pulse high has edge posedge.
+# dict of kind (setup, hold, recovery, removal or width), pin, related and edge, and value, the
+# middle point in ns of its larger constraint table. A width check of a pulse high has edge
+# posedge. A recovery or removal check also has data_edge, the edge of the pin that its one
+# table constrains.
 proc specify::checks {tree file} {
     set library [dict get [lindex [specify::Children $tree group library] 0] body]
     set templates {}
@@ -357,6 +359,19 @@ proc specify::checks {tree file} {
                                 edge [expr {[string match *_rising $type] ? "posedge" : "negedge"}] \
                                 value [format %.3f $value]]
                         }
+                        recovery_* - removal_* {
+                            if {[dict size $tables] == 0} {
+                                error "$place: neither rise_constraint nor fall_constraint"
+                            }
+                            set data_edge ""
+                            if {[dict size $tables] == 1} {
+                                set data_edge [expr {[dict exists $tables rise_constraint] ? "posedge" : "negedge"}]
+                            }
+                            lappend checks [dict create kind [lindex [split $type _] 0] pin $name \
+                                related $related data_edge $data_edge \
+                                edge [expr {[string match *_rising $type] ? "posedge" : "negedge"}] \
+                                value [format %.3f [tcl::mathfunc::max {*}[dict values $tables]]]]
+                        }
                         min_pulse_width {
                             foreach {key edge} {rise_constraint posedge fall_constraint negedge} {
                                 if {[dict exists $tables $key]} {
@@ -409,6 +424,12 @@ proc specify::arcs {tree file} {
     foreach cell [specify::Children $library group cell] {
         set cell_name [lindex [dict get $cell args] 0]
         set states [specify::States [dict get $cell body]]
+        set inputs {}
+        foreach pin [specify::Children [dict get $cell body] group pin] {
+            if {[specify::Attribute [dict get $pin body] direction] eq "input"} {
+                lappend inputs {*}[dict get $pin args]
+            }
+        }
         set arcs {}
         foreach pin [specify::Children [dict get $cell body] group pin] {
             set pin_body [dict get $pin body]
@@ -427,16 +448,27 @@ proc specify::arcs {tree file} {
                         sense [specify::Attribute $body timing_sense] \
                         when [specify::Attribute $body when] rise "" fall "" edge "" data ""]
 
-                    # Name the clock edge and the data that a register's output takes
+                    # Name the clock edge and the data that a register's output takes: the
+                    # next state of its bit where that is a function of the cell's pins, else
+                    # the clock itself, for a function of bits that take each other's state
                     set type [specify::Attribute $body timing_type]
                     if {$type in {rising_edge falling_edge}} {
                         dict set arc edge [expr {$type eq "rising_edge" ? "posedge" : "negedge"}]
                         set function [string trim [specify::Attribute $pin_body function] " ()"]
-                        if {![dict exists $states $function]} {
+                        set names [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} $function]
+                        if {[llength $names] == 0 || [llength [lmap name $names {
+                                expr {[dict exists $states $name] ? [continue] : $name}}]] > 0} {
                             error "$place: $type arc, but the function \"$function\" is no\
-                                stored bit of an ff group"
+                                stored bit of an ff group, nor a function of them"
                         }
-                        dict set arc data [dict get $states $function]
+                        dict set arc data ": [lindex $related 0]"
+                        if {[dict exists $states $function]} {
+                            set data [dict get $states $function]
+                            set names [regexp -all -inline {[A-Za-z_][A-Za-z0-9_]*} [string range $data 2 end]]
+                            if {[llength [lmap name $names {expr {$name in $inputs ? [continue] : $name}}]] == 0} {
+                                dict set arc data $data
+                            }
+                        }
                     }
 
                     # Take the middle points
@@ -459,6 +491,16 @@ proc specify::arcs {tree file} {
                     }
                     if {[dict get $arc rise] eq "" && [dict get $arc fall] eq ""} {
                         error "$place: neither cell_rise nor cell_fall"
+                    }
+
+                    # A clear or preset path takes the edge of its pin that makes the one
+                    # output edge it has, with the pin as its data
+                    set sense [dict get $arc sense]
+                    if {$type in {clear preset} && ([dict get $arc rise] eq "" || [dict get $arc fall] eq "")
+                            && $sense in {positive_unate negative_unate}} {
+                        set rising [expr {([dict get $arc rise] ne "") == ($sense eq "positive_unate")}]
+                        dict set arc edge [expr {$rising ? "posedge" : "negedge"}]
+                        dict set arc data "[expr {$sense eq "positive_unate" ? "+" : "-"}]: [lindex $related 0]"
                     }
                     lappend arcs $arc
                 }
@@ -499,13 +541,19 @@ proc specify::block {arcs lib {checks {}}} {
         }
     }
 
-    # Write setup and hold of one pin and edge together, and each pulse width
+    # Write setup and hold of one pin and edge together, recovery and removal likewise, and
+    # each pulse width
     set pairs {}
+    set releases {}
     foreach check $checks {
         set key [list [dict get $check pin] [dict get $check related] [dict get $check edge]]
         switch -- [dict get $check kind] {
             setup - hold {
                 dict set pairs $key [dict get $check kind] [dict get $check value]
+            }
+            recovery - removal {
+                dict set releases [linsert $key end [dict get $check data_edge]] [dict get $check kind] \
+                    [dict get $check value]
             }
             width {
                 lappend paths "        \$width([dict get $check edge] [dict get $check pin],\
@@ -522,6 +570,18 @@ proc specify::block {arcs lib {checks {}}} {
             lappend paths "        \$setup($pin, $edge $related, [dict get $limits setup]);"
         } else {
             lappend paths "        \$hold($edge $related, $pin, [dict get $limits hold]);"
+        }
+    }
+    dict for {key limits} $releases {
+        lassign $key pin related edge data_edge
+        set control [string trim "$data_edge $pin"]
+        if {[dict exists $limits recovery] && [dict exists $limits removal]} {
+            lappend paths "        \$recrem($control, $edge $related, [dict get $limits recovery],\
+                [dict get $limits removal]);"
+        } else {
+            dict for {kind limit} $limits {
+                lappend paths "        \$$kind\($control, $edge $related, $limit);"
+            }
         }
     }
 

@@ -196,3 +196,98 @@ test specify-ff-compiles {the written register compiles with its specify block} 
     exec iverilog -g2012 -gspecify -o [file join $scratch ffcompile ff.vvp] \
         [file join $scratch ffcompile specify_ff.v] 2>@1
 } -match glob -result {*}
+
+# The phase generator's counter
+set counter_lib [file join $cases specify_counter.lib]
+
+# Written Verilog of the counter from its test Liberty, with one piece of text changed where
+# given, on the body in verilog/
+proc counter_verilog {out {from {}} {to {}}} {
+    global root scratch counter_lib
+    set lib $counter_lib
+    if {$from ne ""} {
+        set text [read_text $counter_lib]
+        if {[string first $from $text] < 0} {
+            error "counter_verilog: \"$from\" is not in $counter_lib"
+        }
+        set lib [scratch_file $out.lib [string map [list $from $to] $text]]
+    }
+    generate $lib [file join $root verilog] $out
+    return [read_text [file join $scratch $out burail_phasegen_1.v]]
+}
+
+# Timing checks of a written specify block
+proc checks {verilog} {
+    return [regexp -all -inline -line {^\s*\$\w+\(.*\);$} $verilog]
+}
+
+# The clear group of PRE in the counter's test Liberty, as far as its first table's values
+set pre_clear "timing_sense : positive_unate;\n                timing_type : clear;\n                cell_fall (delay_3x3) \{\n                    values (\"0.40"
+
+test specify-counter-paths {CLK paths of a function of bits take the clock as data; clear paths fall with RESET_B} -body {
+    paths [counter_verilog paths]
+} -result [list \
+    {        (posedge CLK => (PRE : CLK)) = (0.368, 0.307);} \
+    {        (negedge RESET_B => (PRE +: RESET_B)) = 0.448;} \
+    {        (posedge CLK => (DIS : CLK)) = (0.435, 0.350);} \
+    {        (negedge RESET_B => (DIS +: RESET_B)) = 0.345;}]
+
+test specify-counter-checks {CLK widths both ways, the RESET_B low width, and recovery with removal} -body {
+    checks [counter_verilog checks]
+} -result [list {        $width(posedge CLK, 0.173);} {        $width(negedge CLK, 0.223);} \
+    {        $width(negedge RESET_B, 0.272);} {        $recrem(posedge RESET_B, posedge CLK, -0.091, 0.127);}]
+
+test specify-counter-recovery-alone {a recovery with no removal is a $recovery, and a removal alone a $removal} -body {
+    set group "            timing () \{\n                related_pin : \"CLK\";\n                timing_type : KIND_rising;\n"
+    append group "                rise_constraint (constraint_3x3) \{\n                    values (VALUES);\n                \}\n            \}\n"
+    set removal [string map {KIND removal VALUES {"0.1, 0.03, -0.01", "0.2, 0.127, 0.09", "0.25, 0.17, 0.13"}} $group]
+    set recovery [string map {KIND recovery VALUES {"-0.07, 0.03, 0.22", "-0.18, -0.091, 0.05", "-0.23, -0.14, -0.02"}} $group]
+    list [lsearch -inline -all [checks [counter_verilog alone1 $removal {}]] *rec*] \
+        [lsearch -inline -all [checks [counter_verilog alone2 $recovery {}]] *rem*]
+} -result [list [list {        $recovery(posedge RESET_B, posedge CLK, -0.091);}] \
+    [list {        $removal(posedge RESET_B, posedge CLK, 0.127);}]]
+
+test specify-counter-recovery-larger {a recovery of both edges takes the larger middle point, in either order, and no edge of RESET_B, so it stands apart from the removal} -body {
+    set rise "values (\"-0.07, 0.03, 0.22\", \"-0.18, -0.091, 0.05\", \"-0.23, -0.14, -0.02\");\n                \}"
+    lmap middle {0.05 -0.2} {
+        set fall "$rise\n                fall_constraint (constraint_3x3) \{\n                    values (\"0, 0, 0\", \"0, $middle, 0\", \"0, 0, 0\");\n                \}"
+        lsearch -inline -all [checks [counter_verilog larger[string map {- m . p} $middle] $rise $fall]] *re*
+    }
+} -result [list [list {        $recovery(RESET_B, posedge CLK, 0.050);} {        $removal(posedge RESET_B, posedge CLK, 0.127);}] \
+    [list {        $recovery(RESET_B, posedge CLK, -0.091);} {        $removal(posedge RESET_B, posedge CLK, 0.127);}]]
+
+test specify-clear-negative {a clear arc that raises its output is a negative path on the falling edge} -body {
+    lsearch -inline -all [paths [counter_verilog negative $pre_clear [string map \
+        {positive_unate negative_unate cell_fall cell_rise} $pre_clear]]] *RESET_B*PRE*
+} -result [list {        (negedge RESET_B => (PRE -: RESET_B)) = 0.448;}]
+
+test specify-clear-both {a clear arc with both tables is a plain path} -body {
+    lsearch -inline -all [paths [counter_verilog both $pre_clear [string map [list "cell_fall (delay_3x3) \{" \
+        "cell_rise (delay_3x3) \{\n                    values (\"0.4, 0.4, 0.4\", \"0.4, 0.401, 0.4\", \"0.4, 0.4, 0.4\");\n                \}\n                cell_fall (delay_3x3) \{"] $pre_clear]]] *RESET_B*PRE*
+} -result [list {        (RESET_B => PRE) = (0.401, 0.448);}]
+
+test specify-counter-pin-function {a clocked output whose function names a pin as well as bits fails} -body {
+    counter_verilog pinfunction {function : "IQ0 | IQ1";} {function : "IQ0 | RESET_B";}
+} -returnCodes error -match glob -result {*cell burail_phasegen_1, pin PRE, timing from CLK: rising_edge arc, but the function "IQ0 | RESET_B" is no stored bit of an ff group, nor a function of them}
+
+test specify-recovery-no-table {a recovery group with no constraint table fails and names the cell and pin} -body {
+    counter_verilog notable "rise_constraint (constraint_3x3) \{\n                    values (\"-0.07" \
+        "rise_power (constraint_3x3) \{\n                    values (\"-0.07"
+} -returnCodes error -match glob -result {*cell burail_phasegen_1, pin RESET_B, recovery_rising timing from CLK: neither rise_constraint nor fall_constraint}
+
+# Compile a counter with the testbench and run it, returning its closing line
+proc counter_run {verilog out} {
+    global cases scratch
+    set vvp [file join $scratch $out.vvp]
+    exec iverilog -g2012 -gspecify -o $vvp $verilog [file join $cases phasegen_tb.v] 2>@1
+    return [lsearch -inline -regexp [split [exec vvp -n $vvp] \n] {passed, [0-9]+ failed}]
+}
+
+test specify-counter-simulates {the written counter compiles alone with a testbench, counts, resets and keeps its delays} -body {
+    counter_verilog simulate
+    counter_run [file join $scratch simulate burail_phasegen_1.v] simulate
+} -result {21 passed, 0 failed}
+
+test specify-counter-built {the Verilog of burail_phasegen_1 that make lib wrote counts and resets in the testbench} -body {
+    counter_run [file join $root build verilog burail_phasegen_1.v] built
+} -result {21 passed, 0 failed}

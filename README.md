@@ -201,12 +201,12 @@ CI never runs `make views`, so the `[[rebuilt]]` checks compare a fresh build wi
 
 ## Characterisation
 
-char/char.tcl characterises every cell at tt_025C_1v80 and ss_100C_1v60 from build/extracted/CELL.spice, the netlist that `signoff extract` writes, with the models of libs.tech/combined. It writes one Liberty file for each corner, build/lib/burail__CORNER.lib. char/specify.tcl then writes build/verilog/CELL.v, the committed model with a specify block taken from the middle point of each table of the typical corner.
+char/char.tcl characterises every cell at tt_025C_1v80 and ss_100C_1v60 from build/extracted/CELL.spice, the netlist that `signoff extract` writes, with the models of libs.tech/combined. It writes one Liberty file for each corner, build/lib/burail__CORNER.lib. char/specify.tcl then writes build/verilog/CELL.v, the committed model with a specify block taken from the middle point of each table of the typical corner. A register output is a posedge path whose data is the next state of its bit, or the clock itself where the output shows a function of bits that take each other's state, as PRE and DIS do. A clear path is `(negedge RESET_B => (PRE +: RESET_B))`, and recovery with removal is one `$recrem`.
 
 | Item | Value |
 |---|---|
 | Delay and slew tables | 7 by 7, input transition 0.01 to 1.5 ns by output load |
-| Loads | burail_dnor_1 0.5 to 64 fF, burail_nsddl_mux2_1 and burail_drtspc_dff_1 0.5 to 32 fF |
+| Loads | burail_dnor_1 0.5 to 64 fF, burail_nsddl_mux2_1, burail_drtspc_dff_1 and burail_phasegen_1 0.5 to 32 fF |
 | Thresholds | 50% for delay, 20% to 80% for slew |
 | Input waveform | a straight ramp, 0% to 100% in the slew divided by 0.6 |
 | Time step | at most 10 ps |
@@ -222,22 +222,28 @@ Each DNOR output is a stored node of a Liberty statetable, set while PRE is low,
 
 ### Flip-flops
 
-A flip-flop is described in char/cells.tcl by its clock pin, its stored bits with the data pin that each takes at a clock rise, the bit that each output follows, and its dual-rail pairs. burail_drtspc_dff_1 stores IQ_T from D_T and IQ_F from D_F, so Q_T and Q_F are each a positive-edge flip-flop on the shared CLK. sky130_fd_sc_hd__dfxtp_1 is described the same way with one bit, so that you can check the flip-flop figures against the kit. Only the cells listed in `char::library_cells` go into the burail Liberty.
+A flip-flop is described in char/cells.tcl by its clock pin, its inputs, its stored bits with the next state that each takes at a clock rise, the function of the bits that each output shows, an optional clear and its dual-rail pairs. Next states, functions and the clear are Liberty expressions. burail_drtspc_dff_1 stores IQ_T from D_T and IQ_F from D_F, and Q_T and Q_F show them. burail_phasegen_1 stores IQ0 from !IQ1 and IQ1 from IQ0, is cleared while RESET_B is low, and shows PRE = IQ0 | IQ1 and DIS = IQ0 & IQ1. sky130_fd_sc_hd__dfxtp_1 is described the same way with one bit, so that you can check the flip-flop figures against the kit. Only the cells listed in `char::library_cells` go into the burail Liberty.
 
-The Liberty of a flip-flop has an ff group for each stored bit (for burail_drtspc_dff_1, IQ_T and IQ_F, clocked on CLK with next_state D_T and D_F), a function on each output, and the groups below.
+The characteriser reads each description as a state machine of its bits. A deck sets a state as a cycle sets it, by a walk of clock rises from the operating point with the inputs at the levels that lead there, because an operating point cannot find the level that a static latch holds. The walk to state 10 (Q1 Q0) of burail_phasegen_1 is a reset and three CLK rises. Every input edge that switches an output gets tables, measured in each state and level of the other inputs in which it does so: the CLK rise, and the edge of each clear pin that asserts the clear. Where one output edge starts from more than one state, as PRE falls under RESET_B from three states at either CLK level, a transient at the middle slew and load screens them and only the slowest runs the whole table. Copies whose states follow one another are one instance of the cell that makes their edges in turn, so the four CLK steps of burail_phasegen_1 need no walk beyond the reset.
+
+The Liberty of a flip-flop has an ff group for each stored bit, clocked on CLK with its next_state and clear, a function on each output, and the groups below.
 
 | Figure | Liberty | Measured |
 |---|---|---|
-| CLK to Q | rising_edge, cell_rise, cell_fall and transitions, 7 by 7 over CLK transition and load | one copy for each valid data state, each holding the complement first, so that every output switches |
+| CLK to Q | rising_edge, cell_rise, cell_fall and transitions, 7 by 7 over CLK transition and load | in each state and data level in which a CLK rise switches the output, the slowest |
+| Clear | clear, cell_fall and fall_transition, 7 by 7 over the clear pin's transition and load | in each state and CLK level in which the clear switches the output, the slowest at the screen |
 | Setup and hold | setup_rising and hold_rising, rise and fall constraints, 3 by 3 over CLK transition (index_1) and data transition (index_2) of 0.01, 0.5 and 1.5 ns | by bisection, times at 50% of each swing |
-| Pulse width | min_pulse_width, rise_constraint for CLK high and fall_constraint for CLK low, one value each | by bisection at a 0.01 ns CLK transition, the greater of capturing 0 and capturing 1 |
-| Pin capacitance and energy | capacitance and scalar rise_power and fall_power on every input | CLK rises and falls with its data already captured, and each data pin moves with CLK low |
-| Output energy | internal_power related to CLK, 7 by 7 | the supply energy of the CLK-to-Q transient, less the load's CV2 and leakage |
-| Leakage | leakage_power in every state of CLK, the data pins and the stored bits, with the bits of a pair complementary | each state set by a clock rise, its supply current averaged from 0.9 to 1 us |
+| Recovery and removal | recovery_rising and removal_rising of each clear pin, at the edge that releases the clear, 3 by 3 as setup and hold | by bisection, recovery as a setup after which the CLK rise counts, removal as a hold through which the outputs stand |
+| Pulse width | min_pulse_width, rise_constraint for CLK high and fall_constraint for CLK low, and the active level of each clear pin | by bisection at a 0.01 ns transition, the greatest over the states in which the pulse switches an output |
+| Pin capacitance and energy | capacitance and scalar rise_power and fall_power on every input | CLK rises and falls in a state that its rise keeps (its data captured, or the cell cleared), and each other pin moves with CLK low |
+| Output energy | internal_power related to each pin that switches the output, 7 by 7 | the supply energy of the transient from the edge, less the load's CV2 and leakage |
+| Leakage | leakage_power in every state of the inputs and the stored bits, with the bits of a pair complementary, and a clear only where it holds every bit at 0 | each state set by its walk, its supply current averaged from 0.9 to 1 us |
 
-A capture works when Q has crossed 50% of its swing toward the captured level within 1.1 times the CLK-to-Q delay of the same point with settled data, stays past 50% until the transient ends, and ends within 10% of the rail. This is the 10% delay degradation of the kit's own Liberty. The setup, hold and pulse width written are the working end of each search plus 2 ps, because a capture at the working end itself failed once when it was simulated again with other edge times. Leakage is taken 1 us after the state is set, because the nodes between off devices of a stack settle by leakage alone.
+A leakage condition names each bit by the output that shows that bit alone, and by its own name where none does, as IQ0 and IQ1 of burail_phasegen_1.
 
-Each search starts from a bracket of -1.25 to 1.25 ns for setup and hold, and 0 to 1.25 ns for a pulse width, times 2 at ss_100C_1v60. A first transient measures the reference delay at the working end of every search, a second checks that the far end fails, and bisection steps follow until the bracket is at most 2 ps wide, 11 steps at tt_025C_1v80 and 12 at ss_100C_1v60. All searches of one table run as copies of the cell in one transient, and each table is one ngspice session (`ngspice -p`) that loads the models once, so a step costs one transient. The sessions share the worker pool, one thread each. A reference that fails, a far end that works, a failure above a working value, or a measure that is missing or cannot be read stops the run with the cell, arc and point.
+A capture works when Q has crossed 50% of its swing toward the captured level within 1.1 times the CLK-to-Q delay of the same point with settled data, stays past 50% until the transient ends, and ends within 10% of the rail. This is the 10% delay degradation of the kit's own Liberty. An output that must keep its level, as PRE does when RESET_B still holds the counter at a CLK rise, works while it stays within 10% of the swing of its rail from the first measured edge on. The setup, hold and pulse width written are the working end of each search plus 2 ps, because a capture at the working end itself failed once when it was simulated again with other edge times. Leakage is taken 1 us after the state is set, because the nodes between off devices of a stack settle by leakage alone.
+
+Each search starts from a bracket of -1.25 to 1.25 ns for setup, hold, recovery and removal, and 0 to 1.25 ns for a pulse width, times 2 at ss_100C_1v60. A first transient measures the reference delay at the working end of every search, a second checks that the far end fails, and bisection steps follow until the bracket is at most 2 ps wide, 11 steps at tt_025C_1v80 and 12 at ss_100C_1v60. All searches of one table run as copies of the cell in one transient, and each table is one ngspice session (`ngspice -p`) that loads the models once, so a step costs one transient. The sessions share the worker pool, one thread each. A reference that fails, a far end that works, a failure above a working value, or a measure that is missing or cannot be read stops the run with the cell, arc and point.
 
 ### The kit register as a second measurement
 
