@@ -77,7 +77,10 @@ namespace eval char {
     }
 
     # The phase generator: a two-bit Johnson counter on CLK, cleared while RESET_B is low,
-    # whose outputs drive clock trees
+    # whose outputs drive clock trees. Its latches are static, so its leakage is taken at
+    # 100 us, where the nodes inside its stacks have settled: at 1 us state 00 with CLK low
+    # still drew twice its settled supply current at tt_025C_1v80. A flip-flop with no
+    # leakage_at takes it at 1 us, before a dynamic node droops.
     dict set cells burail_phasegen_1 {
         kind flop
         clock CLK
@@ -87,6 +90,7 @@ namespace eval char {
         outputs {PRE {IQ0 | IQ1} DIS {IQ0 & IQ1}}
         loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}
         settle 200
+        leakage_at 100
     }
 
     # Cells of the burail Liberty. The kit register is described only for the second

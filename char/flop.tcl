@@ -363,17 +363,17 @@ proc char::Points {vdd corners} {
 }
 
 # Edge times of a walk of count clock rises in ns: the clock falls at preamble_at and rises a
-# step later, and for each later rise falls a step after the last one, takes its vector a
+# step later, and for each later rise falls two steps after the last one, takes its vector a
 # step after that (at sets) and rises a step later. After the last rise it stays high for
-# last ns, to fall.
+# last ns, to fall. A latch of burail_phasegen_1 needs more than one step of either level.
 proc char::walk_times {count step last} {
     variable preamble_at
     set rise [expr {$preamble_at + $step}]
     set rises [list $rise]
     set sets {}
     for {set i 1} {$i < $count} {incr i} {
-        lappend sets [expr {$rise + 2 * $step}]
-        set rise [expr {$rise + 3 * $step}]
+        lappend sets [expr {$rise + 3 * $step}]
+        set rise [expr {$rise + 4 * $step}]
         lappend rises $rise
     }
     return [list rises $rises sets $sets fall [expr {$rise + $last}]]
@@ -390,7 +390,7 @@ proc char::Walked {cell walk times step} {
     foreach rise $rises at [concat [dict get $times sets] [list ""]] {
         dict lappend corners $clock $rise 0 [expr {$rise + $edge}] 1
         if {$at ne ""} {
-            dict lappend corners $clock [expr {$rise + $step}] 1 [expr {$rise + $step + $edge}] 0
+            dict lappend corners $clock [expr {$rise + 2 * $step}] 1 [expr {$rise + 2 * $step + $edge}] 0
         }
     }
     foreach pin [char::side_pins $cell] {
@@ -464,7 +464,7 @@ proc char::arc_window {cell corner slew load} {
 proc char::arc_times {cell corner depth count slew load} {
     variable flop_step
     set step [expr {$flop_step * [dict get [char::corner $corner] slowness]}]
-    set times [char::walk_times $depth $step [expr {max($step, [char::settle_time $cell $corner $load])}]]
+    set times [char::walk_times $depth $step [expr {max(2 * $step, [char::settle_time $cell $corner $load])}]]
     set window [char::arc_window $cell $corner $slew $load]
     set fall [dict get $times fall]
     set edges {}
@@ -714,16 +714,26 @@ proc char::quiet {cell} {
 }
 
 # Deck for pin capacitance and the energy of pins that switch no output. The clock's copy
-# captures the levels of char::quiet first and then rises at 1 ns and falls at 3 ns. Each
-# side pin's copy holds the clock low and moves at 1 ns and 3 ns, from low, with the state that
-# its levels set at the operating point, which the moves must leave alone.
+# captures the levels of char::quiet first, as a walk does, and then rises at start and falls
+# two slownesses later. Each side pin's copy holds the clock low and moves at the same times,
+# from low, with the state that its levels set at the operating point, which the moves must
+# leave alone. Each edge's window lasts a slowness from just before it.
 proc char::flop_pins_deck {cell corner netlist} {
     variable pin_slew
+    variable flop_step
+    variable edge
     set description [char::cell $cell]
     set clock [dict get $description clock]
     set ports [char::ports $netlist $cell]
     set vdd [dict get [char::corner $corner] vdd]
+    set slowness [dict get [char::corner $corner] slowness]
+    set step [expr {$flop_step * $slowness}]
     set ramp [expr {$pin_slew / 0.6}]
+    set times [char::walk_times 1 $step [expr {2 * $step}]]
+    set start [expr {max(1.0, [dict get $times fall] + 2 * $step)}]
+    set stop [expr {$start + 2 * $slowness}]
+    set windows [list a [expr {$start - 0.05}] [expr {$start + 0.95 * $slowness}] \
+        b [expr {$stop - 0.05}] [expr {$stop + 0.95 * $slowness}]]
     set lines [char::Header "$cell, pin capacitance, $corner" $cell $corner $netlist]
     lappend lines "vlow low 0 pwl(0 {vdd} 0.2n {vdd} 0.25n 0)"
 
@@ -733,8 +743,10 @@ proc char::flop_pins_deck {cell corner netlist} {
         set node [string tolower p${index}_$pin]
         if {$pin eq $clock} {
             set nodes [char::quiet $cell]
-            set points [char::Points $vdd [list 0 1 0.2 1 0.25 0 0.5 0 0.55 1 0.75 1 0.8 0 \
-                1 0 [expr {1 + $ramp}] 1 3 1 [expr {3 + $ramp}] 0]]
+            set corners [char::Walked $cell [list $nodes] $times $step]
+            set corners [char::Move $corners $clock [dict get $times fall] 0 $edge]
+            set points [char::Points $vdd [concat [dict get $corners $clock] \
+                [list $start 0 [expr {$start + $ramp}] 1 $stop 1 [expr {$stop + $ramp}] 0]]]
         } else {
             set levels [dict merge [char::others $cell $pin 0] [list $pin 0 $clock 0]]
             set bits [char::flop_step $cell [char::Unknown $cell] $levels $levels]
@@ -744,18 +756,19 @@ proc char::flop_pins_deck {cell corner netlist} {
                 error "$cell: $pin moves the state with the clock low, from {$bits}"
             }
             set nodes [dict merge [char::others $cell $pin 0] [dict create $clock low]]
-            set points [char::Points $vdd [list 0 0 1 0 [expr {1 + $ramp}] 1 3 1 [expr {3 + $ramp}] 0]]
+            set points [char::Points $vdd [list 0 0 $start 0 [expr {$start + $ramp}] 1 $stop 1 [expr {$stop + $ramp}] 0]]
         }
         set nodes [dict map {name level} $nodes {
             expr {$level in {0 1} ? ($level ? "hi" : "0") : $level}
         }]
         dict set nodes $pin $node
-        lappend lines "v$node $node 0 pwl($points)" \
-            ".meas tran a_$node integ i(v$node) from=0.95n to=1.95n" \
-            ".meas tran b_$node integ i(v$node) from=2.95n to=3.95n" \
-            "vp$index vp$index 0 {vdd}" [char::Instance $cell $ports $index $nodes] \
-            ".meas tran a_supply$index integ i(vp$index) from=0.95n to=1.95n" \
-            ".meas tran b_supply$index integ i(vp$index) from=2.95n to=3.95n"
+        lappend lines "v$node $node 0 pwl($points)" "vp$index vp$index 0 {vdd}" \
+            [char::Instance $cell $ports $index $nodes]
+        foreach {window from to} $windows {
+            set range "from=[format %.6gn $from] to=[format %.6gn $to]"
+            lappend lines ".meas tran ${window}_$node integ i(v$node) $range" \
+                ".meas tran ${window}_supply$index integ i(vp$index) $range"
+        }
         lappend measures [list a_$node $pin rise] [list b_$node $pin fall]
         foreach output [dict keys [dict get $description outputs]] {
             set load [string tolower o${index}_$output]
@@ -763,7 +776,8 @@ proc char::flop_pins_deck {cell corner netlist} {
         }
         incr index
     }
-    lappend lines ".control" "set num_threads=1" "echo @point pins" "tran 1p 4n 0 [set char::step]n" \
+    lappend lines ".control" "set num_threads=1" "echo @point pins" \
+        "tran 1p [format %.6gn [expr {$stop + $slowness}]] 0 [set char::step]n" \
         "echo @end pins" "quit" ".endc" ".end"
     return [list [join $lines \n]\n $measures]
 }
@@ -792,10 +806,10 @@ proc char::Bit {cell pin} {
 }
 
 # Deck for the leakage of flip-flop states, numbered from first. Each copy walks to its bits,
-# takes the clock and input levels of its state, and its supply current is averaged from 0.9
-# to 1 us with Gear integration. The nodes between off devices of a stack settle by leakage
-# alone, and 5 ns after the last edge the kit register still drew 4 nA at tt_025C_1v80
-# against some 50 pA at 1 us.
+# takes the clock and input levels of its state, and its supply current is averaged over the
+# last tenth of the cell's leakage time with Gear integration. The nodes between off devices
+# of a stack settle by leakage alone, and 5 ns after the last edge the kit register still drew
+# 4 nA at tt_025C_1v80 against some 50 pA at 1 us.
 proc char::flop_leakage_deck {cell corner netlist states first} {
     variable flop_step
     variable edge
@@ -808,8 +822,9 @@ proc char::flop_leakage_deck {cell corner netlist states first} {
     set depth [tcl::mathfunc::max {*}[lmap levels $states {
         llength [dict get [char::walks $cell] [dict filter $levels key {*}$bits]]
     }]]
-    set times [char::walk_times $depth $step $step]
+    set times [char::walk_times $depth $step [expr {2 * $step}]]
     set data [expr {[dict get $times fall] + $step}]
+    set settled [expr {[dict exists $description leakage_at] ? [dict get $description leakage_at] : 1}]
 
     set lines [char::Header "$cell, leakage, $corner" $cell $corner $netlist]
     lappend lines ".option method=gear"
@@ -830,11 +845,12 @@ proc char::flop_leakage_deck {cell corner netlist states first} {
             lappend lines "v$node $node 0 pwl([char::Points $vdd $points])"
         }
         lappend lines "vp$index vp$index 0 {vdd}" [char::Instance $cell $ports $index $nodes]
-        lappend commands "meas tran l_$index avg i(vp$index) from=0.9u to=1u"
+        lappend commands "meas tran l_$index avg i(vp$index) from=[format %.6g [expr {0.9 * $settled}]]u to=${settled}u"
         lappend measures [list l_$index $levels]
         incr index
     }
-    lappend lines ".control" "set num_threads=1" "echo @point leakage" "tran 10p 1u 0 10n" \
+    lappend lines ".control" "set num_threads=1" "echo @point leakage" \
+        "tran 10p ${settled}u 0 [format %.6g [expr {10 * $settled}]]n" \
         {*}$commands "echo @end leakage" "quit" ".endc" ".end"
     return [list [join $lines \n]\n $measures]
 }

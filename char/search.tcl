@@ -83,10 +83,11 @@ proc char::release {cell pin} {
 }
 
 # The race of a setup, hold, recovery or removal search, in which the pin moves alone and the
-# other side pins hold the levels of char::others. The walk captures the pin at the level it
-# leaves (setup, recovery) or takes (hold, removal) the other one, the final levels are set
-# with the clock low, and the outputs watched are those that the clock rise gives one level
-# with the pin at its level and another with the pin at the other.
+# other side pins hold the levels of char::others. The state before the clock rise is the one
+# that a capture of the pin's other level leaves, once the final levels are set with the clock
+# low: the pin's other level for a setup or recovery, its own for a hold or removal. The
+# outputs watched are those to which the clock rise gives one level with the pin at its level
+# and another with the pin at the other.
 proc char::race {cell check pin edge} {
     set clock [dict get [char::cell $cell] clock]
     set where "$cell $pin $check $edge"

@@ -238,11 +238,11 @@ The Liberty of a flip-flop has an ff group for each stored bit, clocked on CLK w
 | Pulse width | min_pulse_width, rise_constraint for CLK high and fall_constraint for CLK low, and the active level of each clear pin | by bisection at a 0.01 ns transition, the greatest over the states in which the pulse switches an output |
 | Pin capacitance and energy | capacitance and scalar rise_power and fall_power on every input | CLK rises and falls in a state that its rise keeps (its data captured, or the cell cleared), and each other pin moves with CLK low |
 | Output energy | internal_power related to each pin that switches the output, 7 by 7 | the supply energy of the transient from the edge, less the load's CV2 and leakage |
-| Leakage | leakage_power in every state of the inputs and the stored bits, with the bits of a pair complementary, and a clear only where it holds every bit at 0 | each state set by its walk, its supply current averaged from 0.9 to 1 us |
+| Leakage | leakage_power in every state of the inputs and the stored bits, with the bits of a pair complementary, and a clear only where it holds every bit at 0 | each state set by its walk, its supply current averaged over the last tenth of 1 us, or of 100 us for burail_phasegen_1 |
 
 A leakage condition names each bit by the output that shows that bit alone, and by its own name where none does, as IQ0 and IQ1 of burail_phasegen_1.
 
-A capture works when Q has crossed 50% of its swing toward the captured level within 1.1 times the CLK-to-Q delay of the same point with settled data, stays past 50% until the transient ends, and ends within 10% of the rail. This is the 10% delay degradation of the kit's own Liberty. An output that must keep its level, as PRE does when RESET_B still holds the counter at a CLK rise, works while it stays within 10% of the swing of its rail from the first measured edge on. The setup, hold and pulse width written are the working end of each search plus 2 ps, because a capture at the working end itself failed once when it was simulated again with other edge times. Leakage is taken 1 us after the state is set, because the nodes between off devices of a stack settle by leakage alone.
+A capture works when Q has crossed 50% of its swing toward the captured level within 1.1 times the CLK-to-Q delay of the same point with settled data, stays past 50% until the transient ends, and ends within 10% of the rail. This is the 10% delay degradation of the kit's own Liberty. An output that must keep its level, as PRE does when RESET_B still holds the counter at a CLK rise, works while it stays within 10% of the swing of its rail from the first measured edge on. The setup, hold and pulse width written are the working end of each search plus 2 ps, because a capture at the working end itself failed once when it was simulated again with other edge times. Leakage is taken 1 us after the state is set, because the nodes between off devices of a stack settle by leakage alone. The latches of burail_phasegen_1 are static, so its leakage is taken at 100 us, where those nodes have settled: at 1 us its state 00 with CLK low still drew twice its settled supply current at tt_025C_1v80, while a node that burail_drtspc_dff_1 holds dynamically would droop long before 100 us.
 
 Each search starts from a bracket of -1.25 to 1.25 ns for setup, hold, recovery and removal, and 0 to 1.25 ns for a pulse width, times 2 at ss_100C_1v60. A first transient measures the reference delay at the working end of every search, a second checks that the far end fails, and bisection steps follow until the bracket is at most 2 ps wide, 11 steps at tt_025C_1v80 and 12 at ss_100C_1v60. All searches of one table run as copies of the cell in one transient, and each table is one ngspice session (`ngspice -p`) that loads the models once, so a step costs one transient. The sessions share the worker pool, one thread each. A reference that fails, a far end that works, a failure above a working value, or a measure that is missing or cannot be read stops the run with the cell, arc and point.
 
