@@ -414,7 +414,8 @@ proc char::Move {corners pin at level ramp} {
 # Chains of an arc's copies, as lists of copy indices: a copy follows another in one instance
 # of the cell where it starts at the bits that the other leaves, and the clock and then the
 # side pins can take its levels without changing them, so the instance makes both edges in
-# turn and needs no walk of its own
+# turn and needs no walk of its own. A deck marks the edges of a chain T0 to T9, so a longer
+# chain fails.
 proc char::chains {cell pin edge copies} {
     set clock [dict get [char::cell $cell] clock]
     set rising [expr {$edge eq "rise"}]
@@ -444,6 +445,9 @@ proc char::chains {cell pin edge copies} {
             if {$next eq ""} break
             lappend chain $next
             set left [lsearch -all -inline -not -exact $left $next]
+        }
+        if {[llength $chain] > 10} {
+            error "$cell $pin arc: a chain of [llength $chain] copies is longer than 10"
         }
         lappend chains $chain
     }
@@ -522,9 +526,6 @@ proc char::arc_deck {cell corner netlist pin edge copies {step ""} {points ""}} 
     }
     set chains [char::chains $cell $pin $edge $copies]
     set longest [tcl::mathfunc::max {*}[lmap chain $chains {llength $chain}]]
-    if {$longest > 10} {
-        error "$cell $pin arc: a chain of $longest copies is longer than 10"
-    }
     set depth [tcl::mathfunc::max {*}[lmap chain $chains {
         llength [dict get [char::walks $cell] [dict get [lindex $copies [lindex $chain 0]] bits]]
     }]]
@@ -714,10 +715,10 @@ proc char::quiet {cell} {
 }
 
 # Deck for pin capacitance and the energy of pins that switch no output. The clock's copy
-# captures the levels of char::quiet first, as a walk does, and then rises at start and falls
-# two slownesses later. Each side pin's copy holds the clock low and moves at the same times,
-# from low, with the state that its levels set at the operating point, which the moves must
-# leave alone. Each edge's window lasts a slowness from just before it.
+# captures the levels of char::quiet first, as a walk does, and then rises two steps after
+# its fall and falls two slownesses later. Each side pin's copy holds the clock low and moves
+# at the same times, from low, with the state that its levels set at the operating point,
+# which the moves must leave alone. Each edge's window lasts a slowness from just before it.
 proc char::flop_pins_deck {cell corner netlist} {
     variable pin_slew
     variable flop_step
@@ -730,7 +731,7 @@ proc char::flop_pins_deck {cell corner netlist} {
     set step [expr {$flop_step * $slowness}]
     set ramp [expr {$pin_slew / 0.6}]
     set times [char::walk_times 1 $step [expr {2 * $step}]]
-    set start [expr {max(1.0, [dict get $times fall] + 2 * $step)}]
+    set start [expr {[dict get $times fall] + 2 * $step}]
     set stop [expr {$start + 2 * $slowness}]
     set windows [list a [expr {$start - 0.05}] [expr {$start + 0.95 * $slowness}] \
         b [expr {$stop - 0.05}] [expr {$stop + 0.95 * $slowness}]]

@@ -266,6 +266,10 @@ test specify-clear-both {a clear arc with both tables is a plain path} -body {
         "cell_rise (delay_3x3) \{\n                    values (\"0.4, 0.4, 0.4\", \"0.4, 0.401, 0.4\", \"0.4, 0.4, 0.4\");\n                \}\n                cell_fall (delay_3x3) \{"] $pre_clear]]] *RESET_B*PRE*
 } -result [list {        (RESET_B => PRE) = (0.401, 0.448);}]
 
+test specify-counter-bit-of-bits {an output that shows one bit whose next state is another bit takes the clock as data} -body {
+    lsearch -inline -all [paths [counter_verilog onebit {function : "IQ0 | IQ1";} {function : "IQ0";}]] *CLK*PRE*
+} -result [list {        (posedge CLK => (PRE : CLK)) = (0.368, 0.307);}]
+
 test specify-counter-pin-function {a clocked output whose function names a pin as well as bits fails} -body {
     counter_verilog pinfunction {function : "IQ0 | IQ1";} {function : "IQ0 | RESET_B";}
 } -returnCodes error -match glob -result {*cell burail_phasegen_1, pin PRE, timing from CLK: rising_edge arc, but the function "IQ0 | RESET_B" is no stored bit of an ff group, nor a function of them}
