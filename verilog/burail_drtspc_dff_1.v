@@ -34,8 +34,8 @@ module burail_drtspc_dff_1 (
     // Timing checks at the middle point of the larger constraint table
     specify
         (posedge CLK => (Q_T +: D_T)) = (0.471, 0.424);
-        (posedge CLK => (Q_F +: D_F)) = (0.471, 0.424);
-        $width(posedge CLK, 0.228);
+        (posedge CLK => (Q_F +: D_F)) = (0.471, 0.419);
+        $width(posedge CLK, 0.229);
         $width(negedge CLK, 0.127);
         $setuphold(posedge CLK, D_T, 0.457, 0.180);
         $setuphold(posedge CLK, D_F, 0.457, 0.180);

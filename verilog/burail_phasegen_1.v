@@ -32,5 +32,21 @@ module burail_phasegen_1 (
     assign PRE = q0 | q1;
     assign DIS = q0 & q1;
 
+    // Specify block from char/specify.tcl
+    // From build/lib/burail__tt_025C_1v80.lib
+    // Middle point of each delay table, at the slowest side state
+    // Timing checks at the middle point of the larger constraint table
+    specify
+        (posedge CLK => (PRE : CLK)) = (0.604, 0.525);
+        (negedge RESET_B => (PRE +: RESET_B)) = 0.601;
+        (posedge CLK => (DIS : CLK)) = (0.683, 0.558);
+        (negedge RESET_B => (DIS +: RESET_B)) = 0.453;
+        $width(posedge CLK, 0.308);
+        $width(negedge CLK, 0.417);
+        $width(negedge RESET_B, 0.408);
+        $recrem(posedge RESET_B, posedge CLK, -0.204, 0.280);
+    endspecify
+    // End of the specify block from char/specify.tcl
+
 endmodule
 `endcelldefine
