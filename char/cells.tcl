@@ -81,12 +81,17 @@ namespace eval char {
     # 100 us, where the nodes inside its stacks have settled: at 1 us state 00 with CLK low
     # still drew twice its settled supply current at tt_025C_1v80. A flip-flop with no
     # leakage_at takes it at 1 us, before a dynamic node droops.
+    #
+    # OpenSTA resolves the names of a next_state as it reads the ff group, so no bit may name a
+    # bit written after it, and the two bits name each other. written gives IQ0's next state in
+    # the Liberty by its own bit and the outputs (IQ1 is DIS where IQ0 is 1, else PRE).
     dict set cells burail_phasegen_1 {
         kind flop
         clock CLK
         clear !RESET_B
         inputs {CLK RESET_B}
         bits {IQ0 !IQ1 IQ1 IQ0}
+        written {IQ0 {!(IQ0 & DIS | !IQ0 & PRE)}}
         outputs {PRE {IQ0 | IQ1} DIS {IQ0 & IQ1}}
         loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}
         settle 200

@@ -413,16 +413,6 @@ proc char::flop_liberty {cell corner area arcs constraints pulses pins leakage} 
 
     set lines [char::Head $cell $area $leakage [list char::flop_when $cell]]
 
-    # Stored bits
-    dict for {bit next} [dict get $description bits] {
-        lappend lines "        ff ($bit, ${bit}_N) {" "            clocked_on : \"$clock\";" \
-            "            next_state : \"$next\";"
-        if {[dict exists $description clear]} {
-            lappend lines "            clear : \"[dict get $description clear]\";"
-        }
-        lappend lines "        }"
-    }
-
     # Inputs, with each pin's constraints against the clock and its least pulses
     foreach pin [dict get $description inputs] {
         set rise [dict get $pins $pin rise]
@@ -515,6 +505,51 @@ proc char::flop_liberty {cell corner area arcs constraints pulses pins leakage} 
         }
         lappend lines "        }"
     }
+
+    # Stored bits, after the pins that their next states may name
+    dict for {bit next} [char::written_next $cell] {
+        lappend lines "        ff ($bit, ${bit}_N) {" "            clocked_on : \"$clock\";" \
+            "            next_state : \"$next\";"
+        if {[dict exists $description clear]} {
+            lappend lines "            clear : \"[dict get $description clear]\";"
+        }
+        lappend lines "        }"
+    }
     lappend lines "    \}"
     return [join $lines \n]
+}
+
+# Next state of each bit as the Liberty writes it: the form in written where the cell gives
+# one, else its own. Each may name the inputs, the outputs, its own bit and the bits before
+# it, which a Liberty reader knows by then, and each written form must give the bit's next
+# state in every state of the bits and inputs.
+proc char::written_next {cell} {
+    set description [char::cell $cell]
+    set bits [dict get $description bits]
+    set outputs [dict get $description outputs]
+    set written [expr {[dict exists $description written] ? [dict get $description written] : {}}]
+    dict for {bit form} $written {
+        if {![dict exists $bits $bit]} {
+            error "$cell: written names $bit, which is no bit of the cell"
+        }
+    }
+    set result {}
+    set known [concat [dict get $description inputs] [dict keys $outputs]]
+    dict for {bit next} $bits {
+        set form [expr {[dict exists $written $bit] ? [dict get $written $bit] : $next}]
+        foreach name [char::Names $form] {
+            if {$name ni $known && $name ne $bit} {
+                error "$cell: the next state of $bit names $name, which a Liberty reader does not know yet"
+            }
+        }
+        foreach levels [char::combinations [concat [dict get $description inputs] [dict keys $bits]]] {
+            set shown [dict map {output function} $outputs {char::value $function $levels}]
+            if {[char::value $form [dict merge $levels $shown]] != [char::value $next $levels]} {
+                error "$cell: the written next state of $bit, $form, is not $next at {$levels}"
+            }
+        }
+        lappend known $bit
+        dict set result $bit $form
+    }
+    return $result
 }
