@@ -17,8 +17,9 @@ TYPICAL := tt_025C_1v80
 FLOW_HOME ?= /opt/orfs/flow
 BLOCK_VIEWS := block/burail_block.v block/burail_block.sdc block/config.mk block/pre_place.tcl \
 	block/pdn.tcl block/post_pdn.tcl lef/burail_site.lef lef/burail_dnor_1.lef lef/burail_nsddl_mux2_1.lef \
-	lef/burail_drtspc_dff_1.lef lib/burail__$(TYPICAL).lib build/gds/burail_dnor_1.gds \
-	build/gds/burail_nsddl_mux2_1.gds build/gds/burail_drtspc_dff_1.gds
+	lef/burail_drtspc_dff_1.lef lef/burail_phasegen_1.lef lib/burail__$(TYPICAL).lib \
+	build/gds/burail_dnor_1.gds build/gds/burail_nsddl_mux2_1.gds build/gds/burail_drtspc_dff_1.gds \
+	build/gds/burail_phasegen_1.gds
 
 .PHONY: all cells extract lib block views check test sim sta signoff kit clean
 

@@ -9,15 +9,10 @@ module burail_block (
     output       Q_F
 );
 
-    wire q0, q1, q1_n, pre, dis;
+    wire pre, dis;
 
-    // Phase counter on CLK: Johnson count 00, 01, 11, 10 gives precharge, evaluation,
-    // discharge and gap, one CLK period each
-    sky130_fd_sc_hd__dfrtp_1 u_count0 (.CLK(CLK), .D(q1_n), .RESET_B(RESET_B), .Q(q0));
-    sky130_fd_sc_hd__dfrtp_1 u_count1 (.CLK(CLK), .D(q0), .RESET_B(RESET_B), .Q(q1));
-    sky130_fd_sc_hd__inv_1 u_count1_n (.A(q1), .Y(q1_n));
-    sky130_fd_sc_hd__or2_1 u_pre (.A(q0), .B(q1), .X(pre));
-    sky130_fd_sc_hd__and2_1 u_dis (.A(q0), .B(q1), .X(dis));
+    // Phase generator on CLK: precharge, evaluation, discharge and gap, one CLK period each
+    burail_phasegen_1 u_phase (.CLK(CLK), .RESET_B(RESET_B), .PRE(pre), .DIS(dis));
 
     // Input registers on DIS, one dual-rail register for each bit
     wire [7:0] d_n, d_t, d_f;

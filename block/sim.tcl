@@ -68,7 +68,7 @@ set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set kit [file join $pdk sky130A libs.ref sky130_fd_sc_hd verilog]
 set netlist [file normalize $netlist]
 set kit_models [list [file join $kit primitives.v] [file join $kit sky130_fd_sc_hd.v]]
-set cell_models [lmap cell {burail_dnor_1 burail_nsddl_mux2_1 burail_drtspc_dff_1} {file join $root verilog $cell.v}]
+set cell_models [lmap cell {burail_dnor_1 burail_nsddl_mux2_1 burail_drtspc_dff_1 burail_phasegen_1} {file join $root verilog $cell.v}]
 set bench [file join $root block burail_block_tb.v]
 foreach file [list $netlist {*}$kit_models {*}$cell_models $bench] {
     if {![file isfile $file] || ![file readable $file]} {
