@@ -187,6 +187,7 @@ test site-lef-size {the site is one pitch by the double height} -body {
 
 source [file join $root tests char.test]
 source [file join $root tests specify.test]
+source [file join $root tests compare.test]
 source [file join $root tests sta.test]
 source [file join $root tests nsd.test]
 source [file join $root tests phasegen.test]
