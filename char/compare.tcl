@@ -128,11 +128,26 @@ proc compare::kind {key} {
 
 # Compare the figures of two files, the same keys in each. Returns, for each kind, the
 # largest change as a share of the old value and in absolute terms, the key of each, and the
-# number of figures outside percent or, for times in ns, outside floor ps as well.
-proc compare::files {old new percent floor} {
+# number of figures outside percent or, for times in ns, outside floor ps as well. With cells,
+# only their figures are compared.
+proc compare::files {old new percent floor {cells {}}} {
     variable times
     set before [compare::figures $old]
     set after [compare::figures $new]
+    if {[llength $cells] > 0} {
+        foreach name {before after} {
+            set $name [dict filter [set $name] script {key value} {
+                expr {[lindex $key 0] in $cells}
+            }]
+        }
+        foreach cell $cells {
+            foreach {name file} [list before $old after $new] {
+                if {![llength [dict keys [set $name] [list $cell *]]]} {
+                    error "cell $cell is not in $file"
+                }
+            }
+        }
+    }
     foreach {from to what} [list $before $after "not in $new" $after $before "not in $old"] {
         foreach key [dict keys $from] {
             if {![dict exists $to $key]} {
@@ -173,11 +188,11 @@ proc compare::files {old new percent floor} {
 }
 
 proc compare::main {arguments} {
-    if {[llength $arguments] != 2} {
-        error "usage: tclsh char/compare.tcl OLD.lib NEW.lib"
+    if {[llength $arguments] < 2} {
+        error "usage: tclsh char/compare.tcl OLD.lib NEW.lib ?CELL ...?"
     }
-    lassign $arguments old new
-    set summary [compare::files $old $new 5 2]
+    set cells [lassign $arguments old new]
+    set summary [compare::files $old $new 5 2 $cells]
     set outside 0
     puts [format "%-11s %7s %8s %10s  %s" kind figures outside "largest %" "where"]
     dict for {kind entry} $summary {

@@ -109,3 +109,12 @@ test compare-main-status {the command's status counts the figures outside} -body
     set code [catch {exec tclsh [file join $root char compare.tcl] $small $new} output]
     list $code [lindex [split $output \n] end-1]
 } -result {1 {compare: 1 figures outside 5% or 2 ps}}
+
+test compare-cells {with cells named, only their figures are compared} -body {
+    outcome [compare::files $small $small 5 2 specify_small] delay
+} -result {60 0 0.00}
+
+test compare-cells-missing {a named cell that the new file lacks fails} -body {
+    set other [edited other {cell (specify_small)} {cell (specify_other)}]
+    compare::files $small $other 5 2 specify_small
+} -returnCodes error -match glob -result {cell specify_small is not in *other.lib}
