@@ -212,10 +212,12 @@ proc char::converse {sessions workers {program ngspice}} {
             set channels($channel) [dict create label $label folder $folder next $next \
                 reply "" transcript "" started [clock milliseconds] ended 0]
             incr talking
-            char::Say $channel [list "set num_threads=1"]
+            if {![char::Say $channel [list "set num_threads=1"]]} break
             fileevent $channel readable [list char::Hear $channel]
         }
-        vwait char::talking
+        if {$failure eq ""} {
+            vwait char::talking
+        }
     }
     if {$failure ne ""} {
         foreach channel [array names channels] {
@@ -227,15 +229,35 @@ proc char::converse {sessions workers {program ngspice}} {
     }
 }
 
-# Send a batch of commands to a session and mark its end
+# Send a batch of commands to a session and mark its end. Returns 0 where ngspice has already
+# ended, whose pipe then refuses the write, and the session fails as one that ended early.
 proc char::Say {channel commands} {
     variable channels
-    foreach command $commands {
-        puts $channel $command
+    if {[catch {
+        foreach command $commands {
+            puts $channel $command
+        }
+        puts $channel "echo @done"
+        flush $channel
+    }]} {
+        char::Ended $channel
+        return 0
     }
-    puts $channel "echo @done"
-    flush $channel
     dict set channels($channel) reply ""
+    return 1
+}
+
+# Fail a session whose ngspice ended before the session did, with the end of its transcript
+proc char::Ended {channel} {
+    variable channels
+    variable failure
+    catch {
+        fconfigure $channel -blocking 1
+        dict append channels($channel) transcript [read $channel]
+    }
+    set failure "[dict get $channels($channel) label]: ngspice ended before the session did\n[string range \
+        [dict get $channels($channel) transcript] end-2000 end]"
+    char::Finish $channel
 }
 
 # Read a session's output; at each end mark, ask its next batch
@@ -244,7 +266,6 @@ proc char::Hear {channel} {
     variable talking
     variable failure
     if {![info exists channels($channel)]} return
-    set label [dict get $channels($channel) label]
     while {[gets $channel line] >= 0} {
         dict append channels($channel) transcript $line\n
         if {$line ne "@done"} {
@@ -258,20 +279,20 @@ proc char::Hear {channel} {
         }
         if {[llength $commands] == 0} {
             dict set channels($channel) ended 1
-            puts $channel quit
-            flush $channel
+            catch {
+                puts $channel quit
+                flush $channel
+            }
             fconfigure $channel -blocking 1
             catch {read $channel} rest
             dict append channels($channel) transcript $rest
             char::Finish $channel
             return
         }
-        char::Say $channel $commands
+        if {![char::Say $channel $commands]} return
     }
     if {[eof $channel]} {
-        set failure "$label: ngspice ended before the session did\n[string range \
-            [dict get $channels($channel) transcript] end-2000 end]"
-        char::Finish $channel
+        char::Ended $channel
     }
 }
 
