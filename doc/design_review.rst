@@ -23,8 +23,8 @@ This table holds every finding made against the burail plan and design, with the
      - burail_phasegen_1 made DIS as a pulse, which the logic check reads as a signal with one level, and no Liberty arc times it.
      - high
      - The phase generator is a two-bit Johnson counter on CLK at four times the datapath rate, with PRE = Q0 | Q1 and DIS = Q0 & Q1 described by ff groups.
-     - ``signoff run --only logic,liberty,arcs`` on burail_phasegen_1 at both corners.
-     - no, the cell is not built
+     - ``signoff run --only logic,liberty,arcs`` on burail_phasegen_1 at both corners. In the full run of the commit that put the cell in the block, logic passed 8 items, arcs 53 and liberty 11 for it, with the whole library at 33, 239 and 52.
+     - yes
    * - A3
      - ``make lib`` wrote into lib/ and verilog/, so ``[[rebuilt]]`` compared each committed view with a copy of itself, and a stale committed view passed.
      - medium
@@ -234,4 +234,34 @@ This table holds every finding made against the burail plan and design, with the
      - low
      - All candidates of a bisection step run as copies in one transient, and each table loads the models once. The stage minutes are printed by CI.
      - The minutes of the characterisation stage in .ci/run.
+     - yes
+   * - C25
+     - The two bits of burail_phasegen_1 name each other in their next states. OpenSTA resolves the names of a next_state as it reads the ff group, so whichever bit came first gave "next_state references unknown port", signoff's liberty check failed on that warning at both corners, and OpenROAD's power report in the flow's floorplan step stopped with a segmentation fault on the same Liberty.
+     - high
+     - The Liberty writes the ff groups after the pins, and IQ0's next state as !(IQ0 & DIS | !IQ0 & PRE), which names only its own bit and the outputs. The characteriser checks the written form against !IQ1 in every state of the bits and inputs, and stops on a next state that names a bit written after it.
+     - The tests char-written-next-counter, char-written-next-wrong, char-written-next-forward, char-written-next-unknown-bit and char-counter-liberty-sta, signoff's liberty check, and ``make block``.
+     - yes
+   * - C26
+     - The planted fault phasegen_tspc, TSPC registers in place of the static flip-flops, is not caught by the glitch row. Stage 3 of bit 0 dips to 1.39 V (23% of VDD) at the step 10 to 00, but PRE and DIS come through a NAND2 and a NOR2 of those nodes, whose thresholds the dip does not cross. In a transient of the patched, extracted cell at tt_025C_1v80 the held output moved by at most 2.27% of VDD, against 1.29% for the clean cell.
+     - low
+     - None in the design, which is not made weaker so that the fault shows. The fault entry stays in and its miss is listed in signoff/pending.
+     - The fault phasegen_tspc in ``signoff run``, listed as a miss.
+     - yes, as a listed miss
+   * - C27
+     - The extracted phase generator is some 1.6 times slower than its schematic, because its clock, RESET_B and slave nodes run on long poly and li1 between the rows. At the middle of the Liberty table CLK to PRE rising took 0.368 ns on the schematic and 0.604 ns extracted at tt_025C_1v80.
+     - low
+     - None in this release. PRE and DIS are clock roots, so their delay from CLK enters only the block's clock latency, and the block's bounds are met at both corners. Wider output gates and clock inverters would shorten it.
+     - ``make sta`` and the sta bench on the routed block, and the delays of the bench phasegen beside the kit counter.
+     - yes
+   * - C28
+     - Leakage of burail_phasegen_1 taken 1 us after its state was set still held the transient of the nodes inside its stacks: state 00 with CLK low drew twice its settled supply current at tt_025C_1v80, and signoff's arcs check failed that state.
+     - medium
+     - The phase generator's leakage is taken at 100 us, where those nodes have settled. Its latches are static, so nothing droops in that time.
+     - signoff's arcs check, whose leakage items for burail_phasegen_1 pass at both corners.
+     - yes
+   * - C29
+     - Walks to a flip-flop's state held each clock level for one step of 0.3 ns at tt_025C_1v80, which is at the phase generator's least CLK pulse, so a walk could miss a count.
+     - medium
+     - Walks hold each clock level for two steps.
+     - The characterisation of burail_phasegen_1 and signoff's logic and arcs checks at both corners.
      - yes

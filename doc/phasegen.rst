@@ -42,7 +42,7 @@ At each CLK rise exactly one output moves, and the other must stay at its rail. 
 The bench
 ---------
 
-The bench is benches/phasegen_glitch.sp, the ``[[bench]]`` named phasegen in signoff/burail.toml. It runs ``burail_phasegen_1`` beside the kit counter that the routed block uses today: two ``sky130_fd_sc_hd__dfrtp_1`` (D of bit 0 from a ``sky130_fd_sc_hd__inv_1`` on Q1, D of bit 1 from Q0), with PRE from ``sky130_fd_sc_hd__or2_1`` and DIS from ``sky130_fd_sc_hd__and2_1``. Each counter has its own supply. Both share the CLK and RESET_B sources, and each PRE and DIS drives the input of one ``sky130_fd_sc_hd__clkbuf_4`` on a third supply.
+The bench is benches/phasegen_glitch.sp, the ``[[bench]]`` named phasegen in signoff/burail.toml. It runs ``burail_phasegen_1`` beside the kit counter that it replaced in the routed block: two ``sky130_fd_sc_hd__dfrtp_1`` (D of bit 0 from a ``sky130_fd_sc_hd__inv_1`` on Q1, D of bit 1 from Q0), with PRE from ``sky130_fd_sc_hd__or2_1`` and DIS from ``sky130_fd_sc_hd__and2_1``. Each counter has its own supply. Both share the CLK and RESET_B sources, and each PRE and DIS drives the input of one ``sky130_fd_sc_hd__clkbuf_4`` on a third supply.
 
 .. list-table::
    :header-rows: 1
@@ -86,13 +86,69 @@ The supply energy includes the counter's charge into the inputs of its load buff
 Running the bench
 -----------------
 
-Until the layout of ``burail_phasegen_1`` exists, run the bench on its schematic::
+After ``make cells extract``, run the bench on the extracted cells::
 
-    signoff sim signoff/burail.toml phasegen --schematic
+    signoff sim signoff/burail.toml phasegen
 
-Once ``make cells extract`` has built and extracted the cell, leave out ``--schematic`` to run it on the extracted netlists. Both corners run, and each corner's deck, log, waveforms.txt and post.log are in build/signoff/burail.sim.phasegen/spec/phasegen/CORNER. post.log lists every state with its held output, its excursion and the time of its peak, for both counters. To analyse a waveform file directly, use ``tclsh benches/phasegen.tcl FILE``.
+Add ``--schematic`` to run it on the schematic instead. Both corners run, and each corner's deck, log, waveforms.txt and post.log are in build/signoff/burail.sim.phasegen/spec/phasegen/CORNER. post.log lists every state with its held output, its excursion and the time of its peak, for both counters. To analyse a waveform file directly, use ``tclsh benches/phasegen.tcl FILE``.
 
 The analysis exits with a non-zero status and a message naming the file when the file is missing, empty or garbled, when a column is missing, when RESET_B is never released, when fewer than 8 states follow the release, and when either counter's sequence is wrong.
+
+Beside the kit counter
+----------------------
+
+The table sets ``burail_phasegen_1`` beside the kit counter that it replaced in the routed block. Delays, energy and excursion come from ``signoff sim signoff/burail.toml phasegen`` on the extracted cells of the commit that put ``burail_phasegen_1`` in the block, with each output driving one ``sky130_fd_sc_hd__clkbuf_4``. Areas come from each cell's LEF, and the CLK pin capacitance from the Liberty of each corner (burail's from ``make lib``, the kit's from its own), two ``sky130_fd_sc_hd__dfrtp_1`` CLK pins for the kit counter.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - burail_phasegen_1, tt_025C_1v80
+     - Kit counter, tt_025C_1v80
+     - burail_phasegen_1, ss_100C_1v60
+     - Kit counter, ss_100C_1v60
+   * - Area
+     - 52.55 um2 (21 sites)
+     - 66.31 um2
+     - 52.55 um2
+     - 66.31 um2
+   * - CLK to PRE, rising
+     - 524 ps
+     - 453 ps
+     - 908 ps
+     - 759 ps
+   * - CLK to PRE, falling
+     - 438 ps
+     - 609 ps
+     - 781 ps
+     - 1046 ps
+   * - CLK to DIS, rising
+     - 567 ps
+     - 473 ps
+     - 989 ps
+     - 803 ps
+   * - CLK to DIS, falling
+     - 483 ps
+     - 525 ps
+     - 855 ps
+     - 889 ps
+   * - Supply energy per CLK period
+     - 101.6 fJ
+     - 150.4 fJ
+     - 79.9 fJ
+     - 118.8 fJ
+   * - CLK pin capacitance
+     - 1.64 fF
+     - 3.58 fF
+     - 1.60 fF
+     - 3.39 fF
+   * - Largest excursion of the held output
+     - 1.26% of VDD
+     - 0.12% of VDD
+     - 1.10% of VDD
+     - 0.12% of VDD
+
+The phase generator takes a fifth less area and a third less supply energy per period, and loads CLK with half the capacitance. Its outputs rise some 20% later than the kit counter's and fall some 10% to 30% sooner, so the skew between the PRE and DIS edges is smaller. Its rising outputs are slow because the extracted layout carries long clock and slave wiring between the rows (finding C27 of the design review). Both counters hold their outputs within 2% of VDD at every step.
 
 Checks of the measurement
 -------------------------

@@ -183,6 +183,46 @@ The table sets the cell beside the two sky130_fd_sc_hd__dfxtp_1 that it replaces
 
 The TSPC register takes less area and much less energy, but its clock pin carries twice the charge of the kit pair's, because CLK drives four gates in each rail with no buffer of its own. Its hold time is positive, which the capture bound of the block covers. The leakage figures are not comparable. The kit's Liberty rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's figure for the kit's own extracted register is 0.087 nW and 0.074 nW (`make kit`). burail's figure at ss_100C_1v60 is negative, which signoff/pending lists as a miss.
 
+### burail_phasegen_1
+
+The phase generator makes PRE and DIS for the precharged cells from one clock. It is a two-bit Johnson counter of static master-slave flip-flops on CLK, so each phase lasts one CLK period and a datapath cycle takes four. An active-low RESET_B holds the counter in precharge. The cell is 21 sites wide (9.66 by 5.44 um, 52.6 um2).
+
+| Port | Direction | Function |
+|---|---|---|
+| CLK | input | advances the count on the rising edge |
+| RESET_B | input | clears the count to 00 while low |
+| PRE | output | Q0 \| Q1 |
+| DIS | output | Q0 & Q1 |
+| VPWR, VGND | supply | power and ground rails |
+| VPB, VNB | body | n-well and p-well |
+
+At each CLK rise Q0 takes !Q1 and Q1 takes Q0.
+
+| State (Q1 Q0) | Phase | PRE | DIS |
+|---|---|---|---|
+| 00 | Precharge | 0 | 0 |
+| 01 | Evaluation | 1 | 0 |
+| 11 | Discharge | 1 | 1 |
+| 10 | Gap | 1 | 0 |
+
+Only one bit changes at each step and only one of PRE and DIS moves, so neither output has a logic hazard. Each flip-flop takes its input through a clocked inverter while CLK is low, holds it in a latch of a NAND2 with RESET_B and a clocked inverter, and passes it to the slave latch through a transmission gate while CLK is high. The slave latch is an inverter and a clocked NAND2 with RESET_B, so RESET_B clears both latches at either CLK level. PRE is a NAND2 and DIS a NOR2 of the slave nodes, which hold !Q0 and !Q1. The held output of a static latch does not pulse at a clock edge, where a TSPC register's does (finding B1 of the design review). Local inverters make CN and CP from CLK. Every device is 0.42 by 0.15 um, and the pfets are pfet_01v8_hvt.
+
+Bit 0 is drawn in the lower row and bit 1 in the upper row, in opposite column order, so that the clock and RESET_B gates of the two rows meet on poly columns under the VPWR rail. The rows are therefore not mirror images, unlike those of the dual-rail cells.
+
+Liberty describes each bit as an ff group cleared by !RESET_B, with PRE and DIS as functions of the bits, and gives CLK-to-PRE and CLK-to-DIS tables, the clear arcs from RESET_B, RESET_B recovery and removal, and least pulse widths of CLK and RESET_B. The figures below are the middle of each Liberty table (0.15 ns transition, 4 fF) as `make lib` wrote them.
+
+| Figure | tt_025C_1v80 | ss_100C_1v60 |
+|---|---|---|
+| CLK to PRE, rise and fall | 0.604 and 0.525 ns | 1.028 and 0.911 ns |
+| CLK to DIS, rise and fall | 0.683 and 0.558 ns | 1.169 and 0.962 ns |
+| RESET_B to PRE and DIS, falling | 0.601 and 0.453 ns | 1.033 and 0.778 ns |
+| Recovery and removal of RESET_B | -0.204 and 0.280 ns | -0.363 and 0.460 ns |
+| Least CLK pulse, high and low | 0.308 and 0.417 ns | 0.576 and 0.731 ns |
+| Least RESET_B low pulse | 0.408 ns | 0.722 ns |
+| CLK and RESET_B capacitance | 1.64 and 7.67 fF | 1.60 and 7.58 fF |
+
+The bench phasegen holds the disturbance of the output that must keep its level at each CLK step to at most 10% of VDD, and sets the cell beside the kit counter that it replaces in the routed block. The guide The phase generator bench describes the bench and gives the comparison.
+
 ## Building
 
 | Target | Does | Writes |
@@ -227,7 +267,7 @@ A flip-flop is described in char/cells.tcl by its clock pin, its inputs, its sto
 
 The characteriser reads each description as a state machine of its bits. A deck sets a state as a cycle sets it, by a walk of clock rises from the operating point with the inputs at the levels that lead there, because an operating point cannot find the level that a static latch holds. The walk to state 10 (Q1 Q0) of burail_phasegen_1 is a reset and three CLK rises. Every input edge that switches an output gets tables, measured in each state and level of the other inputs in which it does so: the CLK rise, and the edge of each clear pin that asserts the clear. Where one output edge starts from more than one state, as PRE falls under RESET_B from three states at either CLK level, a transient at the middle slew and load screens them and only the slowest runs the whole table. Copies whose states follow one another are one instance of the cell that makes their edges in turn, so the four CLK steps of burail_phasegen_1 need no walk beyond the reset.
 
-The Liberty of a flip-flop has an ff group for each stored bit, clocked on CLK with its next_state and clear, a function on each output, and the groups below.
+The Liberty of a flip-flop has an ff group for each stored bit, clocked on CLK with its next_state and clear, a function on each output, and the groups below. The ff groups come after the pins, because OpenSTA resolves the names of a next_state as it reads the group. The two bits of burail_phasegen_1 name each other, so IQ0's next state is written by its own bit and the outputs, !(IQ0 & DIS | !IQ0 & PRE), and the characteriser checks that it equals !IQ1 in every state before it writes the file.
 
 | Figure | Liberty | Measured |
 |---|---|---|
@@ -270,7 +310,7 @@ On 2 cores the run took 7.3 minutes: 5.5 minutes to characterise both corners an
 
 ## The routed block
 
-block/burail_block.v is a small NSDDL datapath that uses every cell of the library. Eight data bits and three select bits are held as static dual-rail pairs in burail_drtspc_dff_1 registers clocked by DIS, a tree of seven burail_nsddl_mux2_1 selects one data bit, a burail_dnor_1 pair inverts it, and an output burail_drtspc_dff_1 captures the result on the next DIS rise. A sky130_fd_sc_hd__buf_1 on each DNOR output holds the discharge off the output register's D until its hold time has passed, because the clock tree brings DIS to the output register later than to the DNOR. Until burail_phasegen_1 exists, PRE and DIS come from a two-bit Johnson counter of kit cells on CLK with an active-low RESET_B.
+block/burail_block.v is a small NSDDL datapath that uses every cell of the library. Eight data bits and three select bits are held as static dual-rail pairs in burail_drtspc_dff_1 registers clocked by DIS, a tree of seven burail_nsddl_mux2_1 selects one data bit, a burail_dnor_1 pair inverts it, and an output burail_drtspc_dff_1 captures the result on the next DIS rise. A sky130_fd_sc_hd__buf_1 on each DNOR output holds the discharge off the output register's D until its hold time has passed, because the clock tree brings DIS to the output register later than to the DNOR. burail_phasegen_1 makes PRE and DIS from CLK, and its RESET_B is the block's.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -307,7 +347,7 @@ The register cell and its clock, data and output pins are named once, near the t
 
 ## The side-channel study
 
-The study sets the extracted burail_nsddl_mux2_1 beside the extracted sky130_fd_sc_hd__mux2i_1 in one ngspice session for each corner. The inputs visit all 64 ordered pairs of (A, B, S) states, one 10 ns cycle each, and benches/nsd.tcl prints the energy of every cycle and, for each cell, Emax, Emin, Eav, delta, sigma and NSD as the paper defines them. `signoff run` holds the ratio of the two NSDs below 1 at both corners and in 30 mismatch samples, and the rail imbalance of the NSDDL mux within 0.15 fF. doc/nsd.rst describes the method and gives the results.
+The study sets the extracted burail_nsddl_mux2_1 beside the extracted sky130_fd_sc_hd__mux2i_1 in one ngspice session for each corner. The inputs visit all 64 ordered pairs of (A, B, S) states, one 10 ns cycle each, and benches/nsd.tcl prints the energy of every cycle and, for each cell, Emax, Emin, Eav, delta, sigma and NSD as the paper defines them. `signoff run` holds the ratio of the two NSDs below 1 at both corners and in 30 mismatch samples, and the rail imbalance of the NSDDL mux within 0.15 fF. The guide The side-channel study describes the method and gives the results.
 
 | Figure | tt_025C_1v80 | ss_100C_1v60 |
 |---|---|---|
