@@ -242,7 +242,7 @@ This table holds every finding made against the burail plan and design, with the
      - The tests char-written-next-counter, char-written-next-wrong, char-written-next-forward, char-written-next-unknown-bit and char-counter-liberty-sta, signoff's liberty check, and ``make block``.
      - yes
    * - C26
-     - The planted fault phasegen_tspc, TSPC registers in place of the static flip-flops, is not caught by the glitch row. Stage 3 of bit 0 dips to 1.39 V (23% of VDD) at the step 10 to 00, but PRE and DIS come through a NAND2 and a NOR2 of those nodes, whose thresholds the dip does not cross. In a transient of the patched, extracted cell at tt_025C_1v80 the held output moved by at most 2.27% of VDD, against 1.29% for the clean cell.
+     - The planted fault phasegen_tspc, TSPC registers in place of the static flip-flops, is not caught by the glitch row. A TSPC register's held stage-3 node dips by up to 19% of VDD at a CLK rise, but PRE and DIS come through a NAND2 and a NOR2 of those nodes, whose thresholds the dip does not cross. With the fault signoff reads glitch_pct 2.16 at tt_025C_1v80 and 1.85 at ss_100C_1v60, against 1.26 and 1.10 for the clean cell. The fault's first reset pfet fought the register's D nfet, so the counter counted under reset and the bench's analysis stopped, which signoff counts as no catch. Its reset now also cuts that nfet.
      - low
      - None in the design, which is not made weaker so that the fault shows. The fault entry stays in and its miss is listed in signoff/pending.
      - The fault phasegen_tspc in ``signoff run``, listed as a miss.
