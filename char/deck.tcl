@@ -30,15 +30,36 @@ proc char::ports {netlist cell} {
     error "$cell: netlist $netlist holds no .subckt $cell"
 }
 
-# Model library of the kit
-proc char::models {} {
+# Model lines of a process: the FET part of the corner section of the kit's combined library,
+# and the special nfet and hvt pfet that Magic extracts from the kit's own cells. The rest of
+# that section (corners/PROCESS.spice) loads the legacy discrete models, several seconds of every
+# ngspice start, and a device outside these files must fail on its unknown model.
+proc char::models {process} {
     global env
     set root [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
-    set file [file join $root sky130A libs.tech combined sky130.lib.spice]
-    if {![file readable $file]} {
-        error "model library $file is missing"
+    set combined [file join $root sky130A libs.tech combined continuous]
+    set primitives [file join $root sky130A libs.ref sky130_fd_pr spice]
+    set files {}
+    foreach name [list parameters_fet_$process parameters_res_nom parameters_cap_nom models_global models_fet] {
+        lappend files [file join $combined $name.spice]
     }
-    return $file
+    foreach device {special_nfet_01v8 special_pfet_01v8_hvt} {
+        lappend files [file join $primitives sky130_fd_pr__${device}__$process.pm3.spice] \
+            [file join $primitives sky130_fd_pr__${device}__mismatch.corner.spice]
+    }
+
+    # Switches as the corner section sets them, then its files in its order
+    set lines {}
+    foreach {name value} {MC_MM_SWITCH 0 MC_PR_SWITCH 0 corner_factor 1 process_mc_factor 1 mismatch_factor 1} {
+        lappend lines ".param $name=$value"
+    }
+    foreach file $files {
+        if {![file readable $file]} {
+            error "model file $file of process $process is missing"
+        }
+        lappend lines ".include \"$file\""
+    }
+    return $lines
 }
 
 # Corner settings
@@ -54,8 +75,7 @@ proc char::corner {name} {
 proc char::Header {title cell corner netlist} {
     set settings [char::corner $corner]
     set vdd [dict get $settings vdd]
-    lappend lines "* $title" \
-        ".lib \"[char::models]\" [dict get $settings process]" \
+    lappend lines "* $title" {*}[char::models [dict get $settings process]] \
         ".include \"[file normalize $netlist]\"" \
         ".temp [dict get $settings temp]" \
         ".option nomod klu" \
