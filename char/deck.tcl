@@ -243,7 +243,7 @@ proc char::table_deck {cell corner scenario netlist {step ""}} {
                 lappend lines "alter @v$source\[pwl\] = \[ $points \]"
             }
             set end [char::end_time $cell $corner $scenario $slew $load]
-            lappend lines "echo @point $slew $load" "tran 1p ${end}n 0 ${step}n"
+            lappend lines "echo @point $slew $load" "tran ${step}n ${end}n 0 ${step}n"
             foreach measure $measures {
                 lassign $measure label copy output what text
                 lappend lines "meas tran $label [string map [concat $levels [list T0 $t0 END ${end}n]] $text]"
@@ -358,7 +358,7 @@ proc char::pins_deck {cell corner netlist} {
         }
         incr index
     }
-    lappend lines ".control" "set num_threads=1" "echo @point pins" "tran 1p 4n 0 [set char::step]n" \
+    lappend lines ".control" "set num_threads=1" "echo @point pins" "tran [set char::step]n 4n 0 [set char::step]n" \
         "echo @end pins" "quit" ".endc" ".end"
     return [list [join $lines \n]\n $measures]
 }

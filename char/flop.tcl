@@ -596,7 +596,7 @@ proc char::arc_deck {cell corner netlist pin edge copies {step ""} {points ""}} 
             lappend marks T$at [format %.6gn [dict get $times t0]] E$at [format %.6gn [dict get $times end]]
             incr at
         }
-        lappend lines "echo @point $slew $load" "tran 1p [format %.6gn [dict get [lindex $edges end] end]] 0 ${step}n"
+        lappend lines "echo @point $slew $load" "tran ${step}n [format %.6gn [dict get [lindex $edges end] end]] 0 ${step}n"
         foreach measure $measures {
             lassign $measure label copy output what text
             lappend lines "meas tran $label [string map $marks $text]"
@@ -778,7 +778,7 @@ proc char::flop_pins_deck {cell corner netlist} {
         incr index
     }
     lappend lines ".control" "set num_threads=1" "echo @point pins" \
-        "tran 1p [format %.6gn [expr {$stop + $slowness}]] 0 [set char::step]n" \
+        "tran [set char::step]n [format %.6gn [expr {$stop + $slowness}]] 0 [set char::step]n" \
         "echo @end pins" "quit" ".endc" ".end"
     return [list [join $lines \n]\n $measures]
 }

@@ -408,7 +408,7 @@ proc char::step_commands {cell corner session values references step} {
             incr copy
         }
     }
-    lappend lines "tran 1p $end 0 [set char::step]n"
+    lappend lines "tran [set char::step]n $end 0 [set char::step]n"
     set copy 0
     foreach search $searches {
         set pin [dict get $search pin]
