@@ -46,7 +46,7 @@ build/extract.stamp: build/cells.stamp $(wildcard cells/*.spice) signoff/burail.
 # models with their specify blocks from the typical corner's Liberty
 lib: build/verilog.stamp
 
-build/lib.stamp: build/extract.stamp $(filter-out char/specify.tcl char/kit.tcl,$(wildcard char/*.tcl))
+build/lib.stamp: build/extract.stamp $(filter-out char/specify.tcl char/kit.tcl char/compare.tcl,$(wildcard char/*.tcl))
 	@start=$$SECONDS; tclsh char/char.tcl -jobs $(JOBS) -out build/lib || exit 1; \
 		echo "make lib: characterised in $$(( SECONDS - start )) s with $(JOBS) workers"
 	@touch $@
