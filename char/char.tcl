@@ -260,6 +260,7 @@ proc char::main {arguments} {
         error "-jobs \"$jobs\" is not a count of at least 1"
     }
     set step [dict get $options -step]
+    set char::records {}
 
     # Screens of the flip-flops' side states, ahead of the decks that they choose
     set queue {}
@@ -410,6 +411,9 @@ proc char::main {arguments} {
         puts "wrote $file"
         lappend written $file
     }
+
+    # Print the ngspice time of each cell and corner
+    puts [char::spent_table [char::spent $char::records]]
     return $written
 }
 

@@ -4,6 +4,9 @@ namespace eval char {
     variable running 0
     variable outputs
     variable status
+
+    # One record of each ngspice start: {label start seconds}, seconds empty until it ends
+    variable records {}
 }
 
 # Number of cores, for the default pool
@@ -39,7 +42,7 @@ proc char::pool {jobs workers {program ngspice}} {
             }
             fconfigure $channel -blocking 0
             set outputs($label) ""
-            fileevent $channel readable [list char::Collect $channel $label $folder [clock milliseconds]]
+            fileevent $channel readable [list char::Collect $channel $label $folder [char::Started $label]]
             incr running
         }
         vwait char::running
@@ -74,7 +77,7 @@ proc char::outputs {jobs} {
 }
 
 # Read a worker's output, and note its end
-proc char::Collect {channel label folder started} {
+proc char::Collect {channel label folder record} {
     variable running
     variable outputs
     variable status
@@ -89,9 +92,63 @@ proc char::Collect {channel label folder started} {
     set out [open [file join $folder run.out] w]
     puts -nonewline $out $outputs($label)
     close $out
-    puts [format "  %-40s %6.1f s" $label [expr {([clock milliseconds] - $started) / 1000.0}]]
+    puts [format "  %-40s %6.1f s" $label [char::Ended $record]]
     flush stdout
     incr running -1
+}
+
+# Note an ngspice start and return its record's index
+proc char::Started {label} {
+    variable records
+    lappend records [list $label [clock milliseconds] ""]
+    return [expr {[llength $records] - 1}]
+}
+
+# Note the end of the ngspice run of a record and return its seconds
+proc char::Ended {record} {
+    variable records
+    set seconds [expr {([clock milliseconds] - [lindex $records $record 1]) / 1000.0}]
+    lset records $record 2 $seconds
+    return $seconds
+}
+
+# Seconds and starts of ngspice summed by cell and corner, the first and last words of each
+# record's label: a dict of {cell corner} to {seconds S starts N}, in the order of the records
+proc char::spent {records} {
+    set totals {}
+    foreach record $records {
+        lassign $record label start seconds
+        if {[llength $label] < 2} {
+            error "ngspice run \"$label\" names no cell and corner"
+        }
+        set key [list [lindex $label 0] [lindex $label end]]
+        char::corner [lindex $key 1]
+        if {![string is double -strict $seconds] || $seconds < 0} {
+            error "ngspice run \"$label\" has no time kept"
+        }
+        if {![dict exists $totals $key]} {
+            dict set totals $key {seconds 0.0 starts 0}
+        }
+        dict set totals $key seconds [expr {[dict get $totals $key seconds] + $seconds}]
+        dict set totals $key starts [expr {[dict get $totals $key starts] + 1}]
+    }
+    return $totals
+}
+
+# Table of ngspice seconds and starts by cell and corner, with a total line
+proc char::spent_table {totals} {
+    set lines [list [format "%-28s %-14s %10s %7s" cell corner "ngspice s" starts]]
+    set seconds 0.0
+    set starts 0
+    dict for {key figures} $totals {
+        lassign $key cell corner
+        lappend lines [format "%-28s %-14s %10.1f %7d" $cell $corner [dict get $figures seconds] \
+            [dict get $figures starts]]
+        set seconds [expr {$seconds + [dict get $figures seconds]}]
+        incr starts [dict get $figures starts]
+    }
+    lappend lines [format "%-28s %-14s %10.1f %7d" total "" $seconds $starts]
+    return [join $lines \n]
 }
 
 # Measures of a table deck's output: a dict of {slew load} to a dict of measure name to value.
@@ -210,7 +267,7 @@ proc char::converse {sessions workers {program ngspice}} {
             }
             fconfigure $channel -blocking 0 -buffering line
             set channels($channel) [dict create label $label folder $folder next $next \
-                reply "" transcript "" started [clock milliseconds] ended 0]
+                reply "" transcript "" record [char::Started $label] ended 0]
             incr talking
             char::Say $channel [list "set num_threads=1"]
             fileevent $channel readable [list char::Hear $channel]
@@ -285,8 +342,7 @@ proc char::Finish {channel} {
     set out [open [file join [dict get $session folder] run.out] w]
     puts -nonewline $out [dict get $session transcript]
     close $out
-    puts [format "  %-40s %6.1f s" [dict get $session label] \
-        [expr {([clock milliseconds] - [dict get $session started]) / 1000.0}]]
+    puts [format "  %-40s %6.1f s" [dict get $session label] [char::Ended [dict get $session record]]]
     flush stdout
     incr talking -1
 }
