@@ -284,15 +284,19 @@ proc char::converse {sessions workers {program ngspice}} {
     }
 }
 
-# Send a batch of commands to a session and mark its end
+# Send a batch of commands to a session and mark its end. A session that has already quit
+# breaks the pipe here; it is left for Hear, which fails it at its end of file with its
+# transcript.
 proc char::Say {channel commands} {
     variable channels
-    foreach command $commands {
-        puts $channel $command
-    }
-    puts $channel "echo @done"
-    flush $channel
     dict set channels($channel) reply ""
+    catch {
+        foreach command $commands {
+            puts $channel $command
+        }
+        puts $channel "echo @done"
+        flush $channel
+    }
 }
 
 # Read a session's output; at each end mark, ask its next batch
