@@ -413,7 +413,7 @@ proc char::main {arguments} {
     }
 
     # Print the ngspice time of each cell and corner
-    puts [char::spent_table [char::spent $char::records]]
+    puts [char::spent_table [char::spent $char::records] $cells $corners]
     return $written
 }
 

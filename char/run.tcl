@@ -135,8 +135,25 @@ proc char::spent {records} {
     return $totals
 }
 
-# Table of ngspice seconds and starts by cell and corner, with a total line
-proc char::spent_table {totals} {
+# Table of ngspice seconds and starts by cell and corner, with a total line. Rows follow the
+# order of cells, then of corners, where they are given.
+proc char::spent_table {totals {cells {}} {corners {}}} {
+    if {[llength $cells] > 0} {
+        set ordered {}
+        foreach cell $cells {
+            foreach corner $corners {
+                if {[dict exists $totals [list $cell $corner]]} {
+                    dict set ordered [list $cell $corner] [dict get $totals [list $cell $corner]]
+                }
+            }
+        }
+        dict for {key figures} $totals {
+            if {![dict exists $ordered $key]} {
+                error "ngspice ran for [lindex $key 0] at [lindex $key 1], outside the cells and corners of the run"
+            }
+        }
+        set totals $ordered
+    }
     set lines [list [format "%-28s %-14s %10s %7s" cell corner "ngspice s" starts]]
     set seconds 0.0
     set starts 0
