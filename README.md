@@ -215,6 +215,10 @@ char/char.tcl characterises every cell at tt_025C_1v80 and ss_100C_1v60 from bui
 | Energy | from the supply, less the load's CV2 where an output rises and the cell's mean leakage |
 | Leakage | every legal input state, at its operating point; where an output shows a held DNOR node, in evaluation as it stands after precharge |
 
+A deck loads only the models that the cells use, from the kit's own files: the switch parameters of the corner's section of libs.tech/combined/sky130.lib.spice with its FET files (parameters_fet of the corner's process, parameters_res_nom, parameters_cap_nom, models_global and models_fet in libs.tech/combined/continuous), and the process's sky130_fd_pr__special_nfet_01v8 and sky130_fd_pr__special_pfet_01v8_hvt model and mismatch files from libs.ref/sky130_fd_pr/spice. The special devices are there because Magic extracts the kit's 0.36 um nfets as sky130_fd_pr__special_nfet_01v8, four of them in sky130_fd_sc_hd__dfxtp_1. The rest of the corner section loads the legacy discrete models, which no cell uses and which cost several seconds of every ngspice start. A netlist with any other device fails at once on its unknown subcircuit, and the run stops with the device named. A missing model file stops the run with its name.
+
+At its end the characteriser prints the ngspice seconds and starts of each cell and corner, summed over every deck and search session, and the total of the run. The seconds are each ngspice process's wall time, so they move with the load on the machine, and two runs should be compared only on the same cores in one sitting.
+
 Each arc is simulated in every legal side state of its output's inputs at once, as copies of the cell in one transient, and the table takes the slowest. The other inputs of each copy are held as a valid dual-rail input holds them, each rail at the complement of its partner. The DIS arcs also get a timing group for the fastest side state, under its `when`, so STA can take the fastest for capture and hold. A deck walks each copy from discharge through the phases to the measured edge, as a cycle does, because the DNOR's inner node keeps the charge that the last cycle left, and that moves the delay by up to 10%. A phase in which an output moves lasts 2.5 ns, as at the datapath's 100 MHz, or longer where the load needs it to settle. One deck sweeps a whole table in one ngspice start: `alterparam` and `reset` for each load, and `alter` on the sources for each input slew. A measure that ngspice prints as failed, or that is missing or cannot be read, stops the run with the cell, arc and point.
 
 Note that an event that switches both outputs, such as PRE falling, draws its energy once from the supply, but each output's internal power carries all of it. A power tool that adds both outputs counts such an event twice.
