@@ -105,6 +105,28 @@ proc char::flop_screens {cell corner netlist folder step} {
     return [list $jobs $screens]
 }
 
+# Screen decks of a precharged cell at one corner: for each scenario in which some output edge
+# has more than one copy, every copy at the middle slew and load. Returns the batch jobs and
+# the measures of each screen by scenario.
+proc char::cell_screens {cell corner netlist folder step} {
+    variable slews
+    set loads [dict get [char::cell $cell] loads]
+    set point [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
+    set jobs {}
+    set screens {}
+    foreach scenario [char::scenarios $cell] {
+        set copies [char::copies $cell $scenario]
+        if {![char::contested $copies]} continue
+        set name [dict get $scenario name]
+        lassign [char::screen_deck $cell $corner $scenario $netlist $step $copies $point] text measures
+        set deck [file join $folder ${name}_screen deck.sp]
+        char::Write $deck $text
+        lappend jobs [list "$cell $name screen $corner" [file dirname $deck] $deck]
+        dict set screens $name $measures
+    }
+    return [list $jobs $screens]
+}
+
 # Decks and search sessions of a flip-flop at one corner, after its screens. Returns the batch
 # jobs, the plan that flop_figures reads back, and the sessions, each {label folder deck key
 # cell corner session}.
@@ -261,14 +283,14 @@ proc char::main {arguments} {
     }
     set step [dict get $options -step]
 
-    # Screens of the flip-flops' side states, ahead of the decks that they choose
+    # Screens of side states, ahead of the decks that they choose
     set queue {}
     set screens {}
     foreach corner $corners {
         char::corner $corner
         foreach cell $cells {
-            if {![char::flop $cell]} continue
-            lassign [char::flop_screens $cell $corner [file join [dict get $options -extracted] $cell.spice] \
+            set screen [expr {[char::flop $cell] ? "char::flop_screens" : "char::cell_screens"}]
+            lassign [$screen $cell $corner [file join [dict get $options -extracted] $cell.spice] \
                 [file join [dict get $options -work] $corner $cell] $step] decks measures
             lappend queue {*}$decks
             dict set screens $corner $cell $measures
@@ -300,7 +322,11 @@ proc char::main {arguments} {
                 set copies [char::copies $cell $scenario]
                 if {[llength $copies] == 0} continue
                 set name [dict get $scenario name]
-                lassign [char::table_deck $cell $corner $scenario $netlist $step] text measures
+                if {[dict exists $screens $corner $cell $name]} {
+                    set copies [char::screened $cell $copies [dict get $screens $corner $cell $name] \
+                        [dict get $screened "$cell $name screen $corner"] $corner $name [char::groups $scenario]]
+                }
+                lassign [char::table_deck $cell $corner $scenario $netlist $step $copies] text measures
                 set deck [file join $folder $name deck.sp]
                 char::Write $deck $text
                 lappend queue [list "$cell $name $corner" [file dirname $deck] $deck]

@@ -6,6 +6,10 @@ namespace eval char {
     variable preamble_at 0.2
     variable preamble_step 0.3
     variable phase 2.5
+
+    # Time in ns from the start of a table point, which takes the state its walk left, to the
+    # measured edge
+    variable lead 0.1
 }
 
 # Text of a file that an earlier make target writes, or an error naming the cell and target
@@ -26,6 +30,51 @@ proc char::ports {netlist cell} {
         if {[string tolower [lindex $line 0]] eq ".subckt" && [lindex $line 1] eq $cell} {
             return [lrange $line 2 end]
         }
+    }
+    error "$cell: netlist $netlist holds no .subckt $cell"
+}
+
+# Nets of a subcircuit other than its ports, in the order its lines first name them
+proc char::inner_nets {netlist cell} {
+    set text [regsub -all {\n\+} [char::Read $netlist $cell netlist extract] " "]
+    set ports {}
+    set nets {}
+    set inside 0
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set key [string tolower [lindex $words 0]]
+        if {$key eq "" || [string index $key 0] eq "*"} continue
+        if {$key eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            set ports [string tolower [lrange $words 2 end]]
+            continue
+        }
+        if {!$inside} continue
+        if {$key eq ".ends"} {
+            return $nets
+        }
+
+        # Terminals come before the parameters, and on a subcircuit line before its name
+        set terminals [lmap word [lrange $words 1 end] {
+            expr {[string first = $word] < 0 ? $word : [break]}
+        }]
+        switch -glob -- $key {
+            x* {set terminals [lrange $terminals 0 end-1]}
+            m* {set terminals [lrange $terminals 0 3]}
+            c* - r* - d* {set terminals [lrange $terminals 0 1]}
+            default {error "$cell: netlist $netlist: cannot read the nets of \"[string trim $line]\""}
+        }
+        if {[llength $terminals] < 2} {
+            error "$cell: netlist $netlist: cannot read the nets of \"[string trim $line]\""
+        }
+        foreach net $terminals {
+            if {[string tolower $net] ni $ports && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    if {$inside} {
+        error "$cell: netlist $netlist has no .ends for .subckt $cell"
     }
     error "$cell: netlist $netlist holds no .subckt $cell"
 }
@@ -118,10 +167,9 @@ proc char::edge_time {cell corner scenario load} {
     return [expr {$preamble_at + [tcl::mathop::+ 0 {*}[char::step_times $cell $corner $scenario $load]]}]
 }
 
-# End of a table transient in ns
-proc char::end_time {cell corner scenario slew load} {
-    set start [char::edge_time $cell $corner $scenario $load]
-    return [format %.4g [expr {$start + $slew / 0.6 + 0.7 + [char::settle_time $cell $corner $load]}]]
+# Time in ns from the measured edge to the end of a table transient
+proc char::window {cell corner slew load} {
+    return [expr {$slew / 0.6 + 0.7 + [char::settle_time $cell $corner $load]}]
 }
 
 # Piecewise-linear points of the phase pins and the measured pin at one table point, in
@@ -165,71 +213,183 @@ proc char::waves {cell corner scenario slew load} {
     return $waves
 }
 
-# Deck that sweeps one scenario over the whole table: alterparam and reset for each load,
-# which sets the preamble's length, and alter on the sources for each input slew, so the
-# models are bound 7 times and not 49. Measures run in the control block, each over its own
-# point's window. Returns the deck text, a list of measures, each {name copy output what}
-# where what is delay, slew or charge, and the copies.
-proc char::table_deck {cell corner scenario netlist {step ""}} {
-    variable slews
-    if {$step eq ""} {
-        set step $char::step
-    }
-    set loads [dict get [char::cell $cell] loads]
+# Piecewise-linear points of the phase pins and the measured pin at one table point that
+# starts from the state its walk left: the phase pins stay at the levels the walk ends at, and
+# the measured pin moves at lead
+proc char::edge_waves {cell corner scenario slew} {
+    variable lead
     set vdd [dict get [char::corner $corner] vdd]
+    set pin [dict get $scenario pin]
+    set rising [expr {[dict get $scenario edge] eq "rise"}]
+    set levels [dict get $scenario start]
+    foreach change [dict get $scenario preamble] {
+        set levels [dict merge $levels $change]
+    }
+    set waves {}
+    foreach phase {PRE DIS} {
+        set volts [expr {[dict get $levels $phase] * $vdd}]
+        dict set waves [string tolower $phase] [list 0 $volts [expr {$lead * 1e-9}] $volts]
+    }
+    if {$pin in {PRE DIS}} {
+        if {[dict get $levels $pin] != !$rising} {
+            error "$cell [dict get $scenario name]: $pin is not [expr {$rising ? "low" : "high"}] before its edge"
+        }
+        dict unset waves [string tolower $pin]
+    }
+    dict set waves pin [list 0 [expr {!$rising * $vdd}] [expr {$lead * 1e-9}] [expr {!$rising * $vdd}] \
+        [expr {($lead + $slew / 0.6) * 1e-9}] [expr {$rising * $vdd}]]
+    return $waves
+}
+
+# Lines of the copies of a scenario, each on its own supply with every output loaded by
+# {load}, and their measures, each {name copy output what text}, with the measured edge at T0
+# and the window's end at END. Returns the lines, the measures and the nodes that no source
+# drives: the outputs and the nets inside each copy.
+proc char::Copies {cell scenario netlist copies} {
     set ports [char::ports $netlist $cell]
-    set copies [char::copies $cell $scenario]
+    set inner [char::inner_nets $netlist $cell]
     set pin [dict get $scenario pin]
     set edge [dict get $scenario edge]
-    set name [dict get $scenario name]
     if {[llength $copies] == 0} {
-        error "$cell $name: no side state switches an output"
+        error "$cell [dict get $scenario name]: no side state switches an output"
     }
-
-    set lines [char::Header "$cell, $name arc ($pin $edge), $corner" $cell $corner $netlist]
-    lappend lines ".param load=[lindex $loads 0]p"
-    set waves [char::waves $cell $corner $scenario [lindex $slews 0] [lindex $loads 0]]
-    dict for {source points} $waves {
-        lappend lines "v$source $source 0 pwl($points)"
-    }
-
-    # Copies, each on its own supply, every output loaded
+    set lines {}
     set measures {}
+    set nodes {}
     set index 0
     foreach copy $copies {
-        set nodes [dict create $pin pin PRE pre DIS dis]
-        if {$pin eq "PRE"} {dict set nodes PRE pin}
-        if {$pin eq "DIS"} {dict set nodes DIS pin}
+        set inputs [dict create $pin pin PRE pre DIS dis]
+        if {$pin eq "PRE"} {dict set inputs PRE pin}
+        if {$pin eq "DIS"} {dict set inputs DIS pin}
         dict for {side level} [dict get $copy side] {
-            dict set nodes $side [expr {$level ? "hi" : "0"}]
+            dict set inputs $side [expr {$level ? "hi" : "0"}]
         }
-        lappend lines "vp$index vp$index 0 {vdd}" [char::Instance $cell $ports $index $nodes]
+        lappend lines "vp$index vp$index 0 {vdd}" [char::Instance $cell $ports $index $inputs]
         foreach output [dict keys [dict get [char::cell $cell] outputs]] {
             set node [string tolower o${index}_$output]
             lappend lines "c$node $node 0 {load}"
+            lappend nodes $node
+        }
+        foreach net $inner {
+            lappend nodes [string tolower x$index.$net]
         }
         lappend measures {*}[char::edge_measures $index $index [dict get $copy switching] pin $edge T0 END]
         incr index
     }
+    return [list $lines $measures $nodes]
+}
 
-    # One transient for each point of the table
-    set levels [list HALF [expr {$vdd / 2}] LOW [expr {0.2 * $vdd}] HIGH [expr {0.8 * $vdd}]]
-    lappend lines ".control" "set num_threads=1"
+# Measure lines of one point, with the edge and the end of its window in ns
+proc char::Measure {corner measures t0 end} {
+    set vdd [dict get [char::corner $corner] vdd]
+    set marks [list HALF [expr {$vdd / 2}] LOW [expr {0.2 * $vdd}] HIGH [expr {0.8 * $vdd}] \
+        T0 [format %.6gn $t0] END [format %.6gn $end]]
+    return [lmap measure $measures {
+        lassign $measure label copy output what text
+        string cat "meas tran $label " [string map $marks $text]
+    }]
+}
+
+# Deck that screens the copies of a scenario at one point: one transient that walks the
+# phases and makes the measured edge. Returns the deck text and its measures, each
+# {name copy output what}.
+proc char::screen_deck {cell corner scenario netlist step copies point} {
+    lassign $point slew load
+    set name [dict get $scenario name]
+    set lines [char::Header "$cell, $name screen ([dict get $scenario pin] [dict get $scenario edge]), $corner" \
+        $cell $corner $netlist]
+    lappend lines ".param load=${load}p"
+    dict for {source wave} [char::waves $cell $corner $scenario $slew $load] {
+        lappend lines "v$source $source 0 pwl($wave)"
+    }
+    lassign [char::Copies $cell $scenario $netlist $copies] instances measures
+    lappend lines {*}$instances
+    set t0 [char::edge_time $cell $corner $scenario $load]
+    set end [expr {$t0 + [char::window $cell $corner $slew $load]}]
+    lappend lines ".control" "set num_threads=1" "echo @point $slew $load" \
+        "tran 1p [format %.6gn $end] 0 ${step}n" {*}[char::Measure $corner $measures $t0 $end] \
+        "echo @end $slew $load" "quit" ".endc" ".end"
+    return [list [join $lines \n]\n [lmap measure $measures {lrange $measure 0 3}]]
+}
+
+# Deck that sweeps one scenario over the whole table, by default in every copy. Each load has
+# one walk through the phases from discharge up to the measured edge, and every node's
+# voltage there becomes its .ic, so each slew starts from the walk's own state, held charges
+# included, and makes its edge at lead. Because the .ic holds at the start of a walk too, the
+# walks run first, all from the operating point of discharge, with the loads altered in
+# place; then each load takes its walk's state with alterparam and reset, one reset a load,
+# and each slew moves the sources with alter. Measures run in the control block, each over
+# its own point's window. Returns the deck text, a list of measures, each {name copy output
+# what} where what is delay, slew or charge, and the copies.
+proc char::table_deck {cell corner scenario netlist {step ""} {copies ""}} {
+    variable slews
+    variable lead
+    if {$step eq ""} {
+        set step $char::step
+    }
+    if {$copies eq ""} {
+        set copies [char::copies $cell $scenario]
+    }
+    set loads [dict get [char::cell $cell] loads]
+    set name [dict get $scenario name]
+    set lines [char::Header "$cell, $name arc ([dict get $scenario pin] [dict get $scenario edge]), $corner" \
+        $cell $corner $netlist]
+    lappend lines ".param load=[lindex $loads 0]p"
+    dict for {source wave} [char::waves $cell $corner $scenario [lindex $slews 0] [lindex $loads 0]] {
+        lappend lines "v$source $source 0 pwl($wave)"
+    }
+    lassign [char::Copies $cell $scenario $netlist $copies] instances measures nodes
+    lappend lines {*}$instances
+    set loaded [lmap node $nodes {expr {[string match o* $node] ? "c$node" : [continue]}}]
+
+    # Every node that no source drives starts a transient at a parameter
+    set count [llength $nodes]
+    for {set at 0} {$at < $count} {incr at} {
+        lappend lines ".param ic$at=0" ".ic v([lindex $nodes $at])={ic$at}"
+    }
+
+    # Operating point of discharge, where every walk starts
+    lappend lines ".control" "set num_threads=1" "op"
+    for {set at 0} {$at < $count} {incr at} {
+        lappend lines "let dc$at = v([lindex $nodes $at])" "alterparam ic$at = \$&dc$at"
+    }
+    lappend lines "reset"
+
+    # A walk for each load to just past its edge, keeping each node's voltage at the edge
+    set index 0
     foreach load $loads {
-        lappend lines "alterparam load=${load}p" "reset"
         set t0 [format %.6gn [char::edge_time $cell $corner $scenario $load]]
-        foreach slew $slews {
-            dict for {source points} [char::waves $cell $corner $scenario $slew $load] {
-                lappend lines "alter @v$source\[pwl\] = \[ $points \]"
-            }
-            set end [char::end_time $cell $corner $scenario $slew $load]
-            lappend lines "echo @point $slew $load" "tran 1p ${end}n 0 ${step}n"
-            foreach measure $measures {
-                lassign $measure label copy output what text
-                lappend lines "meas tran $label [string map [concat $levels [list T0 $t0 END ${end}n]] $text]"
-            }
-            lappend lines "echo @end $slew $load"
+        foreach capacitor $loaded {
+            lappend lines "alter $capacitor = ${load}p"
         }
+        dict for {source wave} [char::waves $cell $corner $scenario [lindex $slews 0] $load] {
+            lappend lines "alter @v$source\[pwl\] = \[ $wave \]"
+        }
+        lappend lines "echo @walk $load" \
+            "tran 1p [format %.6gn [expr {[char::edge_time $cell $corner $scenario $load] + $step}]] 0 ${step}n"
+        for {set at 0} {$at < $count} {incr at} {
+            lappend lines "meas tran w$at find v([lindex $nodes $at]) at=$t0" "set held${index}_$at = \"\$&w$at\""
+        }
+        incr index
+    }
+
+    # Each load from its walk's state, and each slew from there
+    set index 0
+    foreach load $loads {
+        lappend lines "alterparam load=${load}p"
+        for {set at 0} {$at < $count} {incr at} {
+            lappend lines "alterparam ic$at = \$held${index}_$at"
+        }
+        lappend lines "reset"
+        foreach slew $slews {
+            dict for {source wave} [char::edge_waves $cell $corner $scenario $slew] {
+                lappend lines "alter @v$source\[pwl\] = \[ $wave \]"
+            }
+            set end [expr {$lead + [char::window $cell $corner $slew $load]}]
+            lappend lines "echo @point $slew $load" "tran 1p [format %.6gn $end] 0 ${step}n" \
+                {*}[char::Measure $corner $measures $lead $end] "echo @end $slew $load"
+        }
+        incr index
     }
     lappend lines "quit" ".endc" ".end"
     return [list [join $lines \n]\n [lmap measure $measures {lrange $measure 0 3}] $copies]

@@ -610,8 +610,8 @@ proc char::arc_deck {cell corner netlist pin edge copies {step ""} {points ""}} 
 
 # Copies of an arc that run the whole table: every copy, where each output edge has one, or
 # else for each output and direction the slowest of its copies in a screen at the middle
-# slew and load
-proc char::screened {cell copies measures text corner pin} {
+# slew and load, and the fastest as well where groups names it. Equal delays keep the first.
+proc char::screened {cell copies measures text corner pin {groups slowest}} {
     variable slews
     set loads [dict get [char::cell $cell] loads]
     set point [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
@@ -620,7 +620,9 @@ proc char::screened {cell copies measures text corner pin} {
     dict for {arc list} [char::switchers $copies] {
         set tag [string tolower [lindex $arc 0]]
         set delays [lmap copy $list {dict get $values d_${copy}_$tag}]
-        lappend kept [lindex $list [char::pick $delays slowest]]
+        foreach group $groups {
+            lappend kept [lindex $list [char::pick $delays $group]]
+        }
     }
     return [lmap index [lsort -integer -unique $kept] {lindex $copies $index}]
 }

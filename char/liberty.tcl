@@ -63,6 +63,12 @@ proc char::load_at {loads transitions limit} {
     return [lindex $loads end]
 }
 
+# Timing groups of a scenario: the slowest side state, and for the discharge arc also the
+# fastest, which a when condition names
+proc char::groups {scenario} {
+    return [expr {[dict get $scenario name] eq "discharge" ? {slowest fastest} : {slowest}}]
+}
+
 # Arc tables of one scenario for every output and direction it switches. Returns a dict of
 # {output direction group} to {delay slew energy state}, where group is slowest, or fastest
 # for the discharge arc, and each table is a list of rows over slews, then loads, in ns and pJ.
@@ -70,10 +76,7 @@ proc char::arc_tables {cell corner scenario copies results leakage} {
     variable slews
     set loads [dict get [char::cell $cell] loads]
     set vdd [dict get [char::corner $corner] vdd]
-    set groups [list slowest]
-    if {[dict get $scenario name] eq "discharge"} {
-        lappend groups fastest
-    }
+    set groups [char::groups $scenario]
 
     set tables {}
     dict for {arc candidates} [char::switchers $copies] {
@@ -107,8 +110,7 @@ proc char::arc_tables {cell corner scenario copies results leakage} {
                     # as the supply sees it.
                     set switching [dict get [lindex $copies $copy] switching]
                     set rising [llength [lsearch -all -exact [dict values $switching] rise]]
-                    set window [expr {([char::end_time $cell $corner $scenario $input $load] \
-                        - [char::edge_time $cell $corner $scenario $load]) * 1e-9}]
+                    set window [expr {[char::window $cell $corner $input $load] * 1e-9}]
                     set supplied [expr {-$vdd * [dict get $values q_$copy]}]
                     set leaked [expr {$leakage * 1e-9 * $window}]
                     set charged [expr {$rising * $load * 1e-12 * $vdd * $vdd}]
