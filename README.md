@@ -215,7 +215,7 @@ char/char.tcl characterises every cell at tt_025C_1v80 and ss_100C_1v60 from bui
 | Energy | from the supply, less the load's CV2 where an output rises and the cell's mean leakage |
 | Leakage | every legal input state, at its operating point; where an output shows a held DNOR node, in evaluation as it stands after precharge |
 
-Each arc is first screened in every legal side state of its output's inputs at once, as copies of the cell in one transient, at the middle slew and load of the table. Only the slowest state of each output edge runs the whole table, and for the DIS arcs also the fastest, which gets a timing group of its own under its `when`, so STA can take the fastest for capture and hold. An output edge that only one state makes needs no screen. The characteriser before screens, which ran every state through the whole table, kept the state at the middle point that was the slowest, and for the DIS arcs the fastest, at all 49 points of every table at both corners. The nearest another state came was 0.11% (0.8 ps), in the multiplexer's PRE fall at 0.01 ns and 32 fF. The other inputs of each copy are held as a valid dual-rail input holds them, each rail at the complement of its partner. A deck walks each copy from discharge through the phases to the measured edge, as a cycle does, because the DNOR's inner node keeps the charge that the last cycle left, and that moves the delay by up to 10%. A phase in which an output moves lasts 2.5 ns, as at the datapath's 100 MHz, or longer where the load needs it to settle. The walk runs once for each load, and every input slew then starts from the voltage that the walk left on each node (an `.ic` on every node that no source drives), with its edge 0.1 ns in, so the held charges are the walk's own. One deck sweeps a whole table in one ngspice start: the walks first, with the loads altered in place, then `alterparam` and `reset` for each load with its walk's state, and `alter` on the sources for each input slew. A measure that ngspice prints as failed, or that is missing or cannot be read, stops the run with the cell, arc and point.
+Each arc is first screened in every legal side state of its output's inputs at once, as copies of the cell in one transient, at the middle slew and load of the table. Only the slowest state of each output edge runs the whole table, and for the DIS arcs also the fastest, which gets a timing group of its own under its `when`, so STA can take the fastest for capture and hold. An output edge that only one state makes needs no screen. A run of the characteriser from before the screens, which simulated every state through the whole table, showed that at both corners the state slowest at the middle point, and for the DIS arcs the fastest, keeps that place at all 49 points of every table. The nearest another state came was 0.11% (0.8 ps), in the multiplexer's PRE fall at 0.01 ns and 32 fF. The other inputs of each copy are held as a valid dual-rail input holds them, each rail at the complement of its partner. A deck walks each copy from discharge through the phases to the measured edge, as a cycle does, because the DNOR's inner node keeps the charge that the last cycle left, and that moves the delay by up to 10%. A phase in which an output moves lasts 2.5 ns, as at the datapath's 100 MHz, or longer where the load needs it to settle. The walk runs once for each load, and every input slew then starts from the voltage that the walk left on each node (an `.ic` on every node that no source drives), with its edge 0.1 ns in, so the held charges are the walk's own. One deck sweeps a whole table in one ngspice start: the walks first, with the loads altered in place, then `alterparam` and `reset` for each load with its walk's state, and `alter` on the sources for each input slew. A measure that ngspice prints as failed, or that is missing or cannot be read, stops the run with the cell, arc and point.
 
 Note that an event that switches both outputs, such as PRE falling, draws its energy once from the supply, but each output's internal power carries all of it. A power tool that adds both outputs counts such an event twice.
 
