@@ -314,7 +314,7 @@ proc char::Say {channel commands} {
         puts $channel "echo @done"
         flush $channel
     }]} {
-        char::Ended $channel
+        char::Quit $channel
         return 0
     }
     dict set channels($channel) reply ""
@@ -322,7 +322,7 @@ proc char::Say {channel commands} {
 }
 
 # Fail a session whose ngspice ended before the session did, with the end of its transcript
-proc char::Ended {channel} {
+proc char::Quit {channel} {
     variable channels
     variable failure
     catch {
@@ -366,7 +366,7 @@ proc char::Hear {channel} {
         if {![char::Say $channel $commands]} return
     }
     if {[eof $channel]} {
-        char::Ended $channel
+        char::Quit $channel
     }
 }
 
