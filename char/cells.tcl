@@ -11,7 +11,8 @@ namespace eval char {
     variable edge 0.05
     variable pin_slew 0.15
 
-    # Cell copies in one leakage deck
+    # States in one leakage deck, because ngspice's set-up time grows faster than the number
+    # of devices
     variable leakage_copies 16
 
     # Longest time step of a transient, in ns
@@ -27,6 +28,11 @@ namespace eval char {
     # while PRE is low and cleared by DIS, or by PRE with its input. Loads are in pF, up to
     # a little over max_capacitance, and a table's transient lasts 1 ns past the input ramp
     # plus settle ns for each pF of load, at the typical corner.
+    #
+    # stored lists the nets that a cell holds on their own charge or in a latch, each with the
+    # states in which it does and its level there, as Liberty expressions of the inputs and
+    # bits. A leakage deck holds each at its level. A DNOR node floats with PRE high, DIS low
+    # and its input low, and leakage takes it in evaluation, at 1 as precharge left it.
     variable cells {
         burail_dnor_1 {
             inputs {A_T A_F PRE DIS}
@@ -34,6 +40,10 @@ namespace eval char {
             outputs {Y_T N_T Y_F N_F}
             legal {PRE | !DIS}
             rails {A_T A_F}
+            stored {
+                Y_T {PRE & !DIS & !A_T} 1
+                Y_F {PRE & !DIS & !A_F} 1
+            }
             loads {0.0005 0.0013 0.0032 0.0075 0.016 0.032 0.064}
             settle 100
         }
@@ -47,6 +57,12 @@ namespace eval char {
             legal {(S_T ^ S_F) & (PRE | !DIS)}
             pairs {S_T S_F}
             rails {A_T A_F B_T B_F}
+            stored {
+                nl_t {PRE & !DIS & !A_T} 1
+                nr_t {PRE & !DIS & !B_T} 1
+                nl_f {PRE & !DIS & !B_F} 1
+                nr_f {PRE & !DIS & !A_F} 1
+            }
             loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}
             settle 100
         }
@@ -56,6 +72,10 @@ namespace eval char {
     # of the inputs and the bits, and while a clear is true every bit is held at 0. Each output
     # is a function of the bits. Data pins named in rails are one dual-rail pair, so the bits
     # they store are complementary in every state that is characterised.
+    #
+    # Each rail of the TSPC register stores QB = !IQ while CLK is low. With CLK high it stores
+    # X = !IQ while D is low, because P2 and N1 are then both off, and Y = IQ, except where a
+    # captured 0 and a low D leave X high, so that N2 and N3 hold Y low.
     dict set cells burail_drtspc_dff_1 {
         kind flop
         clock CLK
@@ -63,24 +83,41 @@ namespace eval char {
         bits {IQ_T D_T IQ_F D_F}
         outputs {Q_T IQ_T Q_F IQ_F}
         rails {D_T D_F}
+        stored {
+            qb_t {!CLK} {!IQ_T}
+            y_t {CLK & (IQ_T | D_T)} IQ_T
+            x_t {CLK & !D_T} {!IQ_T}
+            qb_f {!CLK} {!IQ_F}
+            y_f {CLK & (IQ_F | D_F)} IQ_F
+            x_f {CLK & !D_F} {!IQ_F}
+        }
         loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}
         settle 200
     }
+
+    # The kit register's master (a_466_413 and its inverse a_634_159) holds while CLK is high
+    # and its slave (a_891_413 and its inverse a_1059_315, which drives Q) while CLK is low.
+    # The nets are named as Magic extracts the kit's layout.
     dict set cells sky130_fd_sc_hd__dfxtp_1 {
         kind flop
         clock CLK
         inputs {CLK D}
         bits {IQ D}
         outputs {Q IQ}
+        stored {
+            a_466_413 CLK {!IQ}
+            a_634_159 CLK IQ
+            a_891_413 {!CLK} IQ
+            a_1059_315 {!CLK} {!IQ}
+        }
         loads {0.0005 0.0013104 0.0034346 0.0090016 0.023592 0.061833 0.16206}
         settle 20
     }
 
     # The phase generator: a two-bit Johnson counter on CLK, cleared while RESET_B is low,
-    # whose outputs drive clock trees. Its latches are static, so its leakage is taken at
-    # 100 us, where the nodes inside its stacks have settled: at 1 us state 00 with CLK low
-    # still drew twice its settled supply current at tt_025C_1v80. A flip-flop with no
-    # leakage_at takes it at 1 us, before a dynamic node droops.
+    # whose outputs drive clock trees. Each bit's master (M1 = Q, M2 = !Q) holds while CLK is
+    # high and its slave (S1 = !Q, S2 = Q) while CLK is low. With RESET_B low the NANDs set
+    # both, so nothing is stored.
     #
     # OpenSTA resolves the names of a next_state as it reads the ff group, so no bit may name a
     # bit written after it, and the two bits name each other. written gives IQ0's next state in
@@ -93,9 +130,18 @@ namespace eval char {
         bits {IQ0 !IQ1 IQ1 IQ0}
         written {IQ0 {!(IQ0 & DIS | !IQ0 & PRE)}}
         outputs {PRE {IQ0 | IQ1} DIS {IQ0 & IQ1}}
+        stored {
+            m1_0 {CLK & RESET_B} IQ0
+            m2_0 {CLK & RESET_B} {!IQ0}
+            m1_1 {CLK & RESET_B} IQ1
+            m2_1 {CLK & RESET_B} {!IQ1}
+            s1_0 {!CLK & RESET_B} {!IQ0}
+            s2_0 {!CLK & RESET_B} IQ0
+            s1_1 {!CLK & RESET_B} {!IQ1}
+            s2_1 {!CLK & RESET_B} IQ1
+        }
         loads {0.0005 0.001 0.002 0.004 0.008 0.016 0.032}
         settle 200
-        leakage_at 100
     }
 
     # Cells of the burail Liberty. The kit register is described only for the second

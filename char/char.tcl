@@ -3,7 +3,7 @@
 set here [file dirname [file normalize [info script]]]
 lappend auto_path [file join [file dirname $here] tcl]
 package require burail
-foreach part {cells model deck run liberty flop search} {
+foreach part {cells model deck run liberty flop search leakage} {
     source [file join $here $part.tcl]
 }
 
@@ -41,23 +41,6 @@ proc char::pin_figures {cell corner measures values {energized {}}} {
         dict set pins $pin energy [list [dict get $pins $pin energy_rise] [dict get $pins $pin energy_fall]]
     }
     return $pins
-}
-
-# Leakage in each state of one cell at one corner, from the leakage decks of its plan, as a
-# list of levels and power in nW
-proc char::leakage_figures {cell corner plan outputs} {
-    set vdd [dict get [char::corner $corner] vdd]
-    set leakage {}
-    for {set part 0} {$part < [dict get $plan leakage_parts]} {incr part} {
-        set states [dict get $plan leakage$part]
-        set values [char::point_results [dict get $outputs "$cell leakage$part $corner"] \
-            [lmap state $states {lindex $state 0}] $cell "leakage at $corner"]
-        foreach state $states {
-            lassign $state name levels
-            lappend leakage $levels [expr {-$vdd * [dict get $values $name] * 1e9}]
-        }
-    }
-    return $leakage
 }
 
 # Write a deck into its own folder
@@ -155,19 +138,10 @@ proc char::flop_plan {cell corner netlist folder step screens outputs} {
     lappend jobs [list "$cell pins $corner" [file dirname $deck] $deck]
     dict set plan pins $measures
 
-    # Leakage, a few states to a deck
-    set states [char::flop_states $cell]
-    set part 0
-    for {set at 0} {$at < [llength $states]} {incr at $char::leakage_copies} {
-        set chunk [lrange $states $at [expr {$at + $char::leakage_copies - 1}]]
-        lassign [char::flop_leakage_deck $cell $corner $netlist $chunk $at] text measures
-        set deck [file join $folder leakage$part deck.sp]
-        char::Write $deck $text
-        lappend jobs [list "$cell leakage$part $corner" [file dirname $deck] $deck]
-        dict set plan leakage$part $measures
-        incr part
-    }
-    dict set plan leakage_parts $part
+    # Leakage
+    lassign [char::leakage_plan $cell $corner $netlist $folder] decks leakage
+    lappend jobs {*}$decks
+    set plan [dict merge $plan $leakage]
 
     # Constraint and pulse width sessions
     set talks {}
@@ -264,8 +238,11 @@ proc char::Outputs {queue options} {
 proc char::main {arguments} {
     set defaults [list -jobs [char::cores] -corners {} -cells {} -extracted build/extracted \
         -lef build/lef -out build/lib -work build/char -step $char::step -simulate 1 -reuse {} \
-        -name ""]
+        -name "" -only ""]
     set options [burail::Options char.tcl $defaults $arguments]
+    if {[dict get $options -only] ni {"" leakage}} {
+        error "-only \"[dict get $options -only]\" is not leakage"
+    }
     set corners [dict get $options -corners]
     if {$corners eq ""} {
         set corners [dict keys $char::corners]
@@ -283,6 +260,9 @@ proc char::main {arguments} {
     }
     set step [dict get $options -step]
     set char::records {}
+    if {[dict get $options -only] eq "leakage"} {
+        return [char::leakage_run $cells $corners $options]
+    }
 
     # Screens of side states, ahead of the decks that they choose
     set queue {}
@@ -339,26 +319,11 @@ proc char::main {arguments} {
             lappend queue [list "$cell pins $corner" [file dirname $deck] $deck]
             dict set plan $corner $cell pins $measures
 
-            # Leakage in decks of a few copies: ngspice's set-up time grows faster than the
-            # number of devices, and took 250 s for all 96 states of the multiplexer at once
-            set part 0
-            set first 0
-            foreach held {0 1} {
-                set states [lmap levels [char::leakage_states $cell] {
-                    expr {[char::settled $cell $levels] != $held ? $levels : [continue]}
-                }]
-                for {set at 0} {$at < [llength $states]} {incr at $char::leakage_copies} {
-                    set chunk [lrange $states $at [expr {$at + $char::leakage_copies - 1}]]
-                    lassign [char::leakage_deck $cell $corner $netlist $chunk $first] text measures
-                    set deck [file join $folder leakage$part deck.sp]
-                    char::Write $deck $text
-                    lappend queue [list "$cell leakage$part $corner" [file dirname $deck] $deck]
-                    dict set plan $corner $cell leakage$part $measures
-                    incr part
-                    incr first [llength $chunk]
-                }
+            lassign [char::leakage_plan $cell $corner $netlist $folder] decks leakage
+            lappend queue {*}$decks
+            dict for {key value} $leakage {
+                dict set plan $corner $cell $key $value
             }
-            dict set plan $corner $cell leakage_parts $part
         }
     }
     puts "char: [llength $queue] decks for [join $cells {, }] at [join $corners {, }], $jobs workers"

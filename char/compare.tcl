@@ -187,6 +187,45 @@ proc compare::files {old new percent floor {cells {}}} {
     return $summary
 }
 
+# Leakage states of one library at a typical and a slow corner, as a list of misses: a state
+# whose power is below zero at either corner, or not above the typical figure at the slow one,
+# or that one file lacks. A file without any leakage state fails.
+proc compare::leakage {typical slow} {
+    foreach name {typical slow} {
+        set file [set $name]
+        set states {}
+        dict for {key value} [compare::figures $file] {
+            if {[lindex $key end] eq "value" && [lindex $key 1 0] eq "leakage_power"} {
+                dict set states [list [lindex $key 0] [lindex $key 1 1]] $value
+            }
+        }
+        if {[dict size $states] == 0} {
+            error "$file has no leakage_power group"
+        }
+        set $name $states
+    }
+    set misses {}
+    foreach state [lsort -unique [concat [dict keys $typical] [dict keys $slow]]] {
+        lassign $state cell when
+        set where "$cell when \"$when\""
+        if {![dict exists $typical $state] || ![dict exists $slow $state]} {
+            lappend misses "$where: given at one corner only"
+            continue
+        }
+        set low [dict get $typical $state]
+        set high [dict get $slow $state]
+        foreach value [list $low $high] corner {typical slow} {
+            if {$value < 0} {
+                lappend misses "$where: $value nW at the $corner corner is below zero"
+            }
+        }
+        if {$high <= $low} {
+            lappend misses "$where: $high nW at the slow corner is not above $low nW at the typical"
+        }
+    }
+    return $misses
+}
+
 proc compare::main {arguments} {
     if {[llength $arguments] < 2} {
         error "usage: tclsh char/compare.tcl OLD.lib NEW.lib ?CELL ...?"

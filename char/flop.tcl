@@ -808,56 +808,6 @@ proc char::Bit {cell pin} {
     error "$cell: $pin writes no bit"
 }
 
-# Deck for the leakage of flip-flop states, numbered from first. Each copy walks to its bits,
-# takes the clock and input levels of its state, and its supply current is averaged over the
-# last tenth of the cell's leakage time with Gear integration. The nodes between off devices
-# of a stack settle by leakage alone, and 5 ns after the last edge the kit register still drew
-# 4 nA at tt_025C_1v80 against some 50 pA at 1 us.
-proc char::flop_leakage_deck {cell corner netlist states first} {
-    variable flop_step
-    variable edge
-    set description [char::cell $cell]
-    set clock [dict get $description clock]
-    set bits [dict keys [dict get $description bits]]
-    set ports [char::ports $netlist $cell]
-    set vdd [dict get [char::corner $corner] vdd]
-    set step [expr {$flop_step * [dict get [char::corner $corner] slowness]}]
-    set depth [tcl::mathfunc::max {*}[lmap levels $states {
-        llength [dict get [char::walks $cell] [dict filter $levels key {*}$bits]]
-    }]]
-    set times [char::walk_times $depth $step [expr {2 * $step}]]
-    set data [expr {[dict get $times fall] + $step}]
-    set settled [expr {[dict exists $description leakage_at] ? [dict get $description leakage_at] : 1}]
-
-    set lines [char::Header "$cell, leakage, $corner" $cell $corner $netlist]
-    lappend lines ".option method=gear"
-    set measures {}
-    set commands {}
-    set index $first
-    foreach levels $states {
-        set walk [char::walk_to $cell [dict filter $levels key {*}$bits] $depth]
-        set corners [char::Walked $cell $walk $times $step]
-        set corners [char::Move $corners $clock [dict get $times fall] [dict get $levels $clock] $edge]
-        foreach pin [char::side_pins $cell] {
-            set corners [char::Move $corners $pin $data [dict get $levels $pin] $edge]
-        }
-        set nodes {}
-        dict for {pin points} $corners {
-            set node [string tolower l${index}_$pin]
-            dict set nodes $pin $node
-            lappend lines "v$node $node 0 pwl([char::Points $vdd $points])"
-        }
-        lappend lines "vp$index vp$index 0 {vdd}" [char::Instance $cell $ports $index $nodes]
-        lappend commands "meas tran l_$index avg i(vp$index) from=[format %.6g [expr {0.9 * $settled}]]u to=${settled}u"
-        lappend measures [list l_$index $levels]
-        incr index
-    }
-    lappend lines ".control" "set num_threads=1" "echo @point leakage" \
-        "tran 10p ${settled}u 0 [format %.6g [expr {10 * $settled}]]n" \
-        {*}$commands "echo @end leakage" "quit" ".endc" ".end"
-    return [list [join $lines \n]\n $measures]
-}
-
 # Liberty condition of a leakage state, each bit named by the first output whose function is
 # that bit alone, or by itself where no output is
 proc char::flop_when {cell levels} {
