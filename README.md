@@ -179,9 +179,9 @@ The table sets the cell beside the two sky130_fd_sc_hd__dfxtp_1 that it replaces
 | Cell energy per clock, D toggling | 51.8 fJ | 165.8 fJ | 41.5 fJ | 131.7 fJ |
 | Cell energy per clock, D steady | 13.2 fJ | 84.1 fJ | 11.1 fJ | 66.8 fJ |
 | Clock pin energy per clock | 23.4 fJ | 13.1 fJ | 18.0 fJ | 10.1 fJ |
-| Leakage, cell_leakage_power | 0.047 nW | 0.017 nW | -0.010 nW | 29.3 nW |
+| Leakage, cell_leakage_power | 0.0094 nW | 0.017 nW | 0.029 nW | 29.3 nW |
 
-The TSPC register takes less area and much less energy, but its clock pin carries twice the charge of the kit pair's, because CLK drives four gates in each rail with no buffer of its own. Its hold time is positive, which the capture bound of the block covers. The leakage figures are not comparable. The kit's Liberty rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's figure for the kit's own extracted register is 0.087 nW and 0.074 nW (`make kit`). burail's figure at ss_100C_1v60 is negative, which signoff/pending lists as a miss.
+The TSPC register takes less area and much less energy, but its clock pin carries twice the charge of the kit pair's, because CLK drives four gates in each rail with no buffer of its own. Its hold time is positive, which the capture bound of the block covers. The leakage figures are not comparable. The kit's Liberty rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's figure for the kit's own extracted register is 0.015 nW and 0.028 nW. The leakage row comes from the leakage decks alone, `tclsh char/char.tcl -only leakage -jobs 1` for burail and the same command with `-cells sky130_fd_sc_hd__dfxtp_1 -extracted build/kit` and the kit's LEF for the kit register, run on the netlist that `make kit` extracts.
 
 ### burail_phasegen_1
 
@@ -253,7 +253,7 @@ char/char.tcl characterises every cell at tt_025C_1v80 and ss_100C_1v60 from bui
 | Time step | at most 10 ps |
 | max_capacitance | the load at which the slowest transition of the output at 1.5 ns input reaches 1.5 ns |
 | Energy | from the supply, less the load's CV2 where an output rises and the cell's mean leakage |
-| Leakage | every legal input state, at its operating point; where an output shows a held DNOR node, in evaluation as it stands after precharge |
+| Leakage | every legal input state, the power of every source at an operating point with each stored net held at its level |
 
 A deck loads only the models that the cells use, from the kit's own files: the switch parameters of the corner's section of libs.tech/combined/sky130.lib.spice with its FET files (parameters_fet of the corner's process, parameters_res_nom, parameters_cap_nom, models_global and models_fet in libs.tech/combined/continuous), and the process's sky130_fd_pr__special_nfet_01v8 and sky130_fd_pr__special_pfet_01v8_hvt model and mismatch files from libs.ref/sky130_fd_pr/spice. The special devices are there because Magic extracts the kit's 0.36 um nfets as sky130_fd_pr__special_nfet_01v8, four of them in sky130_fd_sc_hd__dfxtp_1. The rest of the corner section loads the legacy discrete models, which no cell uses and which cost several seconds of every ngspice start. A netlist with any other device fails at once on its unknown subcircuit, and the run stops with the device named. A missing model file stops the run with its name.
 
@@ -264,6 +264,14 @@ Each arc is first screened in every legal side state of its output's inputs at o
 Note that an event that switches both outputs, such as PRE falling, draws its energy once from the supply, but each output's internal power carries all of it. A power tool that adds both outputs counts such an event twice.
 
 Each DNOR output is a stored node of a Liberty statetable, set while PRE is low, cleared by DIS or by PRE with its input, and held otherwise. The multiplexer's outputs are `state_function`s of the four nodes. The selects have no arc, because they may change only while the DNOR outputs are low, where both outputs are 1 whatever S.
+
+The leakage of a state is the power that every source delivers while the cell stands in it: VPWR, each input, and an ideal source on each net that the state stores, each at its level, summed as voltage times current at one operating point. A net is stored where it keeps its level on its own charge or in a latch. For a DNOR node that is PRE high, DIS low and its input low, and the node is taken at 1, as in evaluation after precharge. The nets of each cell, with the states in which they are stored and their levels, are listed under `stored` in char/cells.tcl beside the cell's description. Without its source, a stored node would settle at the operating point where its own leakage balances, and a static latch could take either level. The holding source's power counts, because the charge that a precharged node loses through its pull-down comes from VPWR at the next precharge, and a node held at 0 adds nothing. A deck stops the run where a holding source delivers more than 10 nA or an output stands more than a tenth of VDD from its level, because either means a stored net that is described at the wrong level or not at all.
+
+The leakage decks set ngspice's gmin to 1e-18 S. The default of 1e-12 S across every junction draws about 1.8 pA at 1.8 V, which is more than an off 0.42 um nfet_01v8 leaks at tt_025C_1v80 (0.03 pA) and does not change with temperature. With the default, a held DNOR node of burail_dnor_1 with A low draws 6.39 pA from its holding source at tt_025C_1v80, against 0.054 pA at 1e-18 S.
+
+Note that some states leak less at ss_100C_1v60 than at tt_025C_1v80. An off pfet_01v8_hvt with its gate at VDD and its drain at 0 draws gate-induced drain leakage (GIDL) from its n-well, which falls faster with the drain-gate voltage than it rises with temperature. A 0.42 by 0.15 um device run alone at an operating point, with its gate, source and n-well at VDD and its drain at 0, draws 2.25 pA at tt_025C_1v80 and 1.71 pA at ss_100C_1v60. With the tt models it falls to 0.52 pA when VDD drops to 1.6 V at 25 C, and rises to 4.88 pA when the temperature rises to 100 C at 1.8 V. Where both DNOR nodes of burail_dnor_1 are low, the two precharge pfets' GIDL is nearly all of the leakage, so those states leak 0.0081 nW at tt_025C_1v80 and 0.0055 nW at ss_100C_1v60.
+
+`tclsh char/char.tcl -only leakage` runs the leakage decks alone, which takes some 90 s for the four cells at both corners on one core. It writes burail_leakage__CORNER.lib beside the full Liberty, holding only the area and leakage groups of each cell, and prints each cell's cell_leakage_power with its least and greatest state. The full Liberty is written only by a full run.
 
 ### Flip-flops
 
@@ -282,11 +290,11 @@ The Liberty of a flip-flop has an ff group for each stored bit, clocked on CLK w
 | Pulse width | min_pulse_width, rise_constraint for CLK high and fall_constraint for CLK low, and the active level of each clear pin | by bisection at a 0.01 ns transition, the greatest over the states in which the pulse switches an output |
 | Pin capacitance and energy | capacitance and scalar rise_power and fall_power on every input | CLK rises and falls in a state that its rise keeps (its data captured, or the cell cleared), and each other pin moves with CLK low |
 | Output energy | internal_power related to each pin that switches the output, 7 by 7 | the supply energy of the transient from the edge, less the load's CV2 and leakage |
-| Leakage | leakage_power in every state of the inputs and the stored bits, with the bits of a pair complementary, and a clear only where it holds every bit at 0 | each state set by its walk, its supply current averaged over the last tenth of 1 us, or of 100 us for burail_phasegen_1 |
+| Leakage | leakage_power in every state of the inputs and the stored bits, with the bits of a pair complementary, and a clear only where it holds every bit at 0 | each state at an operating point, with the nets that it stores held at their levels, as for the precharged cells |
 
 A leakage condition names each bit by the output that shows that bit alone, and by its own name where none does, as IQ0 and IQ1 of burail_phasegen_1.
 
-A capture works when Q has crossed 50% of its swing toward the captured level within 1.1 times the CLK-to-Q delay of the same point with settled data, stays past 50% until the transient ends, and ends within 10% of the rail. This is the 10% delay degradation of the kit's own Liberty. An output that must keep its level, as PRE does when RESET_B still holds the counter at a CLK rise, works while it stays within 10% of the swing of its rail from the first measured edge on. The setup, hold and pulse width written are the working end of each search plus 2 ps, because a capture at the working end itself failed once when it was simulated again with other edge times. Leakage is taken 1 us after the state is set, because the nodes between off devices of a stack settle by leakage alone. The latches of burail_phasegen_1 are static, so its leakage is taken at 100 us, where those nodes have settled: at 1 us its state 00 with CLK low still drew twice its settled supply current at tt_025C_1v80, while a node that burail_drtspc_dff_1 holds dynamically would droop long before 100 us.
+A capture works when Q has crossed 50% of its swing toward the captured level within 1.1 times the CLK-to-Q delay of the same point with settled data, stays past 50% until the transient ends, and ends within 10% of the rail. This is the 10% delay degradation of the kit's own Liberty. An output that must keep its level, as PRE does when RESET_B still holds the counter at a CLK rise, works while it stays within 10% of the swing of its rail from the first measured edge on. The setup, hold and pulse width written are the working end of each search plus 2 ps, because a capture at the working end itself failed once when it was simulated again with other edge times. A leakage state takes no walk. Each latch node and each dynamic node of the state is held at its level, and the nodes between off devices of a stack take their settled levels at the operating point.
 
 Each search starts from a bracket of -1.25 to 1.25 ns for setup, hold, recovery and removal, and 0 to 1.25 ns for a pulse width, times 2 at ss_100C_1v60. A first transient measures the reference delay at the working end of every search, a second checks that the far end fails, and bisection steps follow until the bracket is at most 2 ps wide, 11 steps at tt_025C_1v80 and 12 at ss_100C_1v60. All searches of one table run as copies of the cell in one transient, and each table is one ngspice session (`ngspice -p`) that loads the models once, so a step costs one transient. The sessions share the worker pool, one thread each. A reference that fails, a far end that works, a failure above a working value, or a measure that is missing or cannot be read stops the run with the cell, arc and point.
 
@@ -306,9 +314,9 @@ The differences below come from `make kit JOBS=2` at the commit that added it, e
 | Hold, rise and fall | 12 ps, -29 ps | 28 ps, -88 ps |
 | Least CLK pulse, high and low | -4 ps and +28 ps | -89 ps and -47 ps |
 | Pin capacitance, CLK and D | +10% and +9% | +15% and +13% |
-| Cell leakage | 0.087 nW against 0.0084 nW | 0.074 nW against 14.6 nW |
+| Cell leakage | 0.015 nW against 0.0084 nW | 0.028 nW against 14.6 nW |
 
-At ss_100C_1v60 the characteriser's CLK-to-Q is 6% to 20% faster than the kit's Liberty at every point compared. At tt_025C_1v80 it agrees within 30 ps except for Q rising into 162 fF, where its delay is some 10% and its transition 15% longer. The kit's leakage rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's changes little. Of the 80 setup, hold and pulse width values, every one works when simulated again, and 78 are disturbed 30% short of it. The two that are not are setups of 2.0 ps and -4.1 ps, where 30% is less than 1.3 ps.
+At ss_100C_1v60 the characteriser's CLK-to-Q is 6% to 20% faster than the kit's Liberty at every point compared. At tt_025C_1v80 it agrees within 30 ps except for Q rising into 162 fF, where its delay is some 10% and its transition 15% longer. The kit's leakage rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's does not double. The cell leakage row comes from the leakage decks alone, run on the same netlist after leakage became the power of every source. Of the 80 setup, hold and pulse width values, every one works when simulated again, and 78 are disturbed 30% short of it. The two that are not are setups of 2.0 ps and -4.1 ps, where 30% is less than 1.3 ps.
 
 On 2 cores the run took 7.3 minutes: 5.5 minutes to characterise both corners and 1.8 minutes to simulate the constraints again.
 
@@ -365,7 +373,7 @@ These figures come from `signoff sim signoff/burail.toml nsd --samples 0` on the
 
 ## Tests
 
-`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser, the specify generator, the NSD analysis and the phase generator analysis. One of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, and another runs a copy of the NSD bench with known capacitors, so run it after `make`. The phase generator's own deck with known capacitors needs no build. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
+`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser, the specify generator, the NSD analysis and the phase generator analysis. One of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, and another runs a copy of the NSD bench with known capacitors, so run it after `make`. Two more set the leakage of one state of burail_dnor_1 and of burail_drtspc_dff_1 beside VDD times the summed current of the state's off devices, each run alone in ngspice at its terminals' voltages, within 20%. Two read the built Liberty and hold every leakage state at or above zero, and above at ss_100C_1v60 than at tt_025C_1v80. The second is a listed miss because of the GIDL states above, so it carries tcltest's knownBug constraint and runs only where you enable that constraint. The phase generator's own deck with known capacitors needs no build. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
 
 ## Open items
 
