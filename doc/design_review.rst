@@ -226,9 +226,9 @@ This table holds every finding made against the burail plan and design, with the
    * - C23
      - The characterised leakage of burail_drtspc_dff_1 at ss_100C_1v60 is negative in 10 of its 16 states, 1 us after each state is set, with the same figures at an abstol of 1e-15. signoff compares none of these states, because the DC operating point loses each of them.
      - low
-     - None yet; the cause is not found.
-     - miss:case:dff_leakage_ss in signoff/pending.
-     - no
+     - Leakage is now the power of every source at an operating point, with each net that the state stores held at its level by an ideal source whose own power counts, and gmin at 1e-18 S (C32). No state is below zero at either corner. The TSPC register's stored nodes had drooped while the transient averaged its supply current.
+     - The tests char-leakage-built-positive, char-leakage-devices-register and char-leakage-devices-dnor, and signoff's arcs check.
+     - yes
    * - C24
      - Setup and hold searches cost one ngspice session of 11 or 12 transients for each 3 by 3 table, 43 to 62 s each on one core, and burail_drtspc_dff_1 has 16 tables over both corners. Characterisation of the three cells on 2 cores then runs past its 16-minute stage budget.
      - low
