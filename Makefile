@@ -21,9 +21,13 @@ BLOCK_VIEWS := block/burail_block.v block/burail_block.sdc block/config.mk block
 	build/gds/burail_dnor_1.gds build/gds/burail_nsddl_mux2_1.gds build/gds/burail_drtspc_dff_1.gds \
 	build/gds/burail_phasegen_1.gds
 
-.PHONY: all cells extract lib block views check test sim sta signoff kit clean
+# Cells of the burail Liberty, each with a datasheet
+LIBRARY_CELLS := $(shell echo 'source char/cells.tcl; puts $$char::library_cells' | tclsh)
+LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-all: cells extract lib block
+.PHONY: all cells extract lib doc pictures block views check test sim sta signoff kit clean
+
+all: cells extract lib doc block
 
 # Layout views of every cell
 cells: build/cells.stamp
@@ -55,6 +59,20 @@ build/verilog.stamp: build/lib.stamp char/specify.tcl $(wildcard verilog/*.v)
 	tclsh char/specify.tcl -lib build/lib/burail__$(TYPICAL).lib -verilog verilog -out build/verilog
 	@touch $@
 
+# Datasheets from the built Liberty and LEF and the README
+doc: build/doc.stamp
+
+build/doc.stamp: build/verilog.stamp char/datasheet.tcl char/specify.tcl README.md
+	tclsh char/datasheet.tcl -out build/doc/cells $(LIBRARY_CELLS)
+	@touch $@
+
+# Layout pictures beside the datasheets, drawn by KLayout; neither make nor CI runs this
+pictures: build/cells.stamp
+	@mkdir -p build/doc/cells
+	@for cell in $(LIBRARY_CELLS); do \
+		klayout -zz -r char/picture.py -rd gds=build/gds/$$cell.gds -rd png=build/doc/cells/$$cell.png \
+			-rd lyp=$(LYP) || exit 1; done
+
 # The kit register through the project's own decks, printed beside the kit's Liberty. It
 # checks the characteriser's flip-flop figures, and no view uses its Liberty.
 kit: build/kit/sky130_fd_sc_hd__dfxtp_1.spice
@@ -83,10 +101,12 @@ build/block.stamp: build/cells.stamp $(wildcard $(filter-out build/%,$(BLOCK_VIE
 	@touch $@
 
 # Copy built views over the committed ones, before a commit; CI never runs this
-views: lib
+views: lib doc
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	@mkdir -p doc/cells
+	cp build/doc/cells/*.rst doc/cells/
 
 # Unit tests, then sign-off of what was just built
 check: all
