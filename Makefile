@@ -25,7 +25,7 @@ BLOCK_VIEWS := block/burail_block.v block/burail_block.sdc block/config.mk block
 LIBRARY_CELLS := $(shell echo 'source char/cells.tcl; puts $$char::library_cells' | tclsh)
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all cells extract lib doc pictures block views check test sim sta signoff kit clean
+.PHONY: all cells extract lib doc pictures block views check test sim sta signoff kit kit_mux clean
 
 all: cells extract lib doc block
 
@@ -80,6 +80,14 @@ kit: build/kit/sky130_fd_sc_hd__dfxtp_1.spice
 
 build/kit/sky130_fd_sc_hd__dfxtp_1.spice: signoff/burail.toml
 	$(SIGNOFF) extract signoff/burail.toml sky130_fd_sc_hd__dfxtp_1 --to build/kit
+
+# The kit multiplexer through the project's own decks, printed beside the kit's Liberty and
+# beside burail_nsddl_mux2_1; neither make nor CI runs it
+kit_mux: build/kit/sky130_fd_sc_hd__mux2i_1.spice
+	tclsh char/kit_mux.tcl -jobs $(JOBS)
+
+build/kit/sky130_fd_sc_hd__mux2i_1.spice: signoff/burail.toml
+	$(SIGNOFF) extract signoff/burail.toml sky130_fd_sc_hd__mux2i_1 --to build/kit
 
 # The routed block: OpenROAD-flow-scripts on a copy of its inputs in build/block/inputs, with
 # its work folders and final views under build/block

@@ -98,6 +98,16 @@ namespace eval char {
         leakage_at 100
     }
 
+    # A static kit cell, measured by char/kit_mux.tcl for the comparison with
+    # burail_nsddl_mux2_1 and never written into a Liberty. Loads are in pF.
+    dict set cells sky130_fd_sc_hd__mux2i_1 {
+        kind static
+        inputs {A0 A1 S}
+        outputs {Y {!A0 & !S | !A1 & S}}
+        loads {0.0005 0.004 0.032}
+        settle 20
+    }
+
     # Cells of the burail Liberty. The kit register is described only for the second
     # measurement of the flip-flop figures.
     variable library_cells {burail_dnor_1 burail_nsddl_mux2_1 burail_drtspc_dff_1 burail_phasegen_1}
