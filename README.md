@@ -5,7 +5,7 @@ burail is a Tcl package for Magic 8.3 that paints SKY130 devices and builds doub
     make
     make check
 
-`make` builds every cell and its layout views under build/, extracts them and characterises them into Liberty and Verilog. `make check` runs the unit tests and then `signoff run signoff/burail.toml` on what was just built.
+`make` builds every cell and its layout views under build/, extracts them, characterises them into Liberty and Verilog, and writes their datasheets. `make check` runs the unit tests and then `signoff run signoff/burail.toml` on what was just built.
 
 ## Tools
 
@@ -167,21 +167,7 @@ N4 and the output inverter are long, so that the least CLK-to-Q stays longer tha
 
 CLK crosses between the rows on a poly bar under the VPWR rail. In each row Y runs on met1 and the other nodes on li1.
 
-The table sets the cell beside the two sky130_fd_sc_hd__dfxtp_1 that it replaces in a dual-rail datapath. Delays and constraints are read from the Liberty of each cell at a CLK and data transition of 0.01 ns and a load of 0.5 fF, burail's from lib/burail__CORNER.lib as `make lib` wrote it and the kit's from its own Liberty. Setup and hold are the greater of the rise and fall constraints. The energies come from `signoff sim signoff/burail.toml register --samples 0` on the extracted cells, where each side has its own supply and clock source and every output drives one sky130_fd_sc_hd__inv_1. The energy per clock is the cell's supply energy over seven clocks, and the clock pin's energy is the charge into CLK at one rise times VDD, which the clock driver draws.
-
-| Figure | burail_drtspc_dff_1, tt_025C_1v80 | two dfxtp_1, tt_025C_1v80 | burail_drtspc_dff_1, ss_100C_1v60 | two dfxtp_1, ss_100C_1v60 |
-|---|---|---|---|---|
-| Area | 27.53 um2 | 40.04 um2 | 27.53 um2 | 40.04 um2 |
-| CLK-to-Q, Q rising | 0.265 ns | 0.269 ns | 0.449 ns | 0.566 ns |
-| CLK-to-Q, Q falling | 0.320 ns | 0.265 ns | 0.538 ns | 0.523 ns |
-| Setup | 0.127 ns | 0.103 ns | 0.225 ns | 0.260 ns |
-| Hold | 0.064 ns | -0.029 ns | 0.117 ns | -0.068 ns |
-| Cell energy per clock, D toggling | 51.8 fJ | 165.8 fJ | 41.5 fJ | 131.7 fJ |
-| Cell energy per clock, D steady | 13.2 fJ | 84.1 fJ | 11.1 fJ | 66.8 fJ |
-| Clock pin energy per clock | 23.4 fJ | 13.1 fJ | 18.0 fJ | 10.1 fJ |
-| Leakage, cell_leakage_power | 0.047 nW | 0.017 nW | -0.010 nW | 29.3 nW |
-
-The TSPC register takes less area and much less energy, but its clock pin carries twice the charge of the kit pair's, because CLK drives four gates in each rail with no buffer of its own. Its hold time is positive, which the capture bound of the block covers. The leakage figures are not comparable. The kit's Liberty rises some 1700 times from tt_025C_1v80 to ss_100C_1v60, while the characteriser's figure for the kit's own extracted register is 0.087 nW and 0.074 nW (`make kit`). burail's figure at ss_100C_1v60 is negative, which signoff/pending lists as a miss.
+The guide Comparison with the kit cells sets the cell beside the two sky130_fd_sc_hd__dfxtp_1 that it replaces in a dual-rail datapath.
 
 ### burail_phasegen_1
 
@@ -235,8 +221,11 @@ The bench phasegen holds the disturbance of the output that must keep its level 
 | `make sim` | the block's testbench on its RTL and on the routed netlist | build/sim |
 | `make sta` | capture and launch slacks of the routed block at both corners | |
 | `make check` | `make`, the unit tests, the block's testbench and timing bounds, then `signoff run signoff/burail.toml`, which also runs the NSD bench | build/signoff |
-| `make views` | copies build/lef, build/lib and build/verilog over lef/, lib/ and verilog/ before a commit | lef, lib, verilog |
+| `make doc` | the datasheet of every library cell from its built Liberty and LEF and its section of this README | build/doc/cells |
+| `make pictures` | a KLayout picture of each library cell's GDS, beside its datasheet; neither `make` nor CI runs it | build/doc/cells |
+| `make views` | copies build/lef, build/lib, build/verilog and build/doc/cells over lef/, lib/, verilog/ and doc/cells/ before a commit | lef, lib, verilog, doc/cells |
 | `make kit` | characterises the extracted sky130_fd_sc_hd__dfxtp_1 and prints it beside the kit's Liberty; neither `make` nor CI runs it | build/kit |
+| `make kit_mux` | measures the extracted sky130_fd_sc_hd__mux2i_1 with the project's decks and prints it beside the kit's Liberty and beside burail_nsddl_mux2_1; neither `make` nor CI runs it | build/kit |
 
 CI never runs `make views`, so the `[[rebuilt]]` checks compare a fresh build with what was committed. LEF, Liberty and the specify blocks of the Verilog models are generated and say so. The schematics in cells/*.spice and the bodies of the Verilog models in verilog/ are source files, written apart from the layout. `make lib` uses as many ngspice workers as the machine has cores; set `JOBS=2` to use fewer.
 
