@@ -21,9 +21,9 @@ BLOCK_VIEWS := block/burail_block.v block/burail_block.sdc block/config.mk block
 	build/gds/burail_dnor_1.gds build/gds/burail_nsddl_mux2_1.gds build/gds/burail_drtspc_dff_1.gds \
 	build/gds/burail_phasegen_1.gds
 
-.PHONY: all cells extract lib block views check test sim sta signoff kit clean
+.PHONY: all cells cdl extract lib block views check test sim sta signoff kit clean
 
-all: cells extract lib block
+all: cells cdl extract lib block
 
 # Layout views of every cell
 cells: build/cells.stamp
@@ -34,6 +34,12 @@ build/cells.stamp: $(SOURCES)
 	@$(BATCH) tcl/build.tcl < /dev/null > build/cells.log 2>&1 || { tail -n 20 build/cells.log; exit 1; }
 	@grep '^wrote\|^building' build/cells.log
 	@touch $@
+
+# CDL of every schematic, its ports in the order of the cell's LEF
+cdl: build/cdl/burail.cdl
+
+build/cdl/burail.cdl: build/cells.stamp char/cdl.tcl $(wildcard cells/*.spice)
+	tclsh char/cdl.tcl -schematics cells -lef build/lef -out $@
 
 # Netlists with parasitics, for the cells and the kit references
 extract: build/extract.stamp
@@ -83,8 +89,10 @@ build/block.stamp: build/cells.stamp $(wildcard $(filter-out build/%,$(BLOCK_VIE
 	@touch $@
 
 # Copy built views over the committed ones, before a commit; CI never runs this
-views: lib
+views: lib cdl
 	cp build/lef/*.lef lef/
+	mkdir -p cdl
+	cp build/cdl/burail.cdl cdl/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 
