@@ -12,7 +12,7 @@ if {[catch {
         foreach drive [set ::burail::gen::${family}::drives] {
             puts "building [burail::cell $family -drive $drive]"
         }
-        foreach view [burail::views $family -to $out] {
+        foreach view [burail::layouts $family -to $out] {
             puts "wrote $view"
         }
     }

@@ -192,5 +192,6 @@ source [file join $root tests sta.test]
 source [file join $root tests nsd.test]
 source [file join $root tests phasegen.test]
 source [file join $root tests cdl.test]
+source [file join $root tests views.test]
 
 finish

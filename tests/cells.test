@@ -182,9 +182,9 @@ test cell-dnor {burail::cell builds burail_dnor_1 at the least drive} -body {
     burail::cell dnor -drive 1
 } -result burail_dnor_1
 
-test views-dnor {burail::views writes the mag, gds and lef views} -body {
+test layouts-dnor {burail::layouts writes the mag, gds and lef views} -body {
     set views [file join $scratch views]
-    burail::views dnor -to $views
+    burail::layouts dnor -to $views
     set dnor [layout::parse [file join $views mag burail_dnor_1.mag]]
     lmap kind {mag gds lef} {file size [file join $views $kind burail_dnor_1.$kind]}
 } -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
@@ -245,8 +245,8 @@ test cell-mux {burail::cell builds burail_nsddl_mux2_1, drawing its DNORs with t
     burail::cell nsddl_mux2 -drive 1
 } -result burail_nsddl_mux2_1
 
-test views-mux {burail::views writes the multiplexer's mag, gds and lef views} -body {
-    burail::views nsddl_mux2 -to $views
+test layouts-mux {burail::layouts writes the multiplexer's mag, gds and lef views} -body {
+    burail::layouts nsddl_mux2 -to $views
     set mux [layout::parse [file join $views mag burail_nsddl_mux2_1.mag]]
     lmap kind {mag gds lef} {file size [file join $views $kind burail_nsddl_mux2_1.$kind]}
 } -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
@@ -305,8 +305,8 @@ test cell-dff {burail::cell builds burail_drtspc_dff_1 at the least drive} -body
     burail::cell drtspc_dff -drive 1
 } -result burail_drtspc_dff_1
 
-test views-dff {burail::views writes the register's mag, gds and lef views} -body {
-    burail::views drtspc_dff -to $views
+test layouts-dff {burail::layouts writes the register's mag, gds and lef views} -body {
+    burail::layouts drtspc_dff -to $views
     set dff [layout::parse [file join $views mag burail_drtspc_dff_1.mag]]
     lmap kind {mag gds lef} {file size [file join $views $kind burail_drtspc_dff_1.$kind]}
 } -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
@@ -364,8 +364,8 @@ test cell-phasegen {burail::cell builds burail_phasegen_1 at the least drive} -b
     burail::cell phasegen -drive 1
 } -result burail_phasegen_1
 
-test views-phasegen {burail::views writes the phase generator's mag, gds and lef views} -body {
-    burail::views phasegen -to $views
+test layouts-phasegen {burail::layouts writes the phase generator's mag, gds and lef views} -body {
+    burail::layouts phasegen -to $views
     set phase [layout::parse [file join $views mag burail_phasegen_1.mag]]
     lmap kind {mag gds lef} {file size [file join $views $kind burail_phasegen_1.$kind]}
 } -match regexp -result {^[1-9][0-9]* [1-9][0-9]* [1-9][0-9]*$}
@@ -454,13 +454,36 @@ test cell-unknown-family {a family with no generator} -body {
     layout::refuse {burail::cell nokit}
 } -match glob -result {*no generator nokit.tcl*}
 
+test layouts-unbuilt {layouts of a family never built} -body {
+    burail::layouts nokit -to [file join $scratch unbuilt]
+} -returnCodes error -match glob -result {burail::layouts: no cell of nokit is built*}
+
 test views-unbuilt {views of a family never built} -body {
-    burail::views nokit -to [file join $scratch unbuilt]
-} -returnCodes error -match glob -result {*no cell of nokit is built*}
+    burail::views nokit
+} -returnCodes error -match glob -result {burail::views: no cell of nokit is built*}
+
+test views-jobs-garbled {a word for the worker count} -body {
+    burail::views dnor -jobs many
+} -returnCodes error -match glob -result {*-jobs "many"*positive integer*}
+
+# A project copy with no schematics: the layout is written into the copy, and views stops at the
+# CDL step before anything is extracted
+test views-step-named {a step that fails stops views and is named} -body {
+    set copy [file join $scratch project]
+    file mkdir $copy
+    file copy [file join $root tcl] [file join $root char] $copy
+    burail::cell dnor
+    set saved $burail::root
+    set burail::root $copy
+    set code [catch {burail::views dnor} message]
+    set burail::root $saved
+    list $code $message [file exists [file join $copy build mag burail_dnor_1.mag]] \
+        [file exists [file join $copy build views dnor extracted]]
+} -match glob -result {1 {burail::views: step cdl failed: cdl: no schematic of burail_dnor_1 *} 1 0}
 
 test cell-faulty-generator {a generator that fails leaves no cell and no views} -body {
     lappend burail::cellpath [file join $root tests cases]
     set code [catch {burail::cell faulty} message]
     list $code $message [expr {"burail_faulty_1" in [cellname list allcells]}] \
-        [catch {burail::views faulty -to [file join $scratch faulty]}]
+        [catch {burail::layouts faulty -to [file join $scratch faulty]}]
 } -match glob -result {1 {*-w 0.3 *} 0 1}

@@ -16,7 +16,7 @@ namespace eval burail {
     # Outline of the cell being built, um
     variable outline {}
 
-    namespace export fet tap ring via cell views
+    namespace export fet tap ring via cell layouts views
 }
 
 source [file join $burail::home rules.tcl]
