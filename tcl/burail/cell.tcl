@@ -219,8 +219,8 @@ proc burail::views {args} {
         -out $folder/verilog]
     dict set written verilog [Wrote verilog [lmap cell $cells {string cat $folder/verilog/$cell.v}]]
 
-    # Datasheets
-    Step datasheet [list tclsh char/datasheet.tcl -out $folder/doc {*}$cells]
+    # Datasheets from the Liberty just written
+    Step datasheet [list tclsh char/datasheet.tcl -lib $folder/lib -out $folder/doc {*}$cells]
     dict set written datasheet [Wrote datasheet [lmap cell $cells {string cat $folder/doc/$cell.rst}]]
 
     # Say where each view went
