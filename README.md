@@ -35,7 +35,8 @@ Every procedure paints and labels its own geometry with `box`, `paint`, `label` 
 | `burail::ring ntap\|ptap -around GROUP ?-gap G?` | A tap ring around named devices, closed in li1 | Its li1 terminals |
 | `burail::via FROM TO -at {x y} ?-turn LAYERS? ?-pad {LAYER {W H} ...}?` | The contacts and pads from FROM up to TO | TO's terminal |
 | `burail::cell FAMILY ?-drive N?` | burail_FAMILY_N from cells/FAMILY.tcl, in a fresh cell | The cell name |
-| `burail::views FAMILY ?-to DIR?` | DIR/mag, DIR/gds and DIR/lef for the built cells of FAMILY (DIR defaults to build) | The files written |
+| `burail::layouts FAMILY ?-to DIR?` | DIR/mag, DIR/gds and DIR/lef for the built cells of FAMILY (DIR defaults to build) | The files written |
+| `burail::views FAMILY ?-jobs N?` | Every view of the built cells of FAMILY, as described under Building | The files written |
 | `burail::uses FAMILY` | Nothing. It loads cells/FAMILY.tcl for a generator that draws with another family's procedures. | |
 
 DEVICE is nfet_01v8, pfet_01v8 or pfet_01v8_hvt. Devices are drawn as Magic's standard-cell types, so areaid.standardc (81/4) covers the cell. `-gate` puts the gate contacts south or north of the diffusion, and `-gx` and `-gy` move them sideways and further out. With `-gate none` every gate gets an endcap on both sides and no contact, and its terminal is the gate's poly, which you then wire yourself. `-bare` names source and drain columns, 0 at the left end up to N at the right, that get neither contact nor li1. Use it where devices drawn one by one share a diffusion and one contact serves both, and the bare column's terminal is left out of the dict. GROUP is a list of device names or glob patterns, and the words `nfets` and `pfets` stand for every device of that kind in the edit cell. Via layers are poly, li1 and met1 to met5, and `-turn` turns the pads on the layers it names by 90 degrees. A poly contact with `-turn li1` keeps its li1 to the contact's own height, so li1 on the tracks above and below stays clear. `-pad` sets the size of a pad after any turn, for example `-pad {met1 {0.29 0.23}}` for the least met1 around an mcon where met1 runs on from it, since a lone pad that small is below met1's least area.
@@ -228,6 +229,7 @@ The bench phasegen holds the disturbance of the output that must keep its level 
 | Target | Does | Writes |
 |---|---|---|
 | `make cells` | Magic in batch builds every generator in cells/ at every drive it offers | build/mag, build/gds, build/lef |
+| `make cdl` | char/cdl.tcl writes the CDL of every schematic in cells/ | build/cdl/burail.cdl |
 | `make extract` | `signoff extract` on every cell and the kit references | build/extracted |
 | `make lib` | the characteriser's ngspice runs on the extracted netlists, then the Verilog models with specify blocks | build/lib, build/verilog |
 | `make block` | OpenROAD-flow-scripts places and routes the block | build/block |
@@ -235,10 +237,37 @@ The bench phasegen holds the disturbance of the output that must keep its level 
 | `make sim` | the block's testbench on its RTL and on the routed netlist | build/sim |
 | `make sta` | capture and launch slacks of the routed block at both corners | |
 | `make check` | `make`, the unit tests, the block's testbench and timing bounds, then `signoff run signoff/burail.toml`, which also runs the NSD bench | build/signoff |
-| `make views` | copies build/lef, build/lib and build/verilog over lef/, lib/ and verilog/ before a commit | lef, lib, verilog |
+| `make views` | copies build/lef, build/lib, build/verilog and build/cdl/burail.cdl over lef/, lib/, verilog/ and cdl/ before a commit | lef, lib, verilog, cdl |
 | `make kit` | characterises the extracted sky130_fd_sc_hd__dfxtp_1 and prints it beside the kit's Liberty; neither `make` nor CI runs it | build/kit |
 
-CI never runs `make views`, so the `[[rebuilt]]` checks compare a fresh build with what was committed. LEF, Liberty and the specify blocks of the Verilog models are generated and say so. The schematics in cells/*.spice and the bodies of the Verilog models in verilog/ are source files, written apart from the layout. `make lib` uses as many ngspice workers as the machine has cores; set `JOBS=2` to use fewer.
+CI never runs `make views`, so the `[[rebuilt]]` checks compare a fresh build with what was committed. LEF, Liberty, CDL and the specify blocks of the Verilog models are generated and say so. The schematics in cells/*.spice and the bodies of the Verilog models in verilog/ are source files, written apart from the layout. `make lib` uses as many ngspice workers as the machine has cores; set `JOBS=2` to use fewer.
+
+### CDL
+
+cdl/burail.cdl holds every cell in the kit's own CDL form, as in sky130_fd_sc_hd. It is written from the schematic in cells/, never from the layout. The `.SUBCKT` line gives the ports in the order of the cell's LEF, and `*.PININFO` gives each port's direction. Inputs, supply and body pins are `I`, outputs `O` and bidirectional signals `B`, so VPWR, VGND, VPB and VNB are `I` as in the kit. Each schematic device `XNAME` becomes `MNAME` with the kit's model name (nfet_01v8, pfet_01v8 or pfet_01v8_hvt) and its w, l and m. A schematic with another model, another element, a parameter other than w, l and m, or a port that the LEF does not have (or the reverse) stops char/cdl.tcl with the cell and the device or port, and no file is written. tests/cdl.test reads the committed file back and compares every port and device with the schematics and the LEF.
+
+### Views of one family
+
+In a Magic session, `burail::views FAMILY` writes every view of the family's built cells. It runs the steps below in order from the project folder, prints each step and the output of its tools as they run, and ends with a list of the files by view. An error in any step stops the call with a message that begins `burail::views: step NAME failed` and ends with the last lines the tool printed.
+
+| Step | Tool | Writes |
+|---|---|---|
+| layout | Magic, through `burail::layouts` | build/mag/CELL.mag, build/gds/CELL.gds, build/lef/CELL.lef |
+| cdl | char/cdl.tcl | build/cdl/CELL.cdl |
+| extraction | `signoff extract` on build/gds/CELL.gds | build/views/FAMILY/extracted/CELL.spice |
+| liberty | char/char.tcl for the family's cells alone, both corners | build/views/FAMILY/lib/burail__CORNER.lib |
+| verilog | char/specify.tcl from the tt_025C_1v80 Liberty | build/views/FAMILY/verilog/CELL.v |
+| datasheet | char/datasheet.tcl from the family's Liberty | build/views/FAMILY/doc/CELL.rst |
+
+The layout views overwrite those of `make cells` for the same cells, and build/views/FAMILY is emptied first. The Liberty, Verilog and netlists of `make` in build/lib, build/verilog and build/extracted are left alone, so the family's Liberty never stands in for the library's. `-jobs N` sets the ngspice workers and the extraction's cores, by default one for each core. A newcomer's session on a fresh clone, after `make`, is:
+
+    export TCLLIBPATH=$PWD/tcl
+    magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+    % package require burail
+    % burail::cell nsddl_mux2 -drive 1
+    % burail::views nsddl_mux2
+
+That session, run on one core with the clone built by `make cells cdl extract`, took 6.2 minutes (372 s). The characteriser spent 165 s of ngspice time at tt_025C_1v80 and 195 s at ss_100C_1v60, in 22 starts at each corner.
 
 ## Characterisation
 
@@ -365,7 +394,7 @@ These figures come from `signoff sim signoff/burail.toml nsd --samples 0` on the
 
 ## Tests
 
-`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser, the specify generator, the NSD analysis and the phase generator analysis. One of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, and another runs a copy of the NSD bench with known capacitors, so run it after `make`. The phase generator's own deck with known capacitors needs no build. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
+`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser, the specify generator, the CDL writer, the steps of `burail::views`, the NSD analysis and the phase generator analysis. One of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, and another runs a copy of the NSD bench with known capacitors, so run it after `make`. The phase generator's own deck with known capacitors needs no build. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
 
 ## Open items
 
