@@ -7,8 +7,8 @@ namespace eval burail {
     # Folders searched for cell generators
     variable cellpath [list [file join $root cells]]
 
-    # Corner whose Liberty gives the Verilog specify blocks
-    variable typical tt_025C_1v80
+    # Corners of the Liberty, the first giving the Verilog specify blocks
+    variable corners {tt_025C_1v80 ss_100C_1v60}
 
     # Cells built so far, by family
     variable built [dict create]
@@ -171,7 +171,7 @@ proc burail::Wrote {step files} {
 
 proc burail::views {args} {
     variable root
-    variable typical
+    variable corners
     set cmd burail::views
     if {[llength $args] < 1 || [string match -* [lindex $args 0]]} {
         error "$cmd: missing cell family, such as dnor"
@@ -208,14 +208,12 @@ proc burail::views {args} {
 
     # Liberty at every corner, for this family alone
     set workers [expr {$jobs eq "" ? {} : [list -jobs $jobs]}]
-    Step liberty [list tclsh char/char.tcl -cells $cells -extracted $folder/extracted -lef build/lef \
-        -out $folder/lib -work $folder/char {*}$workers]
-    set libs [lsort [glob -nocomplain -directory [file join $root $folder lib] *.lib]]
-    dict set written lib [Wrote liberty [list $folder/lib/burail__$typical.lib]]
-    dict lappend written lib {*}[lsearch -all -inline -not -exact $libs [dict get $written lib]]
+    Step liberty [list tclsh char/char.tcl -cells $cells -corners $corners -extracted $folder/extracted \
+        -lef build/lef -out $folder/lib -work $folder/char {*}$workers]
+    dict set written lib [Wrote liberty [lmap corner $corners {string cat $folder/lib/burail__$corner.lib}]]
 
     # Verilog with specify blocks from the typical corner
-    Step verilog [list tclsh char/specify.tcl -lib $folder/lib/burail__$typical.lib -cells $cells \
+    Step verilog [list tclsh char/specify.tcl -lib $folder/lib/burail__[lindex $corners 0].lib -cells $cells \
         -out $folder/verilog]
     dict set written verilog [Wrote verilog [lmap cell $cells {string cat $folder/verilog/$cell.v}]]
 
