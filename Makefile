@@ -25,9 +25,9 @@ BLOCK_VIEWS := block/burail_block.v block/burail_block.sdc block/config.mk block
 LIBRARY_CELLS := $(shell echo 'source char/cells.tcl; puts $$char::library_cells' | tclsh)
 LYP := $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
-.PHONY: all cells extract lib doc pictures block views check test sim sta signoff kit kit_mux clean
+.PHONY: all cells cdl extract lib doc pictures block views check test sim sta signoff kit kit_mux clean
 
-all: cells extract lib doc block
+all: cells cdl extract lib doc block
 
 # Layout views of every cell
 cells: build/cells.stamp
@@ -38,6 +38,12 @@ build/cells.stamp: $(SOURCES)
 	@$(BATCH) tcl/build.tcl < /dev/null > build/cells.log 2>&1 || { tail -n 20 build/cells.log; exit 1; }
 	@grep '^wrote\|^building' build/cells.log
 	@touch $@
+
+# CDL of every schematic, its ports in the order of the cell's LEF
+cdl: build/cdl/burail.cdl
+
+build/cdl/burail.cdl: build/cells.stamp char/cdl.tcl $(wildcard cells/*.spice)
+	tclsh char/cdl.tcl -schematics cells -lef build/lef -out $@
 
 # Netlists with parasitics, for the cells and the kit references
 extract: build/extract.stamp
@@ -109,8 +115,10 @@ build/block.stamp: build/cells.stamp $(wildcard $(filter-out build/%,$(BLOCK_VIE
 	@touch $@
 
 # Copy built views over the committed ones, before a commit; CI never runs this
-views: lib doc
+views: lib cdl doc
 	cp build/lef/*.lef lef/
+	mkdir -p cdl
+	cp build/cdl/burail.cdl cdl/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
 	@mkdir -p doc/cells

@@ -193,5 +193,7 @@ source [file join $root tests nsd.test]
 source [file join $root tests phasegen.test]
 source [file join $root tests datasheet.test]
 source [file join $root tests kit_mux.test]
+source [file join $root tests cdl.test]
+source [file join $root tests views.test]
 
 finish
