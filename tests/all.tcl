@@ -191,5 +191,6 @@ source [file join $root tests compare.test]
 source [file join $root tests sta.test]
 source [file join $root tests nsd.test]
 source [file join $root tests phasegen.test]
+source [file join $root tests margins.test]
 
 finish
