@@ -363,9 +363,22 @@ The study sets the extracted burail_nsddl_mux2_1 beside the extracted sky130_fd_
 
 These figures come from `signoff sim signoff/burail.toml nsd --samples 0` on the cells of the commit that added the study. Over 30 mismatch samples at tt_025C_1v80 the ratio ran from 0.0119 to 0.0133.
 
+## Dynamic margins
+
+The DNOR nodes and the register's inner nodes float for part of every cycle, so the cells work only within a range of phase lengths. The bench `margins` measures that range on the extracted cells at ss_100C_1v60, and doc/margins.rst describes it. `signoff sim signoff/burail.toml margins --corner ss_100C_1v60` gave these figures on the cells of the commit that added the bench, in 2.2 minutes of one core.
+
+| Figure | Measured | Row |
+|---|---|---|
+| eval_hold_ns, burail_dnor_1 | 29371 | at least 500 |
+| min_gap_ps | 0, the end of the search, which passes | at most 250 |
+| tspc_min_clock_mhz | 0.001, the end of the list, which passes | at most 0.5 |
+| tspc_min_pulse_ps, high CLK pulse | 372.5 | at most 400 |
+
+Evaluation lasts one CLK period, so CLK must run at 34 kHz or faster (a datapath clock of 8.5 kHz), and DIS must stay high for at least 372.5 ps.
+
 ## Tests
 
-`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser, the specify generator, the NSD analysis and the phase generator analysis. One of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, and another runs a copy of the NSD bench with known capacitors, so run it after `make`. The phase generator's own deck with known capacitors needs no build. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
+`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser, the specify generator, the NSD analysis, the phase generator analysis and the margin analysis. One of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, another runs a copy of the NSD bench with known capacitors, and a third compares the margin bench's evaluation hold with a hand calculation, so run it after `make`. The phase generator's own deck with known capacitors needs no build. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
 
 ## Open items
 
