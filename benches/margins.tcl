@@ -582,7 +582,6 @@ proc margins::gap_faults {figures reference vdd} {
 # capture 1, 0, 1 and 0 on Q_T and the complement on Q_F, and D always opposes the stored
 # level while it is held. The run ends just after the fifth rise.
 proc margins::rate_deck {header netlist rate} {
-    variable options
     variable edge
     set period [expr {1e-6 / $rate}]
     set clock "0 0"
