@@ -27,7 +27,7 @@ The precharged cells and the TSPC register store their state on floating nodes, 
      - 372.5 ps
      - the high CLK pulse (the low pulse needs 177.5 ps)
 
-The figures come from ``taskset -c 5 signoff sim signoff/burail.toml margins --corner ss_100C_1v60 -j 1`` after ``make cells extract``. The run took 2.2 minutes of one core.
+The figures come from ``taskset -c 5 signoff sim signoff/burail.toml margins --corner ss_100C_1v60 -j 1`` after ``make cells extract``, and ``taskset -c 5 signoff run signoff/burail.toml --only spec -j 1`` gave the same four figures and passed the four rows. The bench took 161 s of one core in that run.
 
 Choosing a clock
 ----------------

@@ -365,7 +365,7 @@ These figures come from `signoff sim signoff/burail.toml nsd --samples 0` on the
 
 ## Dynamic margins
 
-The DNOR nodes and the register's inner nodes float for part of every cycle, so the cells work only within a range of phase lengths. The bench `margins` measures that range on the extracted cells at ss_100C_1v60, and doc/margins.rst describes it. `signoff sim signoff/burail.toml margins --corner ss_100C_1v60` gave these figures on the cells of the commit that added the bench, in 2.2 minutes of one core.
+The DNOR nodes and the register's inner nodes float for part of every cycle, so the cells work only within a range of phase lengths. The bench `margins` measures that range on the extracted cells at ss_100C_1v60, and doc/margins.rst describes it. `signoff sim signoff/burail.toml margins --corner ss_100C_1v60` gave these figures on the cells of the commit that added the bench, and the bench took 161 s of one core within `signoff run signoff/burail.toml --only spec`.
 
 | Figure | Measured | Row |
 |---|---|---|
