@@ -195,5 +195,7 @@ source [file join $root tests datasheet.test]
 source [file join $root tests kit_mux.test]
 source [file join $root tests cdl.test]
 source [file join $root tests views.test]
+source [file join $root tests margins.test]
+source [file join $root tests listing.test]
 
 finish

@@ -389,9 +389,24 @@ The study sets the extracted burail_nsddl_mux2_1 beside the extracted sky130_fd_
 
 These figures come from `signoff sim signoff/burail.toml nsd --samples 0` on the cells of the commit that added the study. Over 30 mismatch samples at tt_025C_1v80 the ratio ran from 0.0119 to 0.0133.
 
+## Dynamic margins
+
+The DNOR nodes and the register's inner nodes float for part of every cycle, so the cells work only within a range of phase lengths. The bench `margins` measures that range on the extracted cells at ss_100C_1v60, and doc/margins.rst describes it. `signoff sim signoff/burail.toml margins --corner ss_100C_1v60` gave these figures on the cells of the commit that added the bench, and the bench took 161 s of one core within `signoff run signoff/burail.toml --only spec`.
+
+| Figure | Measured | Row |
+|---|---|---|
+| eval_hold_ns, burail_dnor_1 | 29371 | at least 500 |
+| min_gap_ps | 0, the end of the search, which passes | at most 250 |
+| tspc_min_clock_mhz | 0.001, the end of the list, which passes | at most 0.5 |
+| tspc_min_pulse_ps, high CLK pulse | 372.5 | at most 400 |
+
+Evaluation lasts one CLK period, so CLK must run at 34 kHz or faster (a datapath clock of 8.5 kHz), and DIS must stay high for at least 372.5 ps.
+
 ## Tests
 
-`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser, the specify generator, the CDL writer, the steps of `burail::views`, the datasheet generator, the NSD analysis and the phase generator analysis. One of its tests runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, and another runs a copy of the NSD bench with known capacitors, so run it after `make`. Two more set the leakage of one state of burail_dnor_1 and of burail_drtspc_dff_1 beside VDD times the summed current of the state's off devices, each run alone in ngspice at its terminals' voltages, within 20%. Two read the built Liberty and hold every leakage state at or above zero, and above at ss_100C_1v60 than at tt_025C_1v80. The second is a listed miss because of the GIDL states above, so it carries tcltest's knownBug constraint and runs only where you enable that constraint. The phase generator's own deck with known capacitors needs no build. Each prints its cases as they run and ends with a line "N passed, N failed". Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
+`make test` runs the tcltest suites, tests/all.tcl in tclsh and tests/magic.tcl inside Magic. The tclsh suite includes the characteriser, the specify generator, the CDL writer, the steps of `burail::views`, the datasheet generator, the NSD analysis, the phase generator analysis and the margin analysis. Run it after `make`, because some of its tests read the built views. One runs ngspice on the built netlist of burail_dnor_1 at its Liberty's max_capacitance, and another runs a copy of the NSD bench with known capacitors. Two set the leakage of one state of burail_dnor_1 and of burail_drtspc_dff_1 beside VDD times the summed current of the state's off devices, each run alone in ngspice at its terminals' voltages, within 20%. Two read the built Liberty and hold every leakage state at or above zero, and above at ss_100C_1v60 than at tt_025C_1v80. One compares the margin bench's evaluation hold with a hand calculation. The phase generator's own deck with known capacitors needs no build. Inputs written for the tests are in tests/cases, files taken from elsewhere in tests/fixtures, and the planted faults in tests/faults.
+
+A test that fails on a known miss of the design is listed in tests/misses.tcl with the row of signoff/pending that describes it. It runs in full like every other test, and its failure is printed as a listed miss and does not fail the suite. A listed test that passes fails the suite, so that its row leaves pending, and so does a listed row that pending does not hold. Each suite prints its cases as they run and ends with a line "N passed, N failed, N listed misses".
 
 ## Open items
 
