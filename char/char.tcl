@@ -128,8 +128,8 @@ proc char::cell_screens {cell corner netlist folder step} {
 }
 
 # Decks and search sessions of a flip-flop at one corner, after its screens. Returns the batch
-# jobs, the plan that flop_figures reads back, and the sessions, each {label folder deck key
-# cell corner session}.
+# jobs, the plan that flop_figures reads back, and the search sessions, each {label folder deck
+# key cell corner netlist tables files}, where files hold the values found for each table.
 proc char::flop_plan {cell corner netlist folder step screens outputs} {
     set jobs {}
     set plan {}
@@ -169,15 +169,25 @@ proc char::flop_plan {cell corner netlist folder step screens outputs} {
     }
     dict set plan leakage_parts $part
 
-    # Constraint and pulse width sessions
-    set talks {}
+    # Constraint and pulse width searches, one ngspice session for each check and edge over
+    # every data pin, so that a later rail starts from the bracket of the first
+    set groups {}
     foreach session [char::sessions_of $cell] {
-        set name [dict get $session name]
-        set deck [file join $folder [string map {" " _} $name] deck.sp]
-        char::Write $deck [char::search_deck $cell $corner $netlist $session]
-        set key "$cell $corner $name"
-        lappend talks [list "$cell $name $corner" [file dirname $deck] $deck $key $cell $corner $session]
-        dict lappend plan sessions [list $key $session]
+        set table [dict get $session name]
+        set group [expr {[lindex $table end] eq "pulse" ? $table : [lrange $table 1 end]}]
+        dict lappend groups $group $session
+        dict lappend plan sessions [list "$cell $corner $table" $session]
+    }
+    set talks {}
+    dict for {group sessions} $groups {
+        set name [string map {" " _} $group]
+        set deck [file join $folder search_$name deck.sp]
+        char::Write $deck [char::search_deck $cell $corner $netlist $group]
+        set files [lmap session $sessions {
+            file join $folder [string map {" " _} [dict get $session name]] values.tcl
+        }]
+        lappend talks [list "$cell $group $corner" [file dirname $deck] $deck "$cell $corner $group" \
+            $cell $corner $netlist $sessions $files]
     }
     return [list $jobs $plan $talks]
 }
@@ -365,15 +375,25 @@ proc char::main {arguments} {
     flush stdout
     set outputs [char::Outputs $queue $options]
 
-    # Searches of setup, hold and pulse width, each step one transient of an ngspice session
+    # Searches of setup, hold and pulse width, each step one transient of an ngspice session.
+    # The sessions with most searches at the slowest corners start first, so that the workers
+    # end together.
+    set weighed [lmap session $sessions {
+        lassign $session label folder deck key cell corner netlist group
+        set count [tcl::mathop::+ {*}[lmap table $group {llength [dict get $table searches]}]]
+        list [expr {$count * [dict get [char::corner $corner] slowness]}] $session
+    }]
+    set sessions [lmap item [lsort -real -decreasing -index 0 $weighed] {lindex $item 1}]
     set found {}
     set talks {}
     foreach session $sessions {
-        lassign $session label folder deck key cell corner description
+        lassign $session label folder deck key cell corner netlist group files
         if {![dict get $options -simulate] || $cell in [dict get $options -reuse]} {
-            dict set found $key [char::Load [file join $folder values.tcl] $label]
+            foreach table $group file $files {
+                dict set found "$cell $corner [dict get $table name]" [char::Load $file $label]
+            }
         } else {
-            char::search_start $key $cell $corner $description
+            char::search_start $key $cell $corner $netlist $group
             lappend talks [list $label $folder $deck [list char::search_next $key]]
         }
     }
@@ -383,10 +403,13 @@ proc char::main {arguments} {
     }
     char::converse $talks $jobs
     foreach session $sessions {
-        lassign $session label folder deck key
-        if {![dict exists $found $key]} {
-            dict set found $key [char::search_values $key]
-            char::Write [file join $folder values.tcl] "[list [dict get $found $key]]\n"
+        lassign $session label folder deck key cell corner netlist group files
+        if {![dict get $options -simulate] || $cell in [dict get $options -reuse]} continue
+        set values [char::search_values $key]
+        foreach table $group file $files {
+            set name [dict get $table name]
+            dict set found "$cell $corner $name" [dict get $values $name]
+            char::Write $file "[list [dict get $values $name]]\n"
         }
     }
 

@@ -10,9 +10,6 @@ namespace eval char {
     variable reach 1.25
     variable resolution 0.002
 
-    # Candidates of one search in each step
-    variable candidates 1
-
     # Added to the working end of each search in ns, because a capture at the working end
     # itself failed once when simulated again with other edge times
     variable guard 0.002
@@ -502,9 +499,11 @@ proc char::arc_waves {cell corner chain walk pin direction slew load} {
 # Deck that sweeps the tables of one input edge over its slew and the load, as table_deck does
 # for precharged cells, or only at the given points. Each chain of copies is one instance of
 # the cell on its own sources and supply, which walks to the first copy's bits; the loads are
-# altered in place, so the models are bound once. Returns the deck text, its measures (delay,
-# slew and charge, and each output's level as its copy's edge starts) and the deck's shape,
-# a dict of chains and depth.
+# altered in place, so the models are bound once. Where a load has more than one point, one
+# walk at that load runs up to an edge before the clock leaves its last level, and each point
+# starts from the state it leaves, held on every node for the operating point as a search step
+# is. Returns the deck text, its measures (delay, slew and charge, and each output's level as
+# its copy's edge starts) and the deck's shape, a dict of chains and depth.
 proc char::arc_deck {cell corner netlist pin edge copies {step ""} {points ""}} {
     variable slews
     if {$step eq ""} {
@@ -565,12 +564,23 @@ proc char::arc_deck {cell corner netlist pin edge copies {step ""} {points ""}} 
         incr index
     }
 
-    # One transient for each point
+    # Holding sources on every instance where a load has more than one point
+    set held [expr {[llength $points] > [llength [lsort -unique [lmap point $points {lindex $point 1}]]]}]
+    if {$held} {
+        lappend lines "vhold hold 0 pwl(0 0)"
+        for {set index 0} {$index < [llength $chains]} {incr index} {
+            lappend lines {*}[char::hold_lines [char::held_nodes $cell $netlist $index] ${index}_]
+        }
+    }
+
+    # One transient for each point, after the walk of each load where the points start from it
     set levels [list HALF [expr {$vdd / 2}] LOW [expr {0.2 * $vdd}] HIGH [expr {0.8 * $vdd}]]
     lappend lines ".control" "set num_threads=1"
     set last ""
     foreach point $points {
         lassign $point slew load
+        set edges [dict get [char::arc_times $cell $corner $depth $longest $slew $load] edges]
+        set restart [expr {$held ? [dict get [lindex $edges 0] fall] - $char::edge : 0}]
         if {$load ne $last} {
             set index 0
             foreach chain $chains {
@@ -580,32 +590,69 @@ proc char::arc_deck {cell corner netlist pin edge copies {step ""} {points ""}} 
                 incr index
             }
             set last $load
+            if {$held} {
+                lappend lines {*}[char::arc_walk $cell $corner $netlist $pin $edge $copies $chains $walks \
+                    $slew $load $restart $step]
+            }
         }
         set index 0
         foreach chain $chains walk $walks {
             set members [lmap copy $chain {lindex $copies $copy}]
             dict for {input corners} [char::arc_waves $cell $corner $members $walk $pin $edge $slew $load] {
+                if {$held} {
+                    set corners [char::Shifted $corners $restart]
+                }
                 lappend lines "alter @v[string tolower i${index}_$input]\[pwl\] = \[ [char::Points $vdd $corners] \]"
             }
             incr index
         }
-        set edges [dict get [char::arc_times $cell $corner $depth $longest $slew $load] edges]
         set marks $levels
         set at 0
         foreach times $edges {
-            lappend marks T$at [format %.6gn [dict get $times t0]] E$at [format %.6gn [dict get $times end]]
+            lappend marks T$at [format %.6gn [expr {[dict get $times t0] - $restart}]] \
+                E$at [format %.6gn [expr {[dict get $times end] - $restart}]]
             incr at
         }
-        lappend lines "echo @point $slew $load" "tran ${step}n [format %.6gn [dict get [lindex $edges end] end]] 0 ${step}n"
+        lappend lines "echo @point $slew $load" \
+            "tran ${step}n [format %.6gn [expr {[dict get [lindex $edges end] end] - $restart}]] 0 ${step}n"
         foreach measure $measures {
             lassign $measure label copy output what text
             lappend lines "meas tran $label [string map $marks $text]"
         }
-        lappend lines "echo @end $slew $load"
+        lappend lines "echo @end $slew $load" "destroy all"
     }
     lappend lines "quit" ".endc" ".end"
     return [list [join $lines \n]\n [lmap measure $measures {lrange $measure 0 3}] \
         [dict create chains $chains depth $depth]]
+}
+
+# Commands of the walk of an arc deck at one load: every instance's inputs up to the restart
+# time, and each held node's level there set on its holding source, which then holds from
+# the next transient on
+proc char::arc_walk {cell corner netlist pin edge copies chains walks slew load restart step} {
+    set vdd [dict get [char::corner $corner] vdd]
+    set lines {}
+    set index 0
+    foreach chain $chains walk $walks {
+        set members [lmap copy $chain {lindex $copies $copy}]
+        dict for {input corners} [char::arc_waves $cell $corner $members $walk $pin $edge $slew $load] {
+            set points [char::Points $vdd [char::Prefix $corners $restart]]
+            lappend lines "alter @v[string tolower i${index}_$input]\[pwl\] = \[ $points \]"
+        }
+        incr index
+    }
+    lappend lines "alter @vhold\[pwl\] = \[ 0 0 \]" "tran ${step}n [format %.6gn [expr {$restart + 0.01}]] 0 ${step}n"
+    for {set index 0} {$index < [llength $chains]} {incr index} {
+        set count 0
+        foreach node [char::held_nodes $cell $netlist $index] {
+            set name ${index}_$count
+            lappend lines "meas tran hw$name find v($node) at=[format %.6gn $restart]" \
+                "alter vh$name dc = \$&hw$name"
+            incr count
+        }
+    }
+    lappend lines "alter @vhold\[pwl\] = \[ 0 1 1e-15 0 \]" "destroy all"
+    return $lines
 }
 
 # Copies of an arc that run the whole table: every copy, where each output edge has one, or

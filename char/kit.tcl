@@ -201,11 +201,11 @@ proc kit::recheck {corners netlist work jobs} {
             set folder [file join $work $corner $cell [string map {" " _} $name]]
             set values [char::Load [file join $folder values.tcl] "$cell $name $corner"]
             set key "recheck $corner $name"
-            char::recheck_start $key $cell $corner $session $values
+            char::recheck_start $key $cell $corner $netlist $session $values
             set folder [file join $work $corner $cell [string map {" " _} $name]_recheck]
-            char::Write [file join $folder deck.sp] [char::search_deck $cell $corner $netlist $session]
+            char::Write [file join $folder deck.sp] [char::search_deck $cell $corner $netlist "$name again"]
             lappend talks [list "$cell $name $corner again" $folder [file join $folder deck.sp] \
-                [list char::recheck_next $key]]
+                [list char::search_next $key]]
             lappend keys [list $key $corner $session $values]
         }
     }
@@ -216,7 +216,7 @@ proc kit::recheck {corners netlist work jobs} {
     set missed 0
     foreach item $keys {
         lassign $item key corner session values
-        lassign [dict get $char::searching($key) outcomes] at short
+        lassign [char::recheck_outcomes $key] at short
         foreach search [dict get $session searches] value $values here $at there $short {
             set point [char::Where $search]
             set disturbed [expr {![lindex $there 0]}]

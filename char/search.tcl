@@ -2,6 +2,14 @@
 
 namespace eval char {
     variable searching
+
+    # Spread of a search's first estimate in ns at the typical corner, by how it was made: from
+    # the three neighbours of a table point, along a row or column of its table, or from one
+    # neighbour, and the first probe above a pulse width that an earlier state set
+    variable spreads {plane 0.008 line 0.064 neighbour 0.128 pulse 0.064}
+
+    # Steps of one search beyond which it stops as a failure
+    variable step_limit 40
 }
 
 # Searches of a flip-flop, grouped by session: one session for each data pin, check and
@@ -142,57 +150,49 @@ proc char::range {check corner} {
     return [expr {$check in {high low} ? [list 0 $far] : [list -$far $far]}]
 }
 
-# Longest walk of the searches of a session
+# Longest walk of some searches
 proc char::Depth {cell searches} {
     return [tcl::mathfunc::max {*}[lmap search $searches {
         llength [dict get [char::walks $cell] [dict get $search bits]]
     }]]
 }
 
-# Edge times of one step of a search session in ns: the walk's clock rises, after the last of
-# which the clock falls at fall, the side pins take their final levels at early, the measured
-# edges cross half their swing at t0, and the transient ends at end. The edges of every copy's
-# candidate fit between start and end, and so do the checks, a share degrade past each copy's
-# reference delay, or reach ns while the delays are unknown.
-proc char::search_times {cell corner searches values {references {}}} {
+# Edge times of one step of a search in ns: the walk's clock rises, after the last of which
+# the clock falls at fall, the side pins take their final levels at early, the measured edges
+# cross half their swing at t0, and the transient ends at end. The edges of the candidate x
+# fit between start and end, and so does the check, a share degrade past the reference delay,
+# or reach ns while the delay is unknown. The walk's state is taken at restart, an edge before
+# start, and every later step starts from it.
+proc char::search_times {cell corner search x {references {}}} {
     variable flop_step
     variable reach
     variable degrade
-    variable candidates
+    variable edge
     set slowness [dict get [char::corner $corner] slowness]
     set step [expr {$flop_step * $slowness}]
-    set times [char::walk_times [char::Depth $cell $searches] $step [expr {2 * $step}]]
+    set times [char::walk_times [char::Depth $cell [list $search]] $step [expr {2 * $step}]]
     set fall [dict get $times fall]
-    set lead 0
-    set tail 0
-    set copy 0
-    foreach search $searches {
-        set clock_ramp [expr {[dict get $search clock_slew] / 0.6}]
-        set data_ramp [expr {[dict get $search data_slew] / 0.6}]
-        for {set i 0} {$i < $candidates} {incr i} {
-            set x [lindex $values $copy]
-            switch -- [dict get $search check] {
-                setup - recovery {set edges [list [expr {$x + $data_ramp / 2}] [expr {-$x + $data_ramp / 2}]]}
-                hold - removal {set edges [list [expr {-$x + $data_ramp / 2}] [expr {$x + $data_ramp / 2}]]}
-                high - low {
-                    set ramp [expr {[dict get $search pin] eq [dict get [char::cell $cell] clock] ? $clock_ramp : $data_ramp}]
-                    set edges [expr {[dict get $search opens] ? [list 0 [expr {$x + $ramp / 2}]] : [list [expr {$x + $ramp / 2}] 0]}]
-                }
-            }
-            set lead [expr {max($lead, [lindex $edges 0], $clock_ramp / 2)}]
-            set tail [expr {max($tail, [lindex $edges 1], $clock_ramp / 2)}]
-            set check [expr {$reach * $slowness}]
-            set delays [dict values [dict filter $references key d_${copy}_*]]
-            if {[llength $delays] > 0} {
-                set check [expr {(1 + $degrade) * [tcl::mathfunc::max {*}$delays] * 1e9}]
-            }
-            set tail [expr {max($tail, $check)}]
-            incr copy
+    set clock_ramp [expr {[dict get $search clock_slew] / 0.6}]
+    set data_ramp [expr {[dict get $search data_slew] / 0.6}]
+    switch -- [dict get $search check] {
+        setup - recovery {set edges [list [expr {$x + $data_ramp / 2}] [expr {-$x + $data_ramp / 2}]]}
+        hold - removal {set edges [list [expr {-$x + $data_ramp / 2}] [expr {$x + $data_ramp / 2}]]}
+        high - low {
+            set ramp [expr {[dict get $search pin] eq [dict get [char::cell $cell] clock] ? $clock_ramp : $data_ramp}]
+            set edges [expr {[dict get $search opens] ? [list 0 [expr {$x + $ramp / 2}]] : [list [expr {$x + $ramp / 2}] 0]}]
         }
     }
+    set lead [expr {max([lindex $edges 0], $clock_ramp / 2)}]
+    set check [expr {$reach * $slowness}]
+    set delays [dict values [dict filter $references key d_*]]
+    if {[llength $delays] > 0} {
+        set check [expr {(1 + $degrade) * [tcl::mathfunc::max {*}$delays] * 1e9}]
+    }
+    set tail [expr {max([lindex $edges 1], $clock_ramp / 2, $check)}]
     set t0 [expr {$fall + 2 * $step + $lead}]
-    return [dict merge $times [list step $step early [expr {$fall + $step}] start [expr {$t0 - $lead}] \
-        t0 $t0 end [expr {$t0 + $tail + 2 * $step}]]]
+    set start [expr {$t0 - $lead}]
+    return [dict merge $times [list step $step early [expr {$fall + $step}] start $start \
+        restart [expr {$start - $edge}] t0 $t0 end [expr {$t0 + $tail + 2 * $step}]]]
 }
 
 # Corners of a pulse whose edges cross half the swing at from and to, each edge a ramp of
@@ -293,15 +293,6 @@ proc char::passes {search copy results vdd step} {
     return $pass
 }
 
-# Evenly spaced candidates strictly inside a bracket
-proc char::candidates {low high count} {
-    set result {}
-    for {set i 1} {$i <= $count} {incr i} {
-        lappend result [expr {$low + double($high - $low) * $i / ($count + 1)}]
-    }
-    return $result
-}
-
 # New bracket from candidates and whether each worked, in any order: the greatest failing
 # value and the least working one. A failing value above a working one is an error, because
 # the search assumes that a longer setup, hold or pulse never breaks a working capture.
@@ -330,118 +321,559 @@ proc char::bracket {low high values passes} {
     return [list $low $high]
 }
 
-# Steps of a search after its two ends, by count
-proc char::step_count {low high} {
-    variable resolution
-    variable candidates
-    set width [expr {double($high - $low)}]
-    set count 0
-    while {$width > $resolution} {
-        set width [expr {$width / ($candidates + 1)}]
-        incr count
-    }
-    return $count
-}
-
-# Deck of a search session: the netlist and one copy for each candidate of each search, each
-# input on its own source at its first candidate. The session then alters the sources for
-# each step.
-proc char::search_deck {cell corner netlist session} {
-    variable candidates
-    set description [char::cell $cell]
+# Nodes of a cell's subcircuit that are no port, as the netlist names them
+proc char::internal_nodes {netlist cell} {
+    set text [regsub -all {\n\+} [char::Read $netlist $cell netlist extract] " "]
     set ports [char::ports $netlist $cell]
-    set vdd [dict get [char::corner $corner] vdd]
-    set load [lindex [dict get $description loads] 0]
-    set searches [dict get $session searches]
-    set lines [char::Header "$cell, [dict get $session name], $corner" $cell $corner $netlist]
-    set values {}
-    foreach search $searches {
-        lappend values {*}[lrepeat $candidates [lindex [char::range [dict get $search check] $corner] 1]]
-    }
-    set times [char::search_times $cell $corner $searches $values]
-    set depth [char::Depth $cell $searches]
-    set copy 0
-    foreach search $searches {
-        for {set i 0} {$i < $candidates} {incr i} {
-            set nodes {}
-            dict for {pin corners} [char::search_waves $cell $times $search [lindex $values $copy] $depth] {
-                set node [string tolower s${copy}_$pin]
-                dict set nodes $pin $node
-                lappend lines "v$node $node 0 pwl([char::Points $vdd $corners])"
+    set inside 0
+    set nodes {}
+    foreach line [split $text \n] {
+        set words [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $words 0]]
+        if {$first eq ".subckt" && [lindex $words 1] eq $cell} {
+            set inside 1
+            continue
+        }
+        if {!$inside || [llength $words] == 0 || [string index $first 0] eq "*"} continue
+        if {$first eq ".ends"} break
+
+        # Terminals by element kind: a subcircuit's run up to its name and parameters
+        switch -- [string index $first 0] {
+            x {
+                set terminals {}
+                foreach word [lrange $words 1 end] {
+                    if {[string match *=* $word]} break
+                    lappend terminals $word
+                }
+                set terminals [lrange $terminals 0 end-1]
             }
-            lappend lines "vp$copy vp$copy 0 {vdd}" [char::Instance $cell $ports $copy $nodes]
-            foreach output [dict keys [dict get $description outputs]] {
-                set node [string tolower o${copy}_$output]
-                lappend lines "c$node $node 0 ${load}p"
+            m {set terminals [lrange $words 1 4]}
+            c - r - d {set terminals [lrange $words 1 2]}
+            default {error "$cell: cannot read the terminals of \"$line\" in $netlist"}
+        }
+        foreach node $terminals {
+            if {$node ni $ports && $node ni $nodes && $node ne "0"} {
+                lappend nodes $node
             }
-            incr copy
         }
     }
-    lappend lines ".end"
+    if {!$inside} {
+        error "$cell: netlist $netlist holds no .subckt $cell"
+    }
+    return $nodes
+}
+
+# Nodes of one copy of a cell in a deck that a step holds at the walk's state: those inside
+# the cell and its loaded outputs, named as char::Instance names them
+proc char::held_nodes {cell netlist {copy 0}} {
+    set nodes [lmap node [char::internal_nodes $netlist $cell] {string tolower x$copy.$node}]
+    foreach output [dict keys [dict get [char::cell $cell] outputs]] {
+        lappend nodes [string tolower o${copy}_$output]
+    }
+    return $nodes
+}
+
+# Holding sources of some nodes, each a conductance of 1 kS to its node while hold is at 1
+proc char::hold_lines {nodes {prefix ""}} {
+    set lines {}
+    set index 0
+    foreach node $nodes {
+        set name $prefix$index
+        lappend lines "vh$name h$name 0 0" "bh$name $node 0 i=v(hold)*1e3*(v($node)-v(h$name))"
+        incr index
+    }
+    return $lines
+}
+
+# Deck of a search session: one copy of the cell on its own sources, every output loaded, and
+# a source behind each held node. A step holds every node at the walk's state for the
+# operating point alone, so its transient starts where the walk ended.
+proc char::search_deck {cell corner netlist title} {
+    set description [char::cell $cell]
+    set ports [char::ports $netlist $cell]
+    set load [lindex [dict get $description loads] 0]
+    set lines [char::Header "$cell, $title, $corner" $cell $corner $netlist]
+    set nodes {}
+    foreach pin [dict get $description inputs] {
+        set node [string tolower s0_$pin]
+        dict set nodes $pin $node
+        lappend lines "v$node $node 0 pwl(0 0)"
+    }
+    lappend lines "vp0 vp0 0 {vdd}" [char::Instance $cell $ports 0 $nodes]
+    foreach output [dict keys [dict get $description outputs]] {
+        set node [string tolower o0_$output]
+        lappend lines "c$node $node 0 ${load}p"
+    }
+
+    lappend lines "vhold hold 0 pwl(0 0)" {*}[char::hold_lines [char::held_nodes $cell $netlist]] ".end"
     return [join $lines \n]\n
 }
 
-# Commands of one step: each copy's sources at its candidate, the transient and the measures.
-# values holds one candidate for each copy. At the reference step each copy's delay is
-# measured from the edge that switches its outputs; at later steps its output at the check
-# time, its extreme after it and its end. An output that must stand gives its extreme from the
-# first measured edge on, and its end, at every step.
-proc char::step_commands {cell corner session values references step} {
-    variable candidates
+# Corners of one input up to a time, as the walk sets them; no edge may cross that time
+proc char::Prefix {corners at} {
+    set kept {}
+    foreach {time level} $corners {
+        if {$time > $at} {
+            if {[llength $kept] > 0 && $level != [lindex $kept end]} {
+                error "an edge at [format %.4g $time] ns crosses the walk's end at [format %.4g $at] ns"
+            }
+            break
+        }
+        lappend kept $time $level
+    }
+    return $kept
+}
+
+# Corners of one input after a time, moved to start at 0 from the level held at that time
+proc char::Shifted {corners at} {
+    set shifted [list 0 [lindex [char::Prefix $corners $at] end]]
+    foreach {time level} $corners {
+        if {$time > $at} {
+            lappend shifted [expr {$time - $at}] $level
+        }
+    }
+    return $shifted
+}
+
+# First estimate of a setup, hold, recovery or removal search as {value spread} in ns, or
+# empty: the bracket found for the same point of an earlier pin's table of the same check and
+# edge, else a plane, a line or a neighbour through the points of its own table found so far
+proc char::Estimate {state at} {
+    variable constraint_slews
+    variable spreads
+    set sessions [dict get $state sessions]
+    set brackets [dict get $state brackets]
+    lassign $at index item
+    set search [lindex [dict get [lindex $sessions $index] searches] $item]
+    set slowness [dict get [char::corner [dict get $state corner]] slowness]
+
+    # The same point of an earlier pin
+    set same {check edge clock_slew data_slew}
+    for {set earlier 0} {$earlier < $index} {incr earlier} {
+        set other [lindex [dict get [lindex $sessions $earlier] searches] $item]
+        if {$other eq "" || ![dict exists $brackets [list $earlier $item]]} continue
+        if {[lmap key $same {dict get $other $key}] eq [lmap key $same {dict get $search $key}]} {
+            lassign [dict get $brackets [list $earlier $item]] low high
+            return [list [expr {($low + $high) / 2.0}] [expr {($high - $low) / 2.0}]]
+        }
+    }
+
+    # Points of the table found so far, by row (clock slew) and column (data slew)
+    set count [llength $constraint_slews]
+    set row [expr {$item / $count}]
+    set column [expr {$item % $count}]
+    set found {}
+    for {set other 0} {$other < $item} {incr other} {
+        if {![dict exists $brackets [list $index $other]]} continue
+        lassign [dict get $brackets [list $index $other]] low high
+        dict set found [list [expr {$other / $count}] [expr {$other % $count}]] [expr {($low + $high) / 2.0}]
+    }
+    set left [list $row [expr {$column - 1}]]
+    set up [list [expr {$row - 1}] $column]
+    set corner [list [expr {$row - 1}] [expr {$column - 1}]]
+    if {[dict exists $found $left] && [dict exists $found $up] && [dict exists $found $corner]} {
+        set value [expr {[dict get $found $left] + [dict get $found $up] - [dict get $found $corner]}]
+        return [list $value [expr {[dict get $spreads plane] * $slowness}]]
+    }
+    foreach {near far place} [list $left [list $row [expr {$column - 2}]] $column \
+            $up [list [expr {$row - 2}] $column] $row] {
+        if {[dict exists $found $near] && [dict exists $found $far]} {
+            set slews [lrange $constraint_slews [expr {$place - 2}] $place]
+            lassign $slews first second third
+            set a [dict get $found $far]
+            set b [dict get $found $near]
+            set value [expr {$b + ($b - $a) * ($third - $second) / ($second - $first)}]
+            return [list $value [expr {[dict get $spreads line] * $slowness}]]
+        }
+    }
+    foreach near [list $left $up] {
+        if {[dict exists $found $near]} {
+            return [list [dict get $found $near] [expr {[dict get $spreads neighbour] * $slowness}]]
+        }
+    }
+    return {}
+}
+
+# Start the searches of some sessions, run one after another on the one copy of the deck that
+# char::search_deck writes: state kept in char::searching under key
+proc char::search_start {key cell corner netlist sessions} {
+    variable searching
+    set order {}
+    set index 0
+    foreach session $sessions {
+        for {set item 0} {$item < [llength [dict get $session searches]]} {incr item} {
+            lappend order [list $index $item]
+        }
+        incr index
+    }
+    set searching($key) [dict create cell $cell corner $corner sessions $sessions \
+        nodes [char::held_nodes $cell $netlist] order $order at -1 current {} last {} \
+        brackets {} outcomes {} checks {} walks {} loaded {} step search]
+}
+
+# Start a second look at the values found for one session: for each search a reference step,
+# then one step at its value and one 30% short of it
+proc char::recheck_start {key cell corner netlist session values} {
+    variable searching
+    char::search_start $key $cell $corner $netlist [list $session]
+    set checks {}
+    set item 0
+    foreach value $values {
+        dict set checks [list 0 $item] [list $value [expr {$value - 0.3 * abs($value)}]]
+        incr item
+    }
+    dict set searching($key) checks $checks
+    dict set searching($key) step recheck
+}
+
+# Search state of one search as it begins. A pulse of a level that an earlier state of its
+# session already needs is bound by the greatest such width, because the Liberty takes the
+# greatest over the states alone.
+proc char::Begin {state at} {
+    variable spreads
+    lassign $at index item
+    set searches [dict get [lindex [dict get $state sessions] $index] searches]
+    set search [lindex $searches $item]
+    lassign [char::range [dict get $search check] [dict get $state corner]] low high
+    set current [dict create at $at search $search low $low high $high known 0 phase reference \
+        references {} estimate {} below 0 above 0 bound {} count 0 outcomes {}]
+    if {[dict get $state step] eq "recheck"} {
+        dict set current checks [dict get $state checks $at]
+    } elseif {[dict get $search check] in {high low}} {
+        set slowness [dict get [char::corner [dict get $state corner]] slowness]
+        dict set current above [expr {[dict get $spreads pulse] * $slowness}]
+        for {set earlier 0} {$earlier < $item} {incr earlier} {
+            if {[dict get [lindex $searches $earlier] check] ne [dict get $search check]} continue
+            set width [lindex [dict get $state brackets [list $index $earlier]] 1]
+            if {[dict get $current bound] eq "" || $width > [dict get $current bound]} {
+                dict set current bound $width
+            }
+        }
+    } else {
+        set estimate [char::Estimate $state $at]
+        if {[llength $estimate] == 2} {
+            lassign $estimate value spread
+            set value [expr {min(max($value, $low), $high)}]
+            dict set current estimate $value
+            dict set current below $spread
+            dict set current above $spread
+        }
+    }
+    return $current
+}
+
+# Phase and candidate of a search's next step, or phase done. A search with an estimate probes
+# below it until a capture fails, widening the probe fourfold each time it works, then above it
+# until one works, and then halves the bracket; one without starts with the far end. A bound
+# pulse is tried at its bound first, and ends there if it works.
+proc char::Plan {current} {
+    variable resolution
+    dict with current {}
+    if {[info exists checks]} {
+        set left [lrange $checks [llength $outcomes] end]
+        if {$phase eq "reference"} {
+            return [list reference $high]
+        }
+        if {[llength $left] == 0} {
+            return done
+        }
+        return [list check [lindex $left 0]]
+    }
+    if {$phase eq "reference"} {
+        return [list reference $high]
+    }
+    if {$phase eq "bound"} {
+        return [list bound $bound]
+    }
+    if {$phase eq "done" || ($known && $high - $low <= $resolution)} {
+        return done
+    }
+    if {$phase eq "below"} {
+        set x [expr {$estimate - $below}]
+        if {$x > $low} {
+            return [list below $x]
+        }
+        set phase far
+    }
+    if {$phase eq "far"} {
+        return [list far $low]
+    }
+    if {$phase eq "above"} {
+        set x [expr {$estimate + $above}]
+        if {$x > $low && $x < $high} {
+            return [list above $x]
+        }
+    }
+    return [list bisect [expr {($low + $high) / 2.0}]]
+}
+
+# Search state after a step at candidate x, where the capture worked or not. A reference that
+# fails or a far end that works stops the run, as does a failure above a working value.
+proc char::Judge {current step x pass where} {
+    variable resolution
+    variable step_limit
+    dict incr current count
+    if {[dict get $current count] > $step_limit} {
+        error "$where: no bracket of $resolution ns after $step_limit steps"
+    }
+    set low [dict get $current low]
+    set high [dict get $current high]
+    switch -- $step {
+        reference {
+            if {!$pass} {
+                error "$where: the capture fails even at the end of the search range, $high ns"
+            }
+            set next [expr {[dict get $current bound] ne "" ? "bound" \
+                : [dict get $current estimate] eq "" ? "far" : "below"}]
+            return [dict replace $current phase $next]
+        }
+        far {
+            if {$pass} {
+                error "$where: the capture works even at the far end of the search range, $low ns"
+            }
+            return [dict replace $current phase bisect known 1]
+        }
+    }
+    if {[catch {char::bracket $low $high [list $x] [list $pass]} bracket]} {
+        error "$where: $bracket"
+    }
+    lassign $bracket low high
+    set current [dict replace $current low $low high $high]
+    switch -- $step {
+        bound {
+            if {$pass} {
+                return [dict replace $current phase done]
+            }
+            return [dict replace $current known 1 phase above estimate $x]
+        }
+        below {
+            if {$pass} {
+                return [dict replace $current below [expr {4 * [dict get $current below]}]]
+            }
+            return [dict replace $current known 1 phase above]
+        }
+        above {
+            if {$pass} {
+                return [dict replace $current phase bisect]
+            }
+            return [dict replace $current above [expr {4 * [dict get $current above]}]]
+        }
+    }
+    return $current
+}
+
+# Commands and measure names of the walk to a search's state: the inputs up to the restart
+# time, and every held node's level there
+proc char::walk_commands {state walk restart} {
+    set commands {}
+    dict for {pin corners} $walk {
+        lappend commands "alter @v[string tolower s0_$pin]\[pwl\] = \[ [char::Points [dict get \
+            [char::corner [dict get $state corner]] vdd] $corners] \]"
+    }
+    lappend commands "alter @vhold\[pwl\] = \[ 0 0 \]" \
+        "tran [set char::step]n [format %.6gn [expr {$restart + 0.01}]] 0 [set char::step]n"
+    set names {}
+    set index 0
+    foreach node [dict get $state nodes] {
+        lappend commands "meas tran w$index find v($node) at=[format %.6gn $restart]"
+        lappend names w$index
+        incr index
+    }
+    lappend commands "destroy all"
+    return [list $commands $names]
+}
+
+# Commands and measure names of one step of a search at candidate x, from the walk's state at
+# the restart time. At the reference step the delay is measured from the edge that switches
+# the outputs; at later steps each output at the check time, its extreme after it and its end.
+# An output that must stand gives its extreme from the first measured edge on, and its end,
+# at every step.
+proc char::step_commands {cell corner search x references phase times} {
     variable degrade
     set clock [dict get [char::cell $cell] clock]
     set vdd [dict get [char::corner $corner] vdd]
-    set searches [dict get $session searches]
-    set times [char::search_times $cell $corner $searches $values $references]
-    set depth [char::Depth $cell $searches]
-    set end [format %.6gn [dict get $times end]]
-    set after [format %.6gn [expr {[dict get $times fall] + 0.1}]]
+    set restart [dict get $times restart]
+    set end [expr {[dict get $times end] - $restart}]
     set half [expr {$vdd / 2}]
     set lines {}
+    dict for {pin corners} [char::search_waves $cell $times $search $x [char::Depth $cell [list $search]]] {
+        lappend lines "alter @v[string tolower s0_$pin]\[pwl\] = \[ [char::Points $vdd [char::Shifted $corners $restart]] \]"
+    }
+    lappend lines "alter @vhold\[pwl\] = \[ 0 1 1e-15 0 \]" "tran [set char::step]n [format %.6gn $end] 0 [set char::step]n"
+
+    set pin [dict get $search pin]
+    set trigger [expr {$pin eq $clock || [dict get $search check] ni {high low} ? "$clock rise" \
+        : [list $pin [expr {[dict get $search level] ? "rise" : "fall"}]]}]
+    set source [string tolower s0_[lindex $trigger 0]]
     set names {}
-    set copy 0
-    foreach search $searches {
-        for {set i 0} {$i < $candidates} {incr i} {
-            dict for {pin corners} [char::search_waves $cell $times $search [lindex $values $copy] $depth] {
-                lappend lines "alter @v[string tolower s${copy}_$pin]\[pwl\] = \[ [char::Points $vdd $corners] \]"
-            }
-            incr copy
+    foreach output [dict get $search outputs] {
+        set node [string tolower o0_$output]
+        set tag [string tolower 0_$output]
+        set level [dict get $search expect $output]
+        set extreme [expr {$level ? "min" : "max"}]
+        if {![dict get $search moves]} {
+            lappend lines "meas tran x_$tag $extreme v($node)\
+                from=[format %.6gn [expr {[dict get $times start] - $restart}]] to=[format %.6gn $end]"
+            lappend names x_$tag
+        } elseif {$phase eq "reference"} {
+            lappend lines "meas tran d_$tag trig v($source) val=$half [lindex $trigger 1]=1\
+                targ v($node) val=$half [expr {$level ? "rise" : "fall"}]=1"
+            lappend names d_$tag
+        } else {
+            set check [format %.6gn [expr {[dict get $times t0] - $restart \
+                + (1 + $degrade) * [dict get $references d_$tag] * 1e9}]]
+            lappend lines "meas tran v_$tag find v($node) at=$check" \
+                "meas tran x_$tag $extreme v($node) from=$check to=[format %.6gn $end]"
+            lappend names v_$tag x_$tag
         }
+        lappend lines "meas tran e_$tag find v($node) at=[format %.6gn [expr {$end - 0.001}]]"
+        lappend names e_$tag
     }
-    lappend lines "tran [set char::step]n $end 0 [set char::step]n"
-    set copy 0
-    foreach search $searches {
-        set pin [dict get $search pin]
-        set trigger [expr {$pin eq $clock || [dict get $search check] ni {high low} ? "$clock rise" \
-            : [list $pin [expr {[dict get $search level] ? "rise" : "fall"}]]}]
-        set source [string tolower s${copy}_[lindex $trigger 0]]
-        for {set i 0} {$i < $candidates} {incr i} {
-            foreach output [dict get $search outputs] {
-                set node [string tolower o${copy}_$output]
-                set tag [string tolower ${copy}_$output]
-                set level [dict get $search expect $output]
-                set extreme [expr {$level ? "min" : "max"}]
-                if {![dict get $search moves]} {
-                    lappend lines "meas tran x_$tag $extreme v($node) from=[format %.6gn [dict get $times start]] to=$end"
-                    lappend names x_$tag
-                } elseif {$step eq "reference"} {
-                    lappend lines "meas tran d_$tag trig v($source) val=$half td=$after [lindex $trigger 1]=1\
-                        targ v($node) val=$half td=$after [expr {$level ? "rise" : "fall"}]=1"
-                    lappend names d_$tag
-                } else {
-                    set check [format %.6gn [expr {[dict get $times t0] \
-                        + (1 + $degrade) * [dict get $references d_$tag] * 1e9}]]
-                    lappend lines "meas tran v_$tag find v($node) at=$check" \
-                        "meas tran x_$tag $extreme v($node) from=$check to=$end"
-                    lappend names v_$tag x_$tag
-                }
-                lappend lines "meas tran e_$tag find v($node) at=[format %.6g [expr {[dict get $times end] - 0.001}]]n"
-                lappend names e_$tag
-            }
-            incr copy
-        }
-    }
+
+    # Drop the step's vectors, because a session that keeps every plot slows at each step
+    lappend lines "destroy all"
     return [list $lines $names]
+}
+
+# The next commands of a search session, after reading the output of the last ones; empty
+# when every search has ended. Each search walks once to its state, unless an earlier one
+# left the same, and each later step starts from that state.
+proc char::search_next {key output} {
+    variable searching
+    set state $searching($key)
+    set cell [dict get $state cell]
+    set corner [dict get $state corner]
+    set vdd [dict get [char::corner $corner] vdd]
+    set current [dict get $state current]
+    set last [dict get $state last]
+
+    # Read the last step
+    if {[dict size $last] > 0} {
+        set session [lindex [dict get $state sessions] [lindex [dict get $current at] 0]]
+        set names [dict get $last names]
+        set points {}
+        foreach name $names {
+            dict set points $name [dict get $last where]
+        }
+        set results [char::step_results $output $names $cell "[dict get $session name] at $corner" $points]
+        set search [dict get $current search]
+        set phase [dict get $last phase]
+        if {$phase eq "walk"} {
+            dict set state walks [dict get $last walk] [lmap name $names {dict get $results $name}]
+        } elseif {[dict exists $current checks]} {
+            if {$phase eq "reference"} {
+                dict set current references [dict filter $results key d_*]
+            } else {
+                set ends 1
+                foreach name [dict get $search outputs] {
+                    set final [dict get $results e_[string tolower 0_$name]]
+                    set ends [expr {$ends && abs($final - [dict get $search expect $name] * $vdd) < 0.5 * $vdd}]
+                }
+                dict lappend current outcomes [list [char::passes $search 0 $results $vdd check] $ends]
+            }
+            dict set current phase check
+        } else {
+            if {$phase eq "reference"} {
+                dict set current references [dict filter $results key d_*]
+            }
+            set pass [char::passes $search 0 $results $vdd [expr {$phase eq "reference" ? "reference" : "check"}]]
+            set current [char::Judge $current $phase [dict get $last x] $pass \
+                "$cell [dict get $session name] at $corner, [char::Where $search]"]
+        }
+    }
+
+    # Next step, moving on to the next search where this one has ended
+    while {1} {
+        if {[dict size $current] > 0} {
+            set plan [char::Plan $current]
+            if {[lindex $plan 0] ne "done"} break
+            set at [dict get $current at]
+            if {[dict exists $current checks]} {
+                dict set state outcomes $at [dict get $current outcomes]
+            } else {
+                dict set state brackets $at [list [dict get $current low] [dict get $current high]]
+            }
+        }
+        dict incr state at
+        if {[dict get $state at] >= [llength [dict get $state order]]} {
+            set searching($key) [dict replace $state current {} last {} step done]
+            return {}
+        }
+        set current [char::Begin $state [lindex [dict get $state order] [dict get $state at]]]
+    }
+    lassign $plan phase x
+    set search [dict get $current search]
+    set times [char::search_times $cell $corner $search $x [dict get $current references]]
+    set restart [dict get $times restart]
+    set walk [dict map {pin corners} [char::search_waves $cell $times $search $x \
+        [char::Depth $cell [list $search]]] {char::Prefix $corners $restart}]
+    set where [char::Where $search]
+
+    # Walk first where no earlier search left this state
+    if {![dict exists $state walks $walk]} {
+        lassign [char::walk_commands $state $walk $restart] commands names
+        set searching($key) [dict replace $state current $current last [dict create phase walk \
+            walk $walk names $names where "the walk to the state of $where"]]
+        return $commands
+    }
+
+    # Step from the walk's state
+    set commands {}
+    if {[dict get $state loaded] ne $walk} {
+        set index 0
+        foreach value [dict get $state walks $walk] {
+            lappend commands "alter vh$index dc = $value"
+            incr index
+        }
+        dict set state loaded $walk
+    }
+    lassign [char::step_commands $cell $corner $search $x [dict get $current references] $phase $times] lines names
+    lappend commands {*}$lines
+    set searching($key) [dict replace $state current $current last [dict create phase $phase \
+        x $x names $names where $where]]
+    return $commands
+}
+
+# Values of an ended search session, by table: for each search the working end of its
+# bracket and the guard
+proc char::search_values {key} {
+    variable searching
+    variable guard
+    set state $searching($key)
+    if {[dict get $state step] ne "done"} {
+        error "[dict get $state cell] [join [lmap session [dict get $state sessions] {dict get $session name}] {, }]: the search has not ended"
+    }
+    set values {}
+    set index 0
+    foreach session [dict get $state sessions] {
+        set list {}
+        for {set item 0} {$item < [llength [dict get $session searches]]} {incr item} {
+            lappend list [expr {[lindex [dict get $state brackets [list $index $item]] 1] + $guard}]
+        }
+        dict set values [dict get $session name] $list
+        incr index
+    }
+    return $values
+}
+
+# Outcomes of an ended second look: a row at the values and one 30% short of them, each with
+# whether every search's capture works and whether its outputs end at the levels they must reach
+proc char::recheck_outcomes {key} {
+    variable searching
+    set state $searching($key)
+    if {[dict get $state step] ne "done"} {
+        error "[dict get $state cell]: the second look has not ended"
+    }
+    set session [lindex [dict get $state sessions] 0]
+    set rows {}
+    foreach column {0 1} {
+        set row {}
+        for {set item 0} {$item < [llength [dict get $session searches]]} {incr item} {
+            lappend row [lindex [dict get $state outcomes [list 0 $item]] $column]
+        }
+        lappend rows $row
+    }
+    return $rows
 }
 
 # Measures of one step of a session, by name; each must be there once as a number, and an
@@ -477,177 +909,6 @@ proc char::step_results {text names cell arc points} {
         }
     }
     return $values
-}
-
-# Start a session's search: its state, kept in char::searching under key
-proc char::search_start {key cell corner session} {
-    variable searching
-    variable candidates
-    set brackets {}
-    set points {}
-    set copy 0
-    foreach search [dict get $session searches] {
-        lappend brackets [char::range [dict get $search check] $corner]
-        for {set i 0} {$i < $candidates} {incr i} {
-            foreach output [dict get $search outputs] {
-                set tag [string tolower ${copy}_$output]
-                foreach prefix {d v x e} {
-                    dict set points ${prefix}_$tag [char::Where $search]
-                }
-            }
-            incr copy
-        }
-    }
-    set steps [char::step_count {*}[lindex $brackets 0]]
-    set searching($key) [dict create cell $cell corner $corner session $session brackets $brackets \
-        points $points references {} step reference names {} values {} left $steps]
-}
-
-# The next step's commands of a session, after reading the output of the last one; empty when
-# the search has ended. Every search's reference must work and its far end must fail.
-proc char::search_next {key output} {
-    variable searching
-    variable candidates
-    set state $searching($key)
-    dict with state {}
-    set arc [dict get $session name]
-    set vdd [dict get [char::corner $corner] vdd]
-    set searches [dict get $session searches]
-
-    # Read the last step
-    if {$names ne ""} {
-        set results [char::step_results $output $names $cell "$arc at $corner" $points]
-        set copy 0
-        set index 0
-        foreach search $searches {
-            set passes {}
-            for {set i 0} {$i < $candidates} {incr i} {
-                if {$step eq "reference"} {
-                    set references [dict merge $references [dict filter $results key d_${copy}_*]]
-                }
-                lappend passes [char::passes $search $copy $results $vdd $step]
-                incr copy
-            }
-            lassign [lindex $brackets $index] low high
-            set where "$cell $arc at $corner, [char::Where $search]"
-            switch -- $step {
-                reference {
-                    if {"0" in $passes} {
-                        error "$where: the capture fails even at the end of the search range, $high ns"
-                    }
-                }
-                far {
-                    if {"1" in $passes} {
-                        error "$where: the capture works even at the far end of the search range, $low ns"
-                    }
-                }
-                default {
-                    if {[catch {char::bracket $low $high [lrange $values \
-                            [expr {$index * $candidates}] [expr {($index + 1) * $candidates - 1}]] $passes} new]} {
-                        error "$where: $new"
-                    }
-                    lset brackets $index $new
-                }
-            }
-            incr index
-        }
-        if {$step ni {reference far}} {
-            incr left -1
-        }
-        set step [expr {$step eq "reference" ? "far" : "bisect"}]
-    }
-
-    # Write the next step, or end
-    if {$step eq "bisect" && $left <= 0} {
-        set searching($key) [dict replace $state brackets $brackets references $references \
-            step done names {}]
-        return {}
-    }
-    set values {}
-    foreach bracket $brackets {
-        lassign $bracket low high
-        switch -- $step {
-            reference {set chosen [lrepeat $candidates $high]}
-            far {set chosen [lrepeat $candidates $low]}
-            default {set chosen [char::candidates $low $high $candidates]}
-        }
-        lappend values {*}$chosen
-    }
-    lassign [char::step_commands $cell $corner $session $values $references $step] commands names
-    set searching($key) [dict replace $state brackets $brackets references $references \
-        step $step names $names values $values left $left]
-    return $commands
-}
-
-# Results of an ended session: for each search, its value in ns, the working end of its
-# bracket and the guard
-proc char::search_values {key} {
-    variable searching
-    variable guard
-    if {[dict get $searching($key) step] ne "done"} {
-        error "[dict get $searching($key) cell] [dict get $searching($key) session name]: the search has not ended"
-    }
-    return [lmap bracket [dict get $searching($key) brackets] {expr {[lindex $bracket 1] + $guard}}]
-}
-
-# Start a second look at found values: a reference step, then one step at the values and one
-# at the values 30% short of them
-proc char::recheck_start {key cell corner session values} {
-    variable searching
-    set shorter [lmap value $values {expr {$value - 0.3 * abs($value)}}]
-    char::search_start $key $cell $corner $session
-    dict set searching($key) checks [list $values $shorter]
-    dict set searching($key) outcomes {}
-}
-
-# The next step of a second look; each outcome is, for every search, whether the capture
-# works and whether the outputs end at the levels they must reach
-proc char::recheck_next {key output} {
-    variable searching
-    variable candidates
-    set state $searching($key)
-    dict with state {}
-    set vdd [dict get [char::corner $corner] vdd]
-    set searches [dict get $session searches]
-    if {$candidates != 1} {
-        error "a second look takes one candidate for each search"
-    }
-    if {$names ne ""} {
-        set results [char::step_results $output $names $cell "[dict get $session name] at $corner" $points]
-        if {$step eq "reference"} {
-            set references [dict filter $results key d_*]
-        } else {
-            set row {}
-            set copy 0
-            foreach search $searches {
-                set ends 1
-                foreach output [dict get $search outputs] {
-                    set last [dict get $results e_[string tolower ${copy}_$output]]
-                    set level [dict get $search expect $output]
-                    set ends [expr {$ends && abs($last - $level * $vdd) < 0.5 * $vdd}]
-                }
-                lappend row [list [char::passes $search $copy $results $vdd $step] $ends]
-                incr copy
-            }
-            lappend outcomes $row
-        }
-    }
-    set index [llength $outcomes]
-    if {$names ne "" && $index >= [llength $checks]} {
-        set searching($key) [dict replace $state outcomes $outcomes step done names {}]
-        return {}
-    }
-    if {$names eq ""} {
-        set step reference
-        set values [lmap search $searches {lindex [char::range [dict get $search check] $corner] 1}]
-    } else {
-        set step check
-        set values [lindex $checks $index]
-    }
-    lassign [char::step_commands $cell $corner $session $values $references $step] commands names
-    set searching($key) [dict replace $state step $step names $names values $values \
-        references $references outcomes $outcomes]
-    return $commands
 }
 
 # Least pulse widths of a pin: for each check, the greatest width that any of its searches

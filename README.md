@@ -269,7 +269,7 @@ Each DNOR output is a stored node of a Liberty statetable, set while PRE is low,
 
 A flip-flop is described in char/cells.tcl by its clock pin, its inputs, its stored bits with the next state that each takes at a clock rise, the function of the bits that each output shows, an optional clear and its dual-rail pairs. Next states, functions and the clear are Liberty expressions. burail_drtspc_dff_1 stores IQ_T from D_T and IQ_F from D_F, and Q_T and Q_F show them. burail_phasegen_1 stores IQ0 from !IQ1 and IQ1 from IQ0, is cleared while RESET_B is low, and shows PRE = IQ0 | IQ1 and DIS = IQ0 & IQ1. sky130_fd_sc_hd__dfxtp_1 is described the same way with one bit, so that you can check the flip-flop figures against the kit. Only the cells listed in `char::library_cells` go into the burail Liberty.
 
-The characteriser reads each description as a state machine of its bits. A deck sets a state as a cycle sets it, by a walk of clock rises from the operating point with the inputs at the levels that lead there, because an operating point cannot find the level that a static latch holds. The walk to state 10 (Q1 Q0) of burail_phasegen_1 is a reset and three CLK rises. Every input edge that switches an output gets tables, measured in each state and level of the other inputs in which it does so: the CLK rise, and the edge of each clear pin that asserts the clear. Where one output edge starts from more than one state, as PRE falls under RESET_B from three states at either CLK level, a transient at the middle slew and load screens them and only the slowest runs the whole table. Copies whose states follow one another are one instance of the cell that makes their edges in turn, so the four CLK steps of burail_phasegen_1 need no walk beyond the reset.
+The characteriser reads each description as a state machine of its bits. A deck sets a state as a cycle sets it, by a walk of clock rises from the operating point with the inputs at the levels that lead there, because an operating point cannot find the level that a static latch holds. The walk to state 10 (Q1 Q0) of burail_phasegen_1 is a reset and three CLK rises. Every input edge that switches an output gets tables, measured in each state and level of the other inputs in which it does so: the CLK rise, and the edge of each clear pin that asserts the clear. Where one output edge starts from more than one state, as PRE falls under RESET_B from three states at either CLK level, a transient at the middle slew and load screens them and only the slowest runs the whole table. Copies whose states follow one another are one instance of the cell that makes their edges in turn, so the four CLK steps of burail_phasegen_1 need no walk beyond the reset. A deck walks once at each load, up to an edge before the clock leaves its last level, and every point at that load starts from the state the walk leaves, held on each node for the operating point as a search step holds it (see below). A screen, with one point, walks in its own transient.
 
 The Liberty of a flip-flop has an ff group for each stored bit, clocked on CLK with its next_state and clear, a function on each output, and the groups below. The ff groups come after the pins, because OpenSTA resolves the names of a next_state as it reads the group. The two bits of burail_phasegen_1 name each other, so IQ0's next state is written by its own bit and the outputs, !(IQ0 & DIS | !IQ0 & PRE), and the characteriser checks that it equals !IQ1 in every state before it writes the file.
 
@@ -288,7 +288,9 @@ A leakage condition names each bit by the output that shows that bit alone, and 
 
 A capture works when Q has crossed 50% of its swing toward the captured level within 1.1 times the CLK-to-Q delay of the same point with settled data, stays past 50% until the transient ends, and ends within 10% of the rail. This is the 10% delay degradation of the kit's own Liberty. An output that must keep its level, as PRE does when RESET_B still holds the counter at a CLK rise, works while it stays within 10% of the swing of its rail from the first measured edge on. The setup, hold and pulse width written are the working end of each search plus 2 ps, because a capture at the working end itself failed once when it was simulated again with other edge times. Leakage is taken 1 us after the state is set, because the nodes between off devices of a stack settle by leakage alone. The latches of burail_phasegen_1 are static, so its leakage is taken at 100 us, where those nodes have settled: at 1 us its state 00 with CLK low still drew twice its settled supply current at tt_025C_1v80, while a node that burail_drtspc_dff_1 holds dynamically would droop long before 100 us.
 
-Each search starts from a bracket of -1.25 to 1.25 ns for setup, hold, recovery and removal, and 0 to 1.25 ns for a pulse width, times 2 at ss_100C_1v60. A first transient measures the reference delay at the working end of every search, a second checks that the far end fails, and bisection steps follow until the bracket is at most 2 ps wide, 11 steps at tt_025C_1v80 and 12 at ss_100C_1v60. All searches of one table run as copies of the cell in one transient, and each table is one ngspice session (`ngspice -p`) that loads the models once, so a step costs one transient. The sessions share the worker pool, one thread each. A reference that fails, a far end that works, a failure above a working value, or a measure that is missing or cannot be read stops the run with the cell, arc and point.
+The searches of one check and edge at one corner run in one ngspice session (`ngspice -p`), over every data pin of the cell, on a single copy of the cell and one search after another, so the models load once and each step is one short transient. Each pin's pulse widths have a session of their own. The sessions share the worker pool, one thread each, and those with the most searches at the slowest corner start first. Every search is measured on its own copy, because copies that share a transient share its time steps, and a removal of burail_phasegen_1 found among nine copies at tt_025C_1v80 lay 11 ps above the same search on one copy, whose bracket did not move when the largest step was cut from 10 ps to 2 ps. A search first walks the copy to its state, up to one edge before its first measured edge, and reads the level of every node inside the cell and of each output there. Every later step starts from that state: a source on each of those nodes holds it for the operating point and lets go 1 fs later, so a step's transient covers only the measured edges. A search that needs the state an earlier one left does not walk again. The test char-arc-held-same runs points of the CLK arc of burail_phasegen_1 both ways in ngspice, and their delays agree within 0.05 ps and their charges within 0.1%.
+
+Each search has a range of -1.25 to 1.25 ns for setup, hold, recovery and removal, and 0 to 1.25 ns for a pulse width, times 2 at ss_100C_1v60. Its first step measures the reference delay at the working end of the range. A search with no first estimate then checks that the far end fails, and halves its bracket until it is at most 2 ps wide. A search with an estimate probes below it until the capture fails, widening the probe fourfold each time it works, then above it until the capture works, and then halves the bracket. A data pin's estimate is the bracket that an earlier pin found at the same point, so each point of the false rail of burail_drtspc_dff_1 takes three steps. Otherwise the estimate comes from the points of its own table found so far, with a spread of 8 ps for the plane through three neighbours, 64 ps for the line through two and 128 ps for one neighbour, each times the corner's slowness. A pulse of a level that an earlier state already needs is tried first at the greatest such width, because the Liberty takes the greatest over the states, and it ends there when the capture works. Otherwise it probes 64 ps above that width, times the slowness, and then halves its bracket. A reference that fails, a far end that works, a failure above a working value, a search still open after 40 steps, or a measure that is missing or cannot be read stops the run with the cell, arc and point.
 
 ### The kit register as a second measurement
 
