@@ -288,7 +288,7 @@ A leakage condition names each bit by the output that shows that bit alone, and 
 
 A capture works when Q has crossed 50% of its swing toward the captured level within 1.1 times the CLK-to-Q delay of the same point with settled data, stays past 50% until the transient ends, and ends within 10% of the rail. This is the 10% delay degradation of the kit's own Liberty. An output that must keep its level, as PRE does when RESET_B still holds the counter at a CLK rise, works while it stays within 10% of the swing of its rail from the first measured edge on. The setup, hold and pulse width written are the working end of each search plus 2 ps, because a capture at the working end itself failed once when it was simulated again with other edge times. Leakage is taken 1 us after the state is set, because the nodes between off devices of a stack settle by leakage alone. The latches of burail_phasegen_1 are static, so its leakage is taken at 100 us, where those nodes have settled: at 1 us its state 00 with CLK low still drew twice its settled supply current at tt_025C_1v80, while a node that burail_drtspc_dff_1 holds dynamically would droop long before 100 us.
 
-The searches of one check and edge at one corner run in one ngspice session (`ngspice -p`), over every data pin of the cell, on a single copy of the cell and one search after another, so the models load once and each step is one short transient. Each pin's pulse widths have a session of their own. The sessions share the worker pool, one thread each, and those with the most searches at the slowest corner start first. Every search is measured on its own copy, because copies that share a transient share its time steps, and a removal of burail_phasegen_1 found among nine copies at tt_025C_1v80 lay 11 ps above the same search on one copy, whose bracket did not move when the largest step was cut from 10 ps to 2 ps. A search first walks the copy to its state, up to one edge before its first measured edge, and reads the level of every node inside the cell and of each output there. Every later step starts from that state: a source on each of those nodes holds it for the operating point and lets go 1 fs later, so a step's transient covers only the measured edges. A search that needs the state an earlier one left does not walk again. The test char-arc-held-same runs points of the CLK arc of burail_phasegen_1 both ways in ngspice, and their delays agree within 0.05 ps and their charges within 0.1%.
+The searches of one check and edge at one corner run in one ngspice session (`ngspice -p`), over every data pin of the cell, on a single copy of the cell and one search after another, so the models load once and each step is one short transient. Each pin's pulse widths have a session of their own. The sessions share the worker pool, one thread each, and those with the most searches at the slowest corner start first. A search first walks the copy to its state, up to one edge before its first measured edge, and reads the level of every node inside the cell and of each output there. Every later step starts from that state: a source on each of those nodes holds it for the operating point and lets go 1 fs later, so a step's transient covers only the measured edges. A search that needs the state an earlier one left does not walk again. The test char-arc-held-same runs points of the CLK arc of burail_phasegen_1 both ways in ngspice, and their delays agree within 0.05 ps and their charges within 0.1%.
 
 Each search has a range of -1.25 to 1.25 ns for setup, hold, recovery and removal, and 0 to 1.25 ns for a pulse width, times 2 at ss_100C_1v60. Its first step measures the reference delay at the working end of the range. A search with no first estimate then checks that the far end fails, and halves its bracket until it is at most 2 ps wide. A search with an estimate probes below it until the capture fails, widening the probe fourfold each time it works, then above it until the capture works, and then halves the bracket. A data pin's estimate is the bracket that an earlier pin found at the same point, so each point of the false rail of burail_drtspc_dff_1 takes three steps. Otherwise the estimate comes from the points of its own table found so far, with a spread of 8 ps for the plane through three neighbours, 64 ps for the line through two and 128 ps for one neighbour, each times the corner's slowness. A pulse of a level that an earlier state already needs is tried first at the greatest such width, because the Liberty takes the greatest over the states, and it ends there when the capture works. Otherwise it probes 64 ps above that width, times the slowness, and then halves its bracket. A reference that fails, a far end that works, a failure above a working value, a search still open after 40 steps, or a measure that is missing or cannot be read stops the run with the cell, arc and point.
 
