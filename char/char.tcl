@@ -171,15 +171,11 @@ proc char::flop_plan {cell corner netlist folder step screens outputs} {
 
     # Constraint and pulse width searches, one ngspice session for each check and edge over
     # every data pin, so that a later rail starts from the bracket of the first
-    set groups {}
     foreach session [char::sessions_of $cell] {
-        set table [dict get $session name]
-        set group [expr {[lindex $table end] eq "pulse" ? $table : [lrange $table 1 end]}]
-        dict lappend groups $group $session
-        dict lappend plan sessions [list "$cell $corner $table" $session]
+        dict lappend plan sessions [list "$cell $corner [dict get $session name]" $session]
     }
     set talks {}
-    dict for {group sessions} $groups {
+    dict for {group sessions} [char::search_groups [char::sessions_of $cell]] {
         set name [string map {" " _} $group]
         set deck [file join $folder search_$name deck.sp]
         char::Write $deck [char::search_deck $cell $corner $netlist $group]
@@ -190,6 +186,28 @@ proc char::flop_plan {cell corner netlist folder step screens outputs} {
             $cell $corner $netlist $sessions $files]
     }
     return [list $jobs $plan $talks]
+}
+
+# Tables of a flip-flop by the ngspice session that searches them: one for each check and
+# edge over every data or clear pin, and one for each pin's pulses
+proc char::search_groups {sessions} {
+    set groups {}
+    foreach session $sessions {
+        set table [dict get $session name]
+        dict lappend groups [expr {[lindex $table end] eq "pulse" ? $table : [lrange $table 1 end]}] $session
+    }
+    return $groups
+}
+
+# Search sessions with the most searches at the slowest corner first, so that the workers
+# end together; equal ones keep their order
+proc char::session_order {sessions} {
+    set weighed [lmap session $sessions {
+        lassign $session label folder deck key cell corner netlist group
+        set count [tcl::mathop::+ {*}[lmap table $group {llength [dict get $table searches]}]]
+        list [expr {$count * [dict get [char::corner $corner] slowness]}] $session
+    }]
+    return [lmap item [lsort -real -decreasing -index 0 $weighed] {lindex $item 1}]
 }
 
 # Values that an earlier search left in its folder
@@ -375,15 +393,8 @@ proc char::main {arguments} {
     flush stdout
     set outputs [char::Outputs $queue $options]
 
-    # Searches of setup, hold and pulse width, each step one transient of an ngspice session.
-    # The sessions with most searches at the slowest corners start first, so that the workers
-    # end together.
-    set weighed [lmap session $sessions {
-        lassign $session label folder deck key cell corner netlist group
-        set count [tcl::mathop::+ {*}[lmap table $group {llength [dict get $table searches]}]]
-        list [expr {$count * [dict get [char::corner $corner] slowness]}] $session
-    }]
-    set sessions [lmap item [lsort -real -decreasing -index 0 $weighed] {lindex $item 1}]
+    # Searches of setup, hold and pulse width, each step one transient of an ngspice session
+    set sessions [char::session_order $sessions]
     set found {}
     set talks {}
     foreach session $sessions {
