@@ -13,7 +13,7 @@ namespace eval char {
 
     # States in one leakage deck, because ngspice's set-up time grows faster than the number
     # of devices
-    variable leakage_copies 16
+    variable leakage_copies 4
 
     # Longest time step of a transient, in ns
     variable step 0.01

@@ -13,13 +13,14 @@ file mkdir $scratch
 
 # Tests that fail on a known miss of the design, each with its row of signoff/pending, and
 # the listed ones that have run
-set listed {}
-set seen {}
-set misses 0
+namespace eval listing {
+    variable listed {}
+    variable seen {}
+    variable count 0
+}
 proc miss {suite name row} {
-    global listed
     if {$suite eq [Suite]} {
-        dict set listed $name $row
+        dict set listing::listed $name $row
     }
 }
 proc Suite {} {
@@ -39,7 +40,7 @@ source $misses_file
 # Run a test. A listed one that fails counts as a listed miss, and one that passes fails.
 rename test Test
 proc test {name args} {
-    global listed seen misses
+    upvar #0 listing::listed listed listing::seen seen listing::count count
     set failed $tcltest::numTests(Failed)
     set passed $tcltest::numTests(Passed)
     uplevel 1 [list Test $name {*}$args]
@@ -48,7 +49,7 @@ proc test {name args} {
     set row [dict get $listed $name]
     if {$tcltest::numTests(Failed) > $failed} {
         incr tcltest::numTests(Failed) -1
-        incr misses
+        incr count
         puts "++++ $name LISTED MISS, $row in signoff/pending"
     } elseif {$tcltest::numTests(Passed) > $passed} {
         incr tcltest::numTests(Passed) -1
@@ -59,7 +60,7 @@ proc test {name args} {
 
 # Count the listings that never ran or whose row signoff/pending does not hold
 proc Wrong_listings {pending} {
-    global listed seen
+    upvar #0 listing::listed listed listing::seen seen
     if {[catch {open $pending} channel]} {
         puts "==== listed misses: cannot read $pending"
         return 1
@@ -82,10 +83,10 @@ proc Wrong_listings {pending} {
 
 # Close with the totals and a status that fails on any failure, or on a suite that stopped
 proc finish {{stopped 0}} {
-    global scratch misses pending_file
+    global scratch pending_file
     set failed [expr {$tcltest::numTests(Failed) + [Wrong_listings $pending_file]}]
     set passed $tcltest::numTests(Passed)
     file delete -force $scratch
-    puts "$passed passed, $failed failed, $misses listed misses"
+    puts "$passed passed, $failed failed, $listing::count listed misses"
     exit [expr {$failed > 0 || $stopped}]
 }

@@ -60,3 +60,8 @@ test listing-no-pending {a missing pending file fails the suite} -body {
 test listing-other-suite {a listing for the Magic suite leaves a tclsh suite alone} -body {
     listing_run {miss magic one miss:case:one} $listing_pending $listing_passes
 } -result {0 {1 passed, 0 failed, 0 listed misses}}
+
+test listing-own-variables {a test body that sets global variables leaves the listing's count alone} -body {
+    listing_run {miss tclsh one miss:case:one} $listing_pending \
+        "set misses {}; set seen x; set listed y\n$listing_fails"
+} -result {0 {0 passed, 0 failed, 1 listed misses}}
