@@ -76,14 +76,14 @@ The leakage of burail_nsddl_mux2_1 is the range of its Liberty's leakage_power s
      - 1.31 %
      - 109.9 %
    * - Leakage, least and greatest state
-     - 0.048 and 12.2 nW
+     - 0.0085 and 0.020 nW
      - 0.010 and 0.020 nW (0.0005 and 0.0115 nW)
-     - 0.045 and 13.6 nW
+     - 0.016 and 0.022 nW
      - 0.015 and 0.032 nW (1.0 and 10.3 nW)
    * - Leakage, mean of the states
-     - 1.82 nW
+     - 0.014 nW
      - 0.016 nW (0.0059 nW)
-     - 2.56 nW
+     - 0.018 nW
      - 0.023 nW (5.48 nW)
    * - Data input capacitance
      - 0.78 fF on each rail
@@ -101,7 +101,7 @@ The leakage of burail_nsddl_mux2_1 is the range of its Liberty's leakage_power s
      - 6.21 and 6.30 fF
      - none
 
-The NSDDL cell takes 3.5 times the area of mux2i_1 and 8.3 to 8.5 times its mean energy per cycle, and in return its cycle energy hardly depends on the data. The kit's Liberty gives mux2i_1 a leakage that rises some 900 times from tt_025C_1v80 to ss_100C_1v60, while the project's measurement of its extracted netlist rises 1.4 times, as for dfxtp_1 in the README section on the kit register. The greatest leakage state of the NSDDL cell holds a precharged node, and its figure counts the source that holds that node, as the README's section on characterisation describes.
+The NSDDL cell takes 3.5 times the area of mux2i_1 and 8.3 to 8.5 times its mean energy per cycle, and in return its cycle energy hardly depends on the data. The kit's Liberty gives mux2i_1 a leakage that rises some 900 times from tt_025C_1v80 to ss_100C_1v60, while the project's measurement of its extracted netlist rises 1.4 times, as for dfxtp_1 in the README section on the kit register. The leakage of the NSDDL cell counts the source that holds each precharged node at its level, as the README's section on characterisation describes, and is of the same size as the project's measurement of mux2i_1.
 
 The same run prints mux2i_1 at transitions of 0.01, 0.15 and 1.5 ns and loads of 0.5, 4 and 32 fF beside its own Liberty. At tt_025C_1v80 the measured delays agree with the Liberty within 14 ps at 0.01 and 0.15 ns into 0.5 and 4 fF, and within 46 ps into 32 fF, where Y rising from A0 is the slowest. At 1.5 ns the measurement is up to 104 ps slower (S to Y falling into 4 fF). At ss_100C_1v60 it is faster than the Liberty at 48 of the 54 points, by up to 208 ps (A1 to Y falling at 1.5 ns and 32 fF). The measured input capacitance is 2% to 18% above the Liberty's.
 
@@ -136,12 +136,12 @@ The table sets the cell beside the two sky130_fd_sc_hd__dfxtp_1 that it replaces
    * - Setup
      - 0.127 ns
      - 0.103 ns
-     - 0.225 ns
+     - 0.224 ns
      - 0.260 ns
    * - Hold
-     - 0.064 ns
+     - 0.063 ns
      - -0.029 ns
-     - 0.117 ns
+     - 0.114 ns
      - -0.068 ns
    * - Cell energy per clock, D toggling
      - 51.8 fJ
@@ -159,9 +159,9 @@ The table sets the cell beside the two sky130_fd_sc_hd__dfxtp_1 that it replaces
      - 18.0 fJ
      - 10.1 fJ
    * - Leakage, cell_leakage_power
-     - 0.047 nW
+     - 0.0094 nW
      - 0.017 nW
-     - -0.010 nW
+     - 0.029 nW
      - 29.3 nW
 
 

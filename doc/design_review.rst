@@ -226,13 +226,13 @@ This table holds every finding made against the burail plan and design, with the
    * - C23
      - The characterised leakage of burail_drtspc_dff_1 at ss_100C_1v60 is negative in 10 of its 16 states, 1 us after each state is set, with the same figures at an abstol of 1e-15. signoff compares none of these states, because the DC operating point loses each of them.
      - low
-     - Leakage is now the power of every source at an operating point, with each net that the state stores held at its level by an ideal source whose own power counts, and gmin at 1e-18 S (C32). No state is below zero at either corner. The TSPC register's stored nodes had drooped while the transient averaged its supply current.
+     - Leakage is now the power of every source at an operating point, with each net that the state stores held at its level by an ideal source whose own power counts, and gmin at 1e-18 S (C31). No state is below zero at either corner. The TSPC register's stored nodes had drooped while the transient averaged its supply current.
      - The tests char-leakage-built-positive, char-leakage-devices-register and char-leakage-devices-dnor, and signoff's arcs check.
      - yes
    * - C24
      - Setup and hold searches cost one ngspice session of 11 or 12 transients for each 3 by 3 table, 43 to 62 s each on one core, and burail_drtspc_dff_1 has 16 tables over both corners. Characterisation of the three cells on 2 cores then runs past its 16-minute stage budget.
      - low
-     - All candidates of a bisection step run as copies in one transient, and each table loads the models once. The stage minutes are printed by CI.
+     - Each search runs on one copy of the cell in an ngspice session that loads the models once, walks the copy to its state once and holds every later step there, and starts from an estimate taken from the other rail or the table's earlier points (C33). The stage minutes are printed by CI.
      - The minutes of the characterisation stage in .ci/run.
      - yes
    * - C25
@@ -256,12 +256,60 @@ This table holds every finding made against the burail plan and design, with the
    * - C28
      - Leakage of burail_phasegen_1 taken 1 us after its state was set still held the transient of the nodes inside its stacks: state 00 with CLK low drew twice its settled supply current at tt_025C_1v80, and signoff's arcs check failed that state.
      - medium
-     - The phase generator's leakage is taken at 100 us, where those nodes have settled. Its latches are static, so nothing droops in that time.
-     - signoff's arcs check, whose leakage items for burail_phasegen_1 pass at both corners.
+     - The phase generator's leakage was first taken at 100 us, where those nodes had settled. Leakage is now taken at an operating point with both latches of each bit held at their levels (C31), so no transient is left in it.
+     - signoff's arcs check, whose leakage items for burail_phasegen_1 pass at both corners, and the test char-leakage-held-counter.
      - yes
    * - C29
      - Walks to a flip-flop's state held each clock level for one step of 0.3 ns at tt_025C_1v80, which is at the phase generator's least CLK pulse, so a walk could miss a count.
      - medium
      - Walks hold each clock level for two steps.
      - The characterisation of burail_phasegen_1 and signoff's logic and arcs checks at both corners.
+     - yes
+   * - C30
+     - Every deck loaded the corner section of the kit's combined model library, which also loads the legacy discrete models (RF, SONOS, ESD and special devices) that no burail cell uses, some 6 s of every ngspice start. The transients also printed every 1 ps under a 10 ps maximum step.
+     - low
+     - Decks load the corner's switch parameters, the FET files of the combined continuous models and the special_nfet_01v8 and special_pfet_01v8_hvt model and mismatch files, each named where it is missing. A netlist with another device stops on its unknown model. The print step equals the 10 ps maximum step. On the multiplexer's A_T table at tt_025C_1v80, all 294 measures were equal to every printed digit, in 19.7 to 30.1 s against 35.0 to 43.2 s on one core of a loaded machine.
+     - The tests char-models-list, char-models-missing, char-models-outside, char-models-special and char-models-process, and ``make kit``.
+     - yes
+   * - C31
+     - Leakage of a state with a held node was a transient's average of the supply current while held nodes still moved, with ngspice's default gmin of 1e-12 S. That gmin alone draws about 1.8 pA at a node at 1.8 V, more than an off 0.42 um nfet_01v8 leaks at tt_025C_1v80, and a DNOR node held at VDD read 6.39 pA from its holding source against 0.054 pA at a gmin of 1e-18 S. Burail_drtspc_dff_1 read negative at ss_100C_1v60 (C23).
+     - medium
+     - Leakage is the power of every source at an operating point, VPWR, the inputs and an ideal source on each net the state stores, at gmin 1e-18 S. A deck stops where a holding source delivers more than 10 nA or an output stands more than a tenth of VDD from its level. Leakage decks take four states each, because ngspice's set-up time grows faster than the copies in a deck: all four cells at both corners took 109.4 s of ngspice with 16 states a deck and 78.6 s with 4. The largest table change of the leakage change is in leakage itself, by design. Energies, which subtract the mean leakage, moved by at most 1.8% apart from C34.
+     - The tests char-leakage-devices-dnor and char-leakage-devices-register (1.007 and 1.0007 of the sum of each off device's current from single-device runs), char-leakage-built-positive, char-leakage-fight-limit, char-leakage-wrong-dnor and char-leakage-wrong-latch, and signoff's arcs check.
+     - yes
+   * - C32
+     - Eight leakage states are lower at ss_100C_1v60 than at tt_025C_1v80, for example burail_dnor_1 with both DNOR nodes low, 0.0055 nW against 0.0081 nW. An off pfet_01v8_hvt with its gate at VDD and its drain at 0 draws gate-induced drain leakage that falls from 2.25 pA at 1.8 V to 1.71 pA at 1.6 V and 100 C, and in those states it outweighs the rise of the nfets' subthreshold current.
+     - low
+     - None in the design. The figure is the models' own, and the test that holds every state above at ss_100C_1v60 stays in as a listed miss.
+     - The test char-leakage-built-corners, listed in tests/misses.tcl and signoff/pending.
+     - yes, as a listed miss
+   * - C33
+     - Flip-flop searches and arc decks walked each copy from the operating point at every step and point, and each search step ran every candidate as a copy in one transient. The two flip-flops' searches took 1320.8 s of ngspice and their arc decks 238.8 s, both corners, on 2 workers (cores 2 and 3).
+     - medium
+     - Each search runs on one copy, walked once to its state, and every later step starts there with each node held for the operating point only. A search starts from the other rail's result at the same point or from the table's earlier points, and one still open after 40 steps fails. Sessions are grouped by check and edge, longest first. Arc decks walk once for each load. In one sitting on cores 2 and 3 the searches fell to 285.1 s and the arc decks to 176.6 s. The largest table changes are a constraint of 11.0 ps (4.6%, removal of RESET_B at the least slews, tt_025C_1v80), which main's own search also gives on one copy, and an energy of 1.8% (CLK to Q_T internal power at 0.01 ns, burail_drtspc_dff_1).
+     - The tests char-search-converges, char-search-step-limit, char-search-unequal, char-search-other-rail, char-search-walk-once, char-session-order, char-arc-held-same and char-search-deck-holds, ``make kit``, and signoff's liberty and arcs checks.
+     - yes
+   * - C34
+     - Against the Liberty before C30 to C33, 34 energy values at tt_025C_1v80 and 76 at ss_100C_1v60 moved by more than 5%. Every one is the internal power of burail_dnor_1 at DIS falling, an edge that switches no output, whose value is below 0.07 fJ and changed sign from point to point before. The largest move is 0.051 fJ.
+     - low
+     - None. These values are the gate charge of an edge that moves nothing, at the limit of the measurement, and every other table value stays within 5% or 2 ps (delay 1.35%, slew 0.12%, capacitance 0, other energy 1.8%, constraint 11.0 ps or 4.6%).
+     - ``tclsh char/compare.tcl`` of the committed Liberty against that of the commit before C30, listed in signoff/pending.
+     - yes, as a listed miss
+   * - C35
+     - The precharged cells' table decks ran every side-state copy through all 49 points, although only the slowest, and for the DIS arcs also the fastest, reach the Liberty, and each point walked some 3.3 ns of phases before an edge measured over about 1 ns.
+     - medium
+     - A screen at the middle slew and load picks the slowest copy of each output edge, and for DIS also the fastest, and only those run the table. The walk runs once for each load and every slew starts from the voltages it left on each node. A run that simulated every state kept the middle point's choice at all 49 points of every table at both corners, the nearest other state within 0.11% (0.8 ps). Together with C30 and C31, burail_nsddl_mux2_1 fell from 1421.7 s to 349.7 s of ngspice and burail_dnor_1 from 194.0 s to 46.8 s, both corners, in one sitting on cores 0 and 1. The largest table changes of the two cells are a delay of 1.35% and a slew of 0.12%.
+     - The tests char-screen-both-orders, char-screen-unequal-middle, char-screen-tie, char-screen-missing, char-start-state and char-table-deck-start, and signoff's liberty and arcs checks.
+     - yes
+   * - C36
+     - The hand estimate of the evaluation hold of burail_dnor_1, node capacitance times the allowed droop over the node's leakage, is 56.5 us against the 29.4 us that the margins bench measures at ss_100C_1v60, outside the factor of 1.5. The node between M2 and M3 starts each evaluation at ground, because DIS discharged it, and takes 94 mV of Y's 160 mV in the first microsecond.
+     - low
+     - None in the design. The charge sharing happens every cycle, so it belongs in the figure, and the row eval_hold passes by 58 times.
+     - The test margins-hand-calculation, listed in tests/misses.tcl and signoff/pending, and the bench margins.
+     - yes, as a listed miss
+   * - C37
+     - A unit test that fails on a known miss of the design could only be skipped, under tcltest's knownBug constraint, so it never ran in CI.
+     - low
+     - tests/misses.tcl lists each such test with its row of signoff/pending. It runs in full, its failure is printed as a listed miss and does not fail the suite, and a listed test that passes, or a listing whose row pending does not hold, fails the suite.
+     - The tests listing-miss, listing-passes, listing-unlisted, listing-no-row, listing-not-run, listing-no-pending, listing-other-suite and listing-own-variables.
      - yes

@@ -37,8 +37,8 @@ module burail_drtspc_dff_1 (
         (posedge CLK => (Q_F +: D_F)) = (0.471, 0.419);
         $width(posedge CLK, 0.229);
         $width(negedge CLK, 0.127);
-        $setuphold(posedge CLK, D_T, 0.457, 0.180);
-        $setuphold(posedge CLK, D_F, 0.457, 0.180);
+        $setuphold(posedge CLK, D_T, 0.456, 0.178);
+        $setuphold(posedge CLK, D_F, 0.456, 0.178);
     endspecify
     // End of the specify block from char/specify.tcl
 

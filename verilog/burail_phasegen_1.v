@@ -41,10 +41,10 @@ module burail_phasegen_1 (
         (negedge RESET_B => (PRE +: RESET_B)) = 0.601;
         (posedge CLK => (DIS : CLK)) = (0.683, 0.558);
         (negedge RESET_B => (DIS +: RESET_B)) = 0.453;
-        $width(posedge CLK, 0.308);
+        $width(posedge CLK, 0.307);
         $width(negedge CLK, 0.417);
-        $width(negedge RESET_B, 0.408);
-        $recrem(posedge RESET_B, posedge CLK, -0.204, 0.280);
+        $width(negedge RESET_B, 0.409);
+        $recrem(posedge RESET_B, posedge CLK, -0.205, 0.280);
     endspecify
     // End of the specify block from char/specify.tcl
 

@@ -136,7 +136,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - A_T rise
      - Y_T fall
      - any
-     - 0.0215
+     - 0.0214
      - 0.126
      - 1.00
      - 0.106
@@ -171,7 +171,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - A_F rise
      - Y_F fall
      - any
-     - 0.0215
+     - 0.0214
      - 0.126
      - 1.00
      - 0.106
@@ -222,7 +222,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - A_T rise
      - Y_T fall
      - any
-     - 0.0357
+     - 0.0356
      - 0.202
      - 1.58
      - 0.182
@@ -257,7 +257,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - A_F rise
      - Y_F fall
      - any
-     - 0.0357
+     - 0.0356
      - 0.202
      - 1.58
      - 0.182
@@ -305,7 +305,7 @@ Each figure is the cell's internal energy in fJ, without the charge of the load.
    * - A_T to Y_T fall
      - any
      - 0.804
-     - 0.687
+     - 0.688
    * - PRE to Y_T rise
      - any
      - 12.9
@@ -316,12 +316,12 @@ Each figure is the cell's internal energy in fJ, without the charge of the load.
      - -1.38
    * - DIS to Y_T fall
      - any
-     - -0.0380
-     - 0.0190
+     - -0.0369
+     - 0.0207
    * - A_F to Y_F fall
      - any
      - 0.804
-     - 0.687
+     - 0.688
    * - PRE to Y_F rise
      - any
      - 12.9
@@ -332,8 +332,8 @@ Each figure is the cell's internal energy in fJ, without the charge of the load.
      - -1.38
    * - DIS to Y_F fall
      - any
-     - -0.0380
-     - 0.0190
+     - -0.0369
+     - 0.0207
 
 Leakage
 -------
@@ -350,14 +350,14 @@ The range covers every state that the Liberty lists, and cell_leakage_power is i
      - State
      - cell_leakage_power (nW)
    * - tt_025C_1v80
-     - 0.0131
+     - 0.000119
      - ``!PRE&!DIS&!A_T&!A_F``
-     - 3.50
-     - ``PRE&!DIS&!A_T&!A_F``
-     - 0.595
-   * - ss_100C_1v60
-     - 0.0106
+     - 0.00810
      - ``PRE&!DIS&A_T&A_F``
-     - 3.90
-     - ``PRE&!DIS&!A_T&!A_F``
-     - 0.660
+     - 0.00414
+   * - ss_100C_1v60
+     - 0.00287
+     - ``!PRE&!DIS&!A_T&!A_F``
+     - 0.00549
+     - ``PRE&!DIS&A_T&A_F``
+     - 0.00457

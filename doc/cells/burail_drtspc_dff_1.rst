@@ -273,17 +273,17 @@ The range covers every state that the Liberty lists, and cell_leakage_power is i
      - State
      - cell_leakage_power (nW)
    * - tt_025C_1v80
-     - 0.0220
-     - ``!D_T&!D_F&!CLK&Q_T&!Q_F``
-     - 0.0722
-     - ``D_T&D_F&!CLK&Q_T&!Q_F``
-     - 0.0471
+     - 0.00431
+     - ``!D_T&!D_F&!CLK&!Q_T&Q_F``
+     - 0.0165
+     - ``D_T&!D_F&CLK&!Q_T&Q_F``
+     - 0.00944
    * - ss_100C_1v60
-     - -0.0739
-     - ``!D_T&!D_F&!CLK&Q_T&!Q_F``
-     - 0.0307
-     - ``D_T&!D_F&CLK&Q_T&!Q_F``
-     - -0.0192
+     - 0.0279
+     - ``D_T&D_F&!CLK&Q_T&!Q_F``
+     - 0.0301
+     - ``!D_T&D_F&CLK&Q_T&!Q_F``
+     - 0.0287
 
 Timing checks at tt_025C_1v80
 -----------------------------
@@ -304,49 +304,49 @@ A setup, hold, recovery or removal time is read at a related pin transition and 
      - rise
      - CLK
      - 0.00444
-     - 0.000779
+     - 0.000331
    * - setup
      - D_T
      - fall
      - CLK
      - 0.127
-     - 0.457
+     - 0.456
    * - hold
      - D_T
      - rise
      - CLK
-     - 0.0643
-     - 0.180
+     - 0.0630
+     - 0.178
    * - hold
      - D_T
      - fall
      - CLK
-     - -0.0798
-     - -0.387
+     - -0.0786
+     - -0.386
    * - setup
      - D_F
      - rise
      - CLK
      - 0.00444
-     - 0.000779
+     - 0.000331
    * - setup
      - D_F
      - fall
      - CLK
      - 0.127
-     - 0.457
+     - 0.456
    * - hold
      - D_F
      - rise
      - CLK
-     - 0.0643
-     - 0.180
+     - 0.0630
+     - 0.178
    * - hold
      - D_F
      - fall
      - CLK
-     - -0.0798
-     - -0.387
+     - -0.0786
+     - -0.386
    * - width
      - CLK
      - high
@@ -379,49 +379,49 @@ A setup, hold, recovery or removal time is read at a related pin transition and 
      - rise
      - CLK
      - 0.00444
-     - 0.00322
+     - 0.00383
    * - setup
      - D_T
      - fall
      - CLK
-     - 0.225
-     - 0.627
+     - 0.224
+     - 0.626
    * - hold
      - D_T
      - rise
      - CLK
-     - 0.117
-     - 0.244
+     - 0.114
+     - 0.243
    * - hold
      - D_T
      - fall
      - CLK
-     - -0.146
-     - -0.547
+     - -0.143
+     - -0.545
    * - setup
      - D_F
      - rise
      - CLK
      - 0.00444
-     - 0.00322
+     - 0.00383
    * - setup
      - D_F
      - fall
      - CLK
-     - 0.225
-     - 0.627
+     - 0.224
+     - 0.626
    * - hold
      - D_F
      - rise
      - CLK
-     - 0.117
-     - 0.244
+     - 0.114
+     - 0.243
    * - hold
      - D_F
      - fall
      - CLK
-     - -0.146
-     - -0.547
+     - -0.143
+     - -0.545
    * - width
      - CLK
      - high

@@ -168,7 +168,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - A_T rise
      - Y_T rise
      - any
-     - 0.195
+     - 0.196
      - 0.365
      - 1.46
      - 0.305
@@ -210,7 +210,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - A_F rise
      - Y_F rise
      - any
-     - 0.162
+     - 0.161
      - 0.330
      - 1.42
      - 0.306
@@ -238,7 +238,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - DIS rise
      - Y_F rise
      - any
-     - 0.162
+     - 0.163
      - 0.307
      - 1.17
      - 0.244
@@ -268,8 +268,8 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - A_T rise
      - Y_T rise
      - any
-     - 0.335
-     - 0.609
+     - 0.337
+     - 0.610
      - 2.61
      - 0.501
    * - B_T rise
@@ -296,7 +296,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - DIS rise
      - Y_T rise
      - any
-     - 0.274
+     - 0.275
      - 0.505
      - 2.11
      - 0.396
@@ -317,8 +317,8 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - B_F rise
      - Y_F rise
      - any
-     - 0.335
-     - 0.609
+     - 0.336
+     - 0.610
      - 2.61
      - 0.500
    * - PRE rise
@@ -331,7 +331,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
    * - PRE fall
      - Y_F fall
      - any
-     - 0.231
+     - 0.232
      - 0.373
      - 1.41
      - 0.138
@@ -381,43 +381,43 @@ Each figure is the cell's internal energy in fJ, without the charge of the load.
    * - A_T to Y_T rise
      - any
      - 9.40
-     - 7.46
+     - 7.45
    * - B_T to Y_T rise
      - any
-     - 8.43
-     - 6.87
+     - 8.40
+     - 6.84
    * - PRE to Y_T rise
      - any
      - 3.08
-     - 2.81
+     - 2.82
    * - PRE to Y_T fall
      - any
      - 49.4
-     - 38.7
+     - 38.6
    * - DIS to Y_T rise
      - any
      - 10.6
      - 8.38
    * - A_F to Y_F rise
      - any
-     - 8.39
-     - 6.85
+     - 8.36
+     - 6.81
    * - B_F to Y_F rise
      - any
-     - 9.36
-     - 7.43
+     - 9.35
+     - 7.42
    * - PRE to Y_F rise
      - any
      - 3.04
      - 2.78
    * - PRE to Y_F fall
      - any
-     - 49.4
+     - 49.3
      - 38.6
    * - DIS to Y_F rise
      - any
      - 10.5
-     - 8.34
+     - 8.35
 
 Leakage
 -------
@@ -434,14 +434,14 @@ The range covers every state that the Liberty lists, and cell_leakage_power is i
      - State
      - cell_leakage_power (nW)
    * - tt_025C_1v80
-     - 0.0476
-     - ``PRE&!DIS&A_T&!A_F&B_T&B_F&S_T&!S_F``
-     - 12.2
-     - ``PRE&!DIS&!A_T&!A_F&!B_T&!B_F&S_T&!S_F``
-     - 1.82
-   * - ss_100C_1v60
-     - 0.0452
-     - ``PRE&!DIS&A_T&!A_F&B_T&B_F&S_T&!S_F``
-     - 13.6
+     - 0.00849
      - ``PRE&!DIS&!A_T&!A_F&B_T&B_F&S_T&!S_F``
-     - 2.56
+     - 0.0204
+     - ``PRE&!DIS&A_T&A_F&!B_T&B_F&S_T&!S_F``
+     - 0.0142
+   * - ss_100C_1v60
+     - 0.0163
+     - ``!PRE&!DIS&!A_T&!A_F&!B_T&!B_F&S_T&!S_F``
+     - 0.0217
+     - ``PRE&!DIS&A_T&!A_F&B_T&!B_F&S_T&!S_F``
+     - 0.0180

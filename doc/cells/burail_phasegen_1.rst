@@ -320,17 +320,17 @@ The range covers every state that the Liberty lists, and cell_leakage_power is i
      - State
      - cell_leakage_power (nW)
    * - tt_025C_1v80
-     - 0.104
-     - ``CLK&!RESET_B&!IQ0&!IQ1``
-     - 0.140
-     - ``!CLK&RESET_B&!IQ0&!IQ1``
-     - 0.117
+     - 0.0213
+     - ``!CLK&RESET_B&!IQ0&IQ1``
+     - 0.0411
+     - ``!CLK&RESET_B&IQ0&!IQ1``
+     - 0.0310
    * - ss_100C_1v60
-     - 0.0831
+     - 0.0273
      - ``CLK&!RESET_B&!IQ0&!IQ1``
-     - 0.119
-     - ``!CLK&RESET_B&!IQ0&!IQ1``
-     - 0.103
+     - 0.0416
+     - ``!CLK&RESET_B&IQ0&!IQ1``
+     - 0.0355
 
 Timing checks at tt_025C_1v80
 -----------------------------
@@ -350,7 +350,7 @@ A setup, hold, recovery or removal time is read at a related pin transition and 
      - CLK
      - high
      - CLK
-     - 0.308
+     - 0.307
      - \
    * - width
      - CLK
@@ -362,19 +362,19 @@ A setup, hold, recovery or removal time is read at a related pin transition and 
      - RESET_B
      - rise
      - CLK
-     - -0.181
-     - -0.204
+     - -0.179
+     - -0.205
    * - removal
      - RESET_B
      - rise
      - CLK
-     - 0.239
+     - 0.228
      - 0.280
    * - width
      - RESET_B
      - low
      - RESET_B
-     - 0.408
+     - 0.409
      - \
 
 Timing checks at ss_100C_1v60
@@ -401,23 +401,23 @@ A setup, hold, recovery or removal time is read at a related pin transition and 
      - CLK
      - low
      - CLK
-     - 0.731
+     - 0.734
      - \
    * - recovery
      - RESET_B
      - rise
      - CLK
-     - -0.310
+     - -0.309
      - -0.363
    * - removal
      - RESET_B
      - rise
      - CLK
-     - 0.411
+     - 0.407
      - 0.460
    * - width
      - RESET_B
      - low
      - RESET_B
-     - 0.722
+     - 0.723
      - \

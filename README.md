@@ -203,9 +203,9 @@ Liberty describes each bit as an ff group cleared by !RESET_B, with PRE and DIS 
 | CLK to PRE, rise and fall | 0.604 and 0.525 ns | 1.028 and 0.911 ns |
 | CLK to DIS, rise and fall | 0.683 and 0.558 ns | 1.169 and 0.962 ns |
 | RESET_B to PRE and DIS, falling | 0.601 and 0.453 ns | 1.033 and 0.778 ns |
-| Recovery and removal of RESET_B | -0.204 and 0.280 ns | -0.363 and 0.460 ns |
-| Least CLK pulse, high and low | 0.308 and 0.417 ns | 0.576 and 0.731 ns |
-| Least RESET_B low pulse | 0.408 ns | 0.722 ns |
+| Recovery and removal of RESET_B | -0.205 and 0.280 ns | -0.363 and 0.460 ns |
+| Least CLK pulse, high and low | 0.307 and 0.417 ns | 0.576 and 0.734 ns |
+| Least RESET_B low pulse | 0.408 ns | 0.723 ns |
 | CLK and RESET_B capacitance | 1.64 and 7.67 fF | 1.60 and 7.58 fF |
 
 The bench phasegen holds the disturbance of the output that must keep its level at each CLK step to at most 10% of VDD, and sets the cell beside the kit counter that it replaces in the routed block. The guide The phase generator bench describes the bench and gives the comparison.
@@ -276,6 +276,22 @@ char/char.tcl characterises every cell at tt_025C_1v80 and ss_100C_1v60 from bui
 A deck loads only the models that the cells use, from the kit's own files: the switch parameters of the corner's section of libs.tech/combined/sky130.lib.spice with its FET files (parameters_fet of the corner's process, parameters_res_nom, parameters_cap_nom, models_global and models_fet in libs.tech/combined/continuous), and the process's sky130_fd_pr__special_nfet_01v8 and sky130_fd_pr__special_pfet_01v8_hvt model and mismatch files from libs.ref/sky130_fd_pr/spice. The special devices are there because Magic extracts the kit's 0.36 um nfets as sky130_fd_pr__special_nfet_01v8, four of them in sky130_fd_sc_hd__dfxtp_1. The rest of the corner section loads the legacy discrete models, which no cell uses and which cost several seconds of every ngspice start. A netlist with any other device fails at once on its unknown subcircuit, and the run stops with the device named. A missing model file stops the run with its name.
 
 At its end the characteriser prints the ngspice seconds and starts of each cell and corner, summed over every deck and search session, and the total of the run. The seconds are each ngspice process's wall time, so they move with the load on the machine, and two runs should be compared only on the same cores in one sitting.
+
+The table below sets the characteriser beside the one it replaced, in ngspice seconds summed over every deck and session of `make lib JOBS=2` pinned to cores 0 and 1 (`taskset -c 0,1`) and timed by a wrapper around ngspice. The first two columns come from one sitting in which other runs used some of the other six cores: the replaced characteriser at the commit before the change, then this one before its leakage decks took four states each. The last column is this characteriser as committed, run with the other cores idle, which made it faster on its own.
+
+| Cell | Corner | Before, s (starts) | After, s (starts) | As committed, other cores idle, s (starts) |
+|---|---|---|---|---|
+| burail_dnor_1 | tt_025C_1v80 | 106.5 (8) | 21.8 (8) | 15.1 (10) |
+| burail_dnor_1 | ss_100C_1v60 | 87.5 (8) | 25.0 (8) | 25.0 (10) |
+| burail_nsddl_mux2_1 | tt_025C_1v80 | 693.1 (15) | 155.3 (21) | 130.0 (39) |
+| burail_nsddl_mux2_1 | ss_100C_1v60 | 728.6 (15) | 194.4 (21) | 159.4 (39) |
+| burail_drtspc_dff_1 | tt_025C_1v80 | 359.9 (12) | 69.7 (8) | 47.5 (11) |
+| burail_drtspc_dff_1 | ss_100C_1v60 | 508.8 (12) | 102.1 (8) | 71.0 (11) |
+| burail_phasegen_1 | tt_025C_1v80 | 642.1 (9) | 159.1 (9) | 128.9 (11) |
+| burail_phasegen_1 | ss_100C_1v60 | 1025.8 (9) | 238.2 (9) | 175.3 (11) |
+| total | | 4152.4 (88) | 965.7 (92) | 752.2 (142) |
+
+The run took 36.0 minutes before and 8.5 minutes after, and 6.7 minutes as committed with the other cores idle. Alone, the leakage decks of all four cells at both corners took 109.4 s of ngspice with 16 states a deck and 78.6 s with 4 (`tclsh char/char.tcl -only leakage -jobs 1` on one core).
 
 Each arc is first screened in every legal side state of its output's inputs at once, as copies of the cell in one transient, at the middle slew and load of the table. Only the slowest state of each output edge runs the whole table, and for the DIS arcs also the fastest, which gets a timing group of its own under its `when`, so STA can take the fastest for capture and hold. An output edge that only one state makes needs no screen. A run of the characteriser from before the screens, which simulated every state through the whole table, showed that at both corners the state slowest at the middle point, and for the DIS arcs the fastest, keeps that place at all 49 points of every table. The nearest another state came was 0.11% (0.8 ps), in the multiplexer's PRE fall at 0.01 ns and 32 fF. The other inputs of each copy are held as a valid dual-rail input holds them, each rail at the complement of its partner. A deck walks each copy from discharge through the phases to the measured edge, as a cycle does, because the DNOR's inner node keeps the charge that the last cycle left, and that moves the delay by up to 10%. A phase in which an output moves lasts 2.5 ns, as at the datapath's 100 MHz, or longer where the load needs it to settle. The walk runs once for each load, and every input slew then starts from the voltage that the walk left on each node (an `.ic` on every node that no source drives), with its edge 0.1 ns in, so the held charges are the walk's own. One deck sweeps a whole table in one ngspice start: the walks first, with the loads altered in place, then `alterparam` and `reset` for each load with its walk's state, and `alter` on the sources for each input slew. A measure that ngspice prints as failed, or that is missing or cannot be read, stops the run with the cell, arc and point.
 
