@@ -256,7 +256,7 @@ The layout views overwrite those of `make cells` for the same cells, and build/v
     % burail::cell nsddl_mux2 -drive 1
     % burail::views nsddl_mux2
 
-That session, run on one core with the clone built by `make cells cdl extract`, took 5.8 minutes (345 s). The characteriser spent 149 s of ngspice time at tt_025C_1v80 and 185 s at ss_100C_1v60, in 22 starts at each corner.
+That session, with `-jobs 1` on one core (`taskset -c 2`) of a clean clone after `make`, took 5.6 minutes (338 s) and wrote all seven views. The characteriser spent 154.9 s of ngspice time at tt_025C_1v80 and 171.0 s at ss_100C_1v60, in 39 starts at each corner.
 
 ## Characterisation
 
