@@ -1,5 +1,7 @@
 # Dynamic margins
 
+source [file join [file dirname [file normalize [info script]]] waveforms.tcl]
+
 namespace eval margins {
     # Band around a held level, as a share of VDD
     variable tolerance 0.1
@@ -34,110 +36,11 @@ namespace eval margins {
     variable time_limit 600
 }
 
-# Read a waveform file that ngspice wrote with wrdata: a header of vector names, then one row
-# of numbers for each time point
-proc margins::load {path columns} {
-    if {![file exists $path]} {
-        error "waveform file $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set names {}
-    set table [dict create]
-    set count 0
-    set rows 0
-    set last ""
-    foreach line $lines {
-        incr count
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-
-        # Header
-        if {[llength $names] == 0} {
-            set names $fields
-            foreach name [list time {*}$columns] {
-                if {$name ni $names} {
-                    error "$path line $count has no column $name (it has [join $names {, }])"
-                }
-                dict set table $name {}
-            }
-            continue
-        }
-
-        # Data rows
-        if {[llength $fields] != [llength $names]} {
-            error "$path line $count is garbled, with [llength $fields] fields for [llength $names] columns"
-        }
-        foreach name $names value $fields {
-            if {![regexp $number $value]} {
-                error "$path line $count is garbled, \"$value\" in column $name is not a number"
-            }
-            if {[dict exists $table $name]} {
-                dict lappend table $name [expr {double($value)}]
-            }
-        }
-        set time [lindex [dict get $table time] end]
-        if {$last ne "" && $time < $last} {
-            error "$path line $count is garbled, its time $time s comes before $last s"
-        }
-        set last $time
-        incr rows
-    }
-
-    if {[llength $names] == 0} {
-        error "waveform file $path is empty"
-    }
-    if {$rows < 2} {
-        error "waveform file $path holds $rows rows of data after its header"
-    }
-    return [dict create path $path table $table]
-}
-
-# Return the times at which a waveform passes a level in one direction, on a straight line
-# between samples
-proc margins::crossings {times values level direction} {
-    set found {}
-    set before [lindex $values 0]
-    set then [lindex $times 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        if {$direction eq "rise" ? $before < $level && $value >= $level : $before > $level && $value <= $level} {
-            lappend found [expr {$then + ($time - $then) * ($level - $before) / ($value - $before)}]
-        }
-        set before $value
-        set then $time
-    }
-    return $found
-}
-
-# Return a waveform's value at a time, on a straight line between samples
-proc margins::value_at {times values time} {
-    set index [lsearch -bisect -real $times $time]
-    if {$index < 0} {
-        return [lindex $values 0]
-    }
-    if {$index >= [llength $times] - 1} {
-        return [lindex $values end]
-    }
-    set then [lindex $times $index]
-    set next [lindex $times $index+1]
-    set before [lindex $values $index]
-    set after [lindex $values $index+1]
-    if {$next == $then} {
-        return $after
-    }
-    return [expr {$before + ($after - $before) * ($time - $then) / ($next - $then)}]
-}
-
 # Return the first time after start at which a waveform leaves the band around a level, or
 # "" if it stays inside to the end. The band's edge is found on a straight line between samples.
 proc margins::departure {times values start level band} {
     set then $start
-    set before [margins::value_at $times $values $start]
+    set before [waveforms::value_at $times $values $start]
     set first [expr {[lsearch -bisect -real $times $start] + 1}]
     foreach time [lrange $times $first end] value [lrange $values $first end] {
         if {abs($value - $level) > $band} {
@@ -156,8 +59,8 @@ proc margins::departure {times values start level band} {
 # Return the greatest distance of a waveform from a level between two times, as a dict of
 # volts and time
 proc margins::worst_in {times values start stop level} {
-    set worst [dict create volts [expr {abs([margins::value_at $times $values $start] - $level)}] time $start]
-    set ends [expr {abs([margins::value_at $times $values $stop] - $level)}]
+    set worst [dict create volts [expr {abs([waveforms::value_at $times $values $start] - $level)}] time $start]
+    set ends [expr {abs([waveforms::value_at $times $values $stop] - $level)}]
     if {$ends > [dict get $worst volts]} {
         set worst [dict create volts $ends time $stop]
     }
@@ -184,7 +87,7 @@ proc margins::vdd {data} {
 # Return the last time a control passes half of VDD in one direction
 proc margins::edge_of {data name direction} {
     set table [dict get $data table]
-    set passes [margins::crossings [dict get $table time] [dict get $table $name] \
+    set passes [waveforms::crossings [dict get $table time] [dict get $table $name] \
         [expr {[margins::vdd $data] / 2.0}] $direction]
     if {[llength $passes] == 0} {
         error "[dict get $data path]: [string toupper $name] never [expr {$direction eq "rise" ? "rises" : "falls"}]\
@@ -292,7 +195,7 @@ proc margins::holds {data} {
     dict for {output high} $hold_outputs {
         set values [dict get $table $output]
         set level [expr {$high * $vdd}]
-        set first [margins::value_at $times $values $start]
+        set first [waveforms::value_at $times $values $start]
         if {abs($first - $level) > $band} {
             error [format "%s: %s is %.3f V when PRE rises at %.3f ns, not within %g%% of VDD of %g V,\
                 so it did not precharge" $path $output $first [expr {$start * 1e9}] [expr {$tolerance * 100}] $level]
@@ -531,11 +434,11 @@ proc margins::gap_figures {data} {
         set currents [dict get $table ${cell}_current]
         set charge 0.0
         set then $begin
-        set before [margins::value_at $times $currents $begin]
+        set before [waveforms::value_at $times $currents $begin]
         set first [expr {[lsearch -bisect -real $times $begin] + 1}]
         set last [lsearch -bisect -real $times $stop]
         foreach time [list {*}[lrange $times $first $last] $stop] \
-                current [list {*}[lrange $currents $first $last] [margins::value_at $times $currents $stop]] {
+                current [list {*}[lrange $currents $first $last] [waveforms::value_at $times $currents $stop]] {
             set charge [expr {$charge + 0.5 * ($current + $before) * ($time - $then)}]
             set then $time
             set before $current
@@ -543,7 +446,7 @@ proc margins::gap_figures {data} {
         dict set figures charge $cell [expr {$charge * 1e15}]
     }
     dict for {output high} $gap_outputs {
-        set volts [margins::value_at $times [dict get $table $output] $pre_rise]
+        set volts [waveforms::value_at $times [dict get $table $output] $pre_rise]
         dict set figures level $output [expr {abs($volts - $high * $vdd)}]
     }
     return $figures
@@ -707,7 +610,7 @@ proc margins::capture_faults {data clock prefix first} {
     set times [dict get $table time]
     set vdd [margins::vdd $data]
     set half [expr {$vdd / 2.0}]
-    set rises [margins::crossings $times [dict get $table $clock] $half rise]
+    set rises [waveforms::crossings $times [dict get $table $clock] $half rise]
     if {[llength $rises] < $first} {
         error [format "%s: %s rises %d times, fewer than the %d needed" $path [string toupper $clock] [llength $rises] $first]
     }
@@ -720,7 +623,7 @@ proc margins::capture_faults {data clock prefix first} {
         if {$start >= $stop} {
             error [format "%s: the capture at %.3f ns has no time to settle before %.3f ns" $path [expr {$rise * 1e9}] [expr {$stop * 1e9}]]
         }
-        set level [expr {[margins::value_at $times [dict get $table d_t] $rise] > $half}]
+        set level [expr {[waveforms::value_at $times [dict get $table d_t] $rise] > $half}]
         foreach rail {t f} expected [list $level [expr {!$level}]] {
             set worst [margins::worst_in $times [dict get $table ${prefix}q_$rail] $start $stop [expr {$expected * $vdd}]]
             if {[dict get $worst volts] > $tolerance * $vdd} {
@@ -815,7 +718,7 @@ proc margins::say {text} {
 proc margins::run_hold {folder header netlist corner} {
     variable tolerance
     margins::say "margins: evaluation hold, one run of [expr {$margins::hold_stop * 1e6}] us"
-    set data [margins::load [file join [margins::simulate $folder hold [margins::hold_deck $header $netlist]] waveforms.txt] \
+    set data [waveforms::load [file join [margins::simulate $folder hold [margins::hold_deck $header $netlist]] waveforms.txt] \
         [list vdd pre {*}[dict keys $margins::hold_outputs]]]
     set holds [margins::holds $data]
     foreach hold $holds {
@@ -864,7 +767,7 @@ proc margins::kit_liberty {corner} {
 # Return the gap figures of one gap, run and printed
 proc margins::gap_run {folder header netlist gap} {
     set name gap_[string map {. p} [format %.1f $gap]]
-    set data [margins::load [file join [margins::simulate $folder $name [margins::gap_deck $header $netlist $gap]] waveforms.txt] \
+    set data [waveforms::load [file join [margins::simulate $folder $name [margins::gap_deck $header $netlist $gap]] waveforms.txt] \
         {vdd pre dis dnor_y_t dnor_y_f mux_y_t mux_y_f dnor_current mux_current}]
     return [list [margins::gap_figures $data] [margins::vdd $data]]
 }
@@ -895,7 +798,7 @@ proc margins::run_gap {folder header netlist} {
 
 # Return the faults of one rate, printed
 proc margins::rate_test {folder header netlist rate} {
-    set data [margins::load [file join [margins::simulate $folder rate_$rate [margins::rate_deck $header $netlist $rate]] waveforms.txt] \
+    set data [waveforms::load [file join [margins::simulate $folder rate_$rate [margins::rate_deck $header $netlist $rate]] waveforms.txt] \
         {vdd d_t clk q_t q_f}]
     set faults [margins::capture_faults $data clk "" 1]
     margins::say [format "  %8g MHz: %s" $rate [expr {[llength $faults] ? [join $faults {; }] : "captures and holds"}]]
@@ -906,7 +809,7 @@ proc margins::rate_test {folder header netlist rate} {
 proc margins::pulse_test {folder header netlist kind widths width} {
     dict set widths $kind $width
     set name pulse_[dict get $widths high]_[dict get $widths low]
-    set data [margins::load [file join [margins::simulate $folder [string map {. p} $name] \
+    set data [waveforms::load [file join [margins::simulate $folder [string map {. p} $name] \
         [margins::pulse_deck $header $netlist [dict get $widths high] [dict get $widths low]]] waveforms.txt] \
         {vdd d_t clk_high clk_low high_q_t high_q_f low_q_t low_q_f}]
     set faults [margins::capture_faults $data clk_$kind ${kind}_ 2]

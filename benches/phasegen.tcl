@@ -1,5 +1,7 @@
 # Phase generator analysis
 
+source [file join [file dirname [file normalize [info script]]] waveforms.tcl]
+
 namespace eval phasegen {
     variable columns {time clk reset_b pre dis kit_pre kit_dis vdd supply_current kit_supply_current}
 
@@ -18,126 +20,23 @@ namespace eval phasegen {
     variable tolerance 0.1
 }
 
-# Read the waveform file that the deck writes with wrdata: a header of vector names, then one
-# row of numbers for each time point
+# Read the waveform file that the deck writes, and its supply level
 proc phasegen::load {path} {
     variable columns
-
-    if {![file exists $path]} {
-        error "waveform file $path is missing"
-    }
-    set channel [open $path]
-    set lines [split [read $channel] \n]
-    close $channel
-
-    set number {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
-    set names {}
-    set table [dict create]
-    set rows {}
-    set count 0
-    set last ""
-    foreach line $lines {
-        incr count
-        set fields [regexp -all -inline {\S+} $line]
-        if {[llength $fields] == 0} {
-            continue
-        }
-
-        # Header
-        if {[llength $names] == 0} {
-            set names $fields
-            if {[llength [lsort -unique $names]] != [llength $names]} {
-                error "$path line $count repeats a column name: $line"
-            }
-            foreach name $columns {
-                if {$name ni $names} {
-                    error "$path line $count has no column $name (it has [join $names {, }])"
-                }
-                dict set table $name {}
-            }
-            continue
-        }
-
-        # Data rows
-        if {[llength $fields] != [llength $names]} {
-            error "$path line $count is garbled, with [llength $fields] fields for [llength $names]\
-                columns: [string range $line 0 79]"
-        }
-        foreach name $names value $fields {
-            if {![regexp $number $value]} {
-                error "$path line $count is garbled, \"$value\" in column $name is not a number"
-            }
-            if {[dict exists $table $name]} {
-                dict lappend table $name [expr {double($value)}]
-            }
-        }
-        set time [lindex [dict get $table time] end]
-        if {$last ne "" && $time < $last} {
-            error "$path line $count is garbled, its time $time s comes before $last s"
-        }
-        set last $time
-        lappend rows $count
-    }
-
-    if {[llength $names] == 0} {
-        error "waveform file $path is empty"
-    }
-    if {[llength $rows] < 2} {
-        error "waveform file $path holds [llength $rows] rows of data after its header"
-    }
+    set data [waveforms::load $path [lrange $columns 1 end]]
+    set table [dict get $data table]
+    set rows [dict get $data rows]
     set vdd [lindex [dict get $table vdd] 0]
     if {$vdd <= 0} {
         error "$path line [lindex $rows 0]: VDD is $vdd V"
     }
-    return [dict create path $path table $table rows $rows vdd $vdd]
-}
-
-# Return the times at which a waveform passes a level in one direction, between samples on
-# a straight line
-proc phasegen::crossings {times values level direction} {
-    set found {}
-    set before [lindex $values 0]
-    set then [lindex $times 0]
-    foreach time [lrange $times 1 end] value [lrange $values 1 end] {
-        set passed [expr {$direction eq "rise" ? $before < $level && $value >= $level
-                                               : $before > $level && $value <= $level}]
-        if {$passed} {
-            lappend found [expr {$then + ($time - $then) * ($level - $before) / ($value - $before)}]
-        }
-        set before $value
-        set then $time
-    }
-    return $found
-}
-
-# Return the index of the last sample at or before a time, or -1
-proc phasegen::Index {times time} {
-    return [lsearch -bisect -real $times $time]
-}
-
-# Return a waveform's value at a time, on a straight line between samples
-proc phasegen::value_at {times values time} {
-    set index [phasegen::Index $times $time]
-    if {$index < 0} {
-        return [lindex $values 0]
-    }
-    if {$index >= [llength $times] - 1} {
-        return [lindex $values end]
-    }
-    set then [lindex $times $index]
-    set next [lindex $times [expr {$index + 1}]]
-    set before [lindex $values $index]
-    set after [lindex $values [expr {$index + 1}]]
-    if {$next == $then} {
-        return $after
-    }
-    return [expr {$before + ($after - $before) * ($time - $then) / ($next - $then)}]
+    return [dict replace $data vdd $vdd]
 }
 
 # Return the times and values of a waveform from one time to another, its ends included
 proc phasegen::window {times values start stop} {
-    set first [expr {[phasegen::Index $times $start] + 1}]
-    set last [phasegen::Index $times $stop]
+    set first [expr {[waveforms::index $times $start] + 1}]
+    set last [waveforms::index $times $stop]
     set inner_times [lrange $times $first $last]
     set inner_values [lrange $values $first $last]
     if {[lindex $inner_times end] == $stop} {
@@ -145,12 +44,12 @@ proc phasegen::window {times values start stop} {
         set inner_values [lrange $inner_values 0 end-1]
     }
     return [list [list $start {*}$inner_times $stop] \
-        [list [phasegen::value_at $times $values $start] {*}$inner_values [phasegen::value_at $times $values $stop]]]
+        [list [waveforms::value_at $times $values $start] {*}$inner_values [waveforms::value_at $times $values $stop]]]
 }
 
 # Return the file line of the last sample at or before a time
 proc phasegen::line_at {data time} {
-    set index [expr {max(0, [phasegen::Index [dict get $data table time] $time])}]
+    set index [expr {max(0, [waveforms::index [dict get $data table time] $time])}]
     return [lindex [dict get $data rows] $index]
 }
 
@@ -159,7 +58,7 @@ proc phasegen::release {data} {
     set path [dict get $data path]
     set table [dict get $data table]
     set half [expr {[dict get $data vdd] / 2.0}]
-    set rises [phasegen::crossings [dict get $table time] [dict get $table reset_b] $half rise]
+    set rises [waveforms::crossings [dict get $table time] [dict get $table reset_b] $half rise]
     if {[llength $rises] == 0} {
         error "$path: RESET_B never rises through half of VDD, so the counter is never released from reset"
     }
@@ -181,7 +80,7 @@ proc phasegen::states {data} {
     set table [dict get $data table]
     set release [phasegen::release $data]
     set rises {}
-    foreach rise [phasegen::crossings [dict get $table time] [dict get $table clk] \
+    foreach rise [waveforms::crossings [dict get $table time] [dict get $table clk] \
             [expr {[dict get $data vdd] / 2.0}] rise] {
         if {$rise > $release} {
             lappend rises $rise
@@ -214,7 +113,7 @@ proc phasegen::check_sequence {data states side} {
         dict with state {}
         foreach output {pre dis} {
             set expected [expr {[dict get $levels $code $output] * $vdd}]
-            set volts [phasegen::value_at [dict get $table time] [dict get $table $side$output] $stop]
+            set volts [waveforms::value_at [dict get $table time] [dict get $table $side$output] $stop]
             if {abs($volts - $expected) > $tolerance * $vdd} {
                 error [format "%s line %d: %s is %.3f V at the end of state %d (Q1 Q0 = %s, CLK rise\
                     at %.3f ns), not within %g%% of VDD of %g V, so the counter does not count right" \
@@ -273,7 +172,7 @@ proc phasegen::delays {data states side} {
         set moving [dict get $levels $code moving]
         set direction [expr {[dict get $levels $code $moving] ? "rise" : "fall"}]
         lassign [phasegen::window $times [dict get $table $side$moving] $start $stop] moments values
-        set passes [phasegen::crossings $moments $values $half $direction]
+        set passes [waveforms::crossings $moments $values $half $direction]
         if {[llength $passes] == 0} {
             error [format "%s line %d: %s does not %s through half of VDD in state %d (Q1 Q0 = %s)" \
                 $path [phasegen::line_at $data $start] [string toupper $side$moving] $direction $count $code]

@@ -24,7 +24,7 @@ proc pwl_at {points times} {
         lappend knots $time
         lappend values $value
     }
-    return [lmap time $times {margins::value_at $knots $values $time}]
+    return [lmap time $times {waveforms::value_at $knots $values $time}]
 }
 
 # Return the times of a run: every step ns to a stop in ns
@@ -48,7 +48,7 @@ proc hold_run {args} {
     foreach {output points} $args {
         dict set columns $output [pwl_at $points $times]
     }
-    return [margins::load [margins_file $columns] [list vdd pre {*}[dict keys $margins::hold_outputs]]]
+    return [waveforms::load [margins_file $columns] [list vdd pre {*}[dict keys $margins::hold_outputs]]]
 }
 
 # Return each output's hold from a run, rounded, with its bound
@@ -126,7 +126,7 @@ proc gap_run {gap {dnor 1.0} {mux 1.0} {finals {}}} {
         dict set columns ${cell}_current [pwl_at [list 0 0 [expr {$fall + 30e-12}] 0 [expr {$fall + 31e-12}] \
             [expr {$scale * 1e-6}] [expr {$fall + 1030e-12}] [expr {$scale * 1e-6}] [expr {$fall + 1031e-12}] 0] $times]
     }
-    return [margins::gap_figures [margins::load [margins_file $columns gap_$gap.txt] \
+    return [margins::gap_figures [waveforms::load [margins_file $columns gap_$gap.txt] \
         {vdd pre dis dnor_y_t dnor_y_f mux_y_t mux_y_f dnor_current mux_current}]]
 }
 
@@ -169,7 +169,7 @@ proc register_run {args} {
     foreach {output points} $args {
         dict set columns $output [pwl_at $points $times]
     }
-    return [margins::load [margins_file $columns register.txt] {vdd d_t clk q_t q_f}]
+    return [waveforms::load [margins_file $columns register.txt] {vdd d_t clk q_t q_f}]
 }
 
 test margins-capture-clean {a register that follows D at every rise has no fault} -body {
@@ -266,13 +266,13 @@ test margins-leakage-missing {a missing leakage file fails} -body {
 
 # Broken waveform files
 test margins-missing-file {a missing waveform file fails} -body {
-    margins::load [file join $scratch none.txt] {vdd}
+    waveforms::load [file join $scratch none.txt] {vdd}
 } -returnCodes error -match glob -result {waveform file */none.txt is missing}
 
 test margins-empty-file {an empty waveform file fails} -body {
     set path [file join $scratch empty.txt]
     close [open $path w]
-    margins::load $path {vdd}
+    waveforms::load $path {vdd}
 } -returnCodes error -match glob -result {waveform file */empty.txt is empty}
 
 test margins-garbled-number {a field that is no number names the file, line and column} -body {
@@ -284,7 +284,7 @@ test margins-garbled-number {a field that is no number names the file, line and 
     set out [open $path w]
     puts -nonewline $out [join $lines \n]
     close $out
-    margins::load $path {vdd}
+    waveforms::load $path {vdd}
 } -returnCodes error -match glob -result {*/garbled.txt line 3 is garbled, "1.6x" in column vdd is not a number}
 
 test margins-short-row {a row with a field missing fails} -body {
@@ -292,15 +292,15 @@ test margins-short-row {a row with a field missing fails} -body {
     set out [open $path w]
     puts $out " time  vdd\n 0  1.6\n 1e-9\n 2e-9  1.6"
     close $out
-    margins::load $path {vdd}
+    waveforms::load $path {vdd}
 } -returnCodes error -match glob -result {*/short.txt line 3 is garbled, with 1 fields for 2 columns}
 
 test margins-missing-column {a file without a column that the judge reads fails} -body {
-    margins::load [margins_file [dict create time {0 1e-9} vdd {1.6 1.6}] column.txt] {vdd q_t}
+    waveforms::load [margins_file [dict create time {0 1e-9} vdd {1.6 1.6}] column.txt] {vdd q_t}
 } -returnCodes error -match glob -result {*/column.txt line 1 has no column q_t (it has time, vdd)}
 
 test margins-time-back {a time that goes back fails} -body {
-    margins::load [margins_file [dict create time {0 2e-9 1e-9} vdd {1.6 1.6 1.6}] back.txt] {vdd}
+    waveforms::load [margins_file [dict create time {0 2e-9 1e-9} vdd {1.6 1.6 1.6}] back.txt] {vdd}
 } -returnCodes error -match glob -result {*/back.txt line 4 is garbled, its time * s comes before * s}
 
 test margins-script-outside-signoff {the script fails and says why without signoff's environment} -body {
