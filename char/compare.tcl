@@ -23,12 +23,7 @@ namespace eval compare {
 # the point as row and column; so a key means the same figure in two files of one library.
 proc compare::figures {file} {
     variable kinds
-    set tree [specify::parse [specify::Read $file "Liberty file"] $file]
-    set libraries [specify::Children $tree group library]
-    if {[llength $libraries] != 1} {
-        error "$file: [llength $libraries] library groups, not one"
-    }
-    set library [dict get [lindex $libraries 0] body]
+    set library [specify::Library [specify::parse [specify::Read $file "Liberty file"] $file] $file]
     set templates {}
     foreach kind {lu_table_template power_lut_template} {
         foreach group [specify::Children $library group $kind] {

@@ -41,12 +41,7 @@ proc datasheet::number {value} {
 # Library group of a Liberty file, with its units checked: a dict of body and templates
 proc datasheet::library {file} {
     variable units
-    set tree [specify::parse [specify::Read $file "Liberty file"] $file]
-    set libraries [specify::Children $tree group library]
-    if {[llength $libraries] != 1} {
-        error "$file: [llength $libraries] library groups, not one"
-    }
-    set body [dict get [lindex $libraries 0] body]
+    set body [specify::Library [specify::parse [specify::Read $file "Liberty file"] $file] $file]
     dict for {name wanted} $units {
         set found [concat {*}[lmap node $body {
             expr {[dict get $node name] eq $name ? [dict get $node args] : [continue]}

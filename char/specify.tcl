@@ -389,17 +389,22 @@ proc specify::checks {tree file} {
     return $result
 }
 
+# Body of the one library group of a parsed Liberty file
+proc specify::Library {tree file} {
+    set libraries [specify::Children $tree group library]
+    if {[llength $libraries] != 1} {
+        error "$file: [llength $libraries] library groups, not one"
+    }
+    return [dict get [lindex $libraries 0] body]
+}
+
 # Timing arcs of every cell: a dict from cell to its arcs in Liberty order. An arc is a
 # dict of output, related (a list of pins), sense, when, and rise and fall, the middle
 # points of cell_rise and cell_fall in ns to three decimals, empty where a table is absent.
 proc specify::arcs {tree file} {
 
     # Check the library and its time unit
-    set libraries [specify::Children $tree group library]
-    if {[llength $libraries] != 1} {
-        error "$file: [llength $libraries] library groups, not one"
-    }
-    set library [dict get [lindex $libraries 0] body]
+    set library [specify::Library $tree $file]
     set unit [specify::Attribute $library time_unit]
     if {$unit ni {"" 1ns}} {
         error "$file: time_unit is $unit; the specify blocks are written in ns"
