@@ -71,9 +71,7 @@ proc char::pin_names {measures} {
 # edge in more than one state, every copy at the middle slew and load. Returns the batch jobs
 # and the measures of each screen by pin.
 proc char::flop_screens {cell corner netlist folder step} {
-    variable slews
-    set loads [dict get [char::cell $cell] loads]
-    set point [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
+    set point [char::middle_point $cell]
     set jobs {}
     set screens {}
     foreach {pin edge} [char::flop_arcs $cell] {
@@ -92,9 +90,7 @@ proc char::flop_screens {cell corner netlist folder step} {
 # has more than one copy, every copy at the middle slew and load. Returns the batch jobs and
 # the measures of each screen by scenario.
 proc char::cell_screens {cell corner netlist folder step} {
-    variable slews
-    set loads [dict get [char::cell $cell] loads]
-    set point [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
+    set point [char::middle_point $cell]
     set jobs {}
     set screens {}
     foreach scenario [char::scenarios $cell] {

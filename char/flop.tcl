@@ -659,9 +659,7 @@ proc char::arc_walk {cell corner netlist pin edge copies chains walks slew load 
 # else for each output and direction the slowest of its copies in a screen at the middle
 # slew and load, and the fastest as well where groups names it. Equal delays keep the first.
 proc char::screened {cell copies measures text corner pin {groups slowest}} {
-    variable slews
-    set loads [dict get [char::cell $cell] loads]
-    set point [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
+    set point [char::middle_point $cell]
     set values [dict get [char::table_results $text $measures $cell "$pin screen at $corner" [list $point]] $point]
     set kept {}
     dict for {arc list} [char::switchers $copies] {

@@ -86,8 +86,7 @@ proc char::arc_tables {cell corner scenario copies results leakage} {
             # The fastest group is one side state, the one fastest at the middle of the table
             set chosen $candidates
             if {$group eq "fastest"} {
-                set middle [dict get $results [list [lindex $slews [expr {[llength $slews] / 2}]] \
-                    [lindex $loads [expr {[llength $loads] / 2}]]]]
+                set middle [dict get $results [char::middle_point $cell]]
                 set delays [lmap copy $candidates {dict get $middle d_${copy}_$tag}]
                 set chosen [list [lindex $candidates [char::pick $delays fastest]]]
             }

@@ -27,6 +27,13 @@ proc char::cell {name} {
     return [dict get $cells $name]
 }
 
+# Middle point of a cell's tables, {slew load}, at which screens pick their side states
+proc char::middle_point {cell} {
+    variable slews
+    set loads [dict get [char::cell $cell] loads]
+    return [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
+}
+
 # Every combination of levels on some pins, as dicts, with the first pin changing fastest
 proc char::combinations {pins} {
     set result {}
