@@ -1,4 +1,4 @@
-# Small LEF for the datasheet tests, written by hand
+# Small LEF for the datasheet tests
 VERSION 5.7 ;
 SITE burail_dbl
   CLASS CORE ;

@@ -1,4 +1,4 @@
-/* Small Liberty for the datasheet tests, written by hand */
+/* Small Liberty for the datasheet tests */
 library (burail__tt_025C_1v80) {
     delay_model : table_lookup;
     time_unit : "1ns";

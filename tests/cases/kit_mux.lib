@@ -1,4 +1,4 @@
-/* Small Liberty for the kit_mux tests, written by hand */
+/* Small Liberty for the kit_mux tests */
 library (burail__tt_025C_1v80) {
     time_unit : "1ns";
     capacitive_load_unit (1, pf);

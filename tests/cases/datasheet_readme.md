@@ -4,7 +4,7 @@
 
 ### burail_test_1
 
-A register written by hand for the datasheet tests, with `A` stored at each CLK rise.
+A register described for the datasheet tests, with `A` stored at each CLK rise.
 
 | Port | Direction | Function |
 |---|---|---|
