@@ -68,19 +68,23 @@ proc char::pin_names {measures} {
 }
 
 # Screen decks of a flip-flop at one corner: for each input edge that switches some output
-# edge in more than one state, every copy at the middle slew and load. Returns the batch jobs
-# and the measures of each screen by pin.
+# edge in more than one state, every copy at each point of char::screen_points, one deck for
+# each point, numbered in that order. Returns the batch jobs and the measures of each screen
+# by pin, which every point's deck shares.
 proc char::flop_screens {cell corner netlist folder step} {
-    set point [char::middle_point $cell]
     set jobs {}
     set screens {}
     foreach {pin edge} [char::flop_arcs $cell] {
         set copies [char::flop_copies $cell $pin $edge]
         if {![char::contested $copies]} continue
-        lassign [char::arc_deck $cell $corner $netlist $pin $edge $copies $step [list $point]] text measures
-        set deck [file join $folder ${pin}_screen deck.sp]
-        char::Write $deck $text
-        lappend jobs [list "$cell $pin screen $corner" [file dirname $deck] $deck]
+        set index 0
+        foreach point [char::screen_points $cell] {
+            lassign [char::arc_deck $cell $corner $netlist $pin $edge $copies $step [list $point]] text measures
+            set deck [file join $folder ${pin}_screen$index deck.sp]
+            char::Write $deck $text
+            lappend jobs [list "$cell $pin screen$index $corner" [file dirname $deck] $deck]
+            incr index
+        }
         dict set screens $pin $measures
     }
     return [list $jobs $screens]
@@ -106,6 +110,29 @@ proc char::cell_screens {cell corner netlist folder step} {
     return [list $jobs $screens]
 }
 
+# Measures of an arc's decks, each a label and its measures, read from their outputs by label
+# and joined at each point, as table_results gives them for one deck. A measure that two
+# decks give fails.
+proc char::arc_results {cell corner decks outputs} {
+    set results {}
+    foreach {label measures} $decks {
+        if {![dict exists $outputs $label]} {
+            error "$cell: no output of the deck \"$label\""
+        }
+        set arc "[lrange $label 1 end-1] arc at $corner"
+        dict for {point values} [char::table_results [dict get $outputs $label] $measures $cell $arc] {
+            dict for {name value} $values {
+                if {[dict exists $results $point $name]} {
+                    error "$cell $arc at slew [lindex $point 0] ns, load [lindex $point 1] pF:\
+                        $name is given by two decks"
+                }
+                dict set results $point $name $value
+            }
+        }
+    }
+    return $results
+}
+
 # Decks and search sessions of a flip-flop at one corner, after its screens. Returns the batch
 # jobs, the plan that flop_figures reads back, and the search sessions, each {label folder deck
 # key cell corner netlist tables files}, where files hold the values found for each table.
@@ -113,18 +140,33 @@ proc char::flop_plan {cell corner netlist folder step screens outputs} {
     set jobs {}
     set plan {}
 
-    # Tables of each input edge that switches an output, in the states that can set them
+    # Tables of each input edge that switches an output, in the states that can set them: the
+    # copies that some screen point keeps, where there is a screen. Each chain of copies is a
+    # deck of its own, because ngspice's time grows faster than the instances in one deck.
     foreach {pin edge} [char::flop_arcs $cell] {
         set copies [char::flop_copies $cell $pin $edge]
         if {[dict exists $screens $pin]} {
-            set copies [char::screened $cell $copies [dict get $screens $pin] \
-                [dict get $outputs "$cell $pin screen $corner"] $corner $pin]
+            set points [char::screen_points $cell]
+            set text ""
+            for {set index 0} {$index < [llength $points]} {incr index} {
+                append text [dict get $outputs "$cell $pin screen$index $corner"]
+            }
+            set copies [char::screened $cell $copies [dict get $screens $pin] $text $corner $pin slowest $points]
         }
-        lassign [char::arc_deck $cell $corner $netlist $pin $edge $copies $step] text measures
-        set deck [file join $folder $pin deck.sp]
-        char::Write $deck $text
-        lappend jobs [list "$cell $pin $corner" [file dirname $deck] $deck]
-        dict set plan arcs $pin [list $edge $measures $copies]
+        set chains [char::chains $cell $pin $edge $copies]
+        set decks {}
+        set index 0
+        foreach chain $chains {
+            set name [expr {[llength $chains] == 1 ? $pin : "${pin}_chain$index"}]
+            set label [expr {[llength $chains] == 1 ? "$cell $pin $corner" : "$cell $pin chain$index $corner"}]
+            lassign [char::arc_deck $cell $corner $netlist $pin $edge $copies $step "" [list $chain]] text measures
+            set deck [file join $folder $name deck.sp]
+            char::Write $deck $text
+            lappend jobs [list $label [file dirname $deck] $deck]
+            lappend decks $label $measures
+            incr index
+        }
+        dict set plan arcs $pin [list $edge $decks $copies]
     }
 
     # Pins
@@ -206,9 +248,8 @@ proc char::flop_figures {cell corner plan outputs found area} {
     # Tables of each input edge, by related pin, output and direction
     set arcs {}
     dict for {pin arc} [dict get $plan arcs] {
-        lassign $arc edge measures copies
-        set results [char::table_results [dict get $outputs "$cell $pin $corner"] \
-            $measures $cell "$pin arc at $corner"]
+        lassign $arc edge decks copies
+        set results [char::arc_results $cell $corner $decks $outputs]
         dict for {key table} [char::flop_tables $cell $corner $pin $edge $copies $results $mean] {
             dict set arcs [concat [list $pin] $key] $table
         }

@@ -497,14 +497,15 @@ proc char::arc_waves {cell corner chain walk pin direction slew load} {
 }
 
 # Deck that sweeps the tables of one input edge over its slew and the load, as table_deck does
-# for precharged cells, or only at the given points. Each chain of copies is one instance of
-# the cell on its own sources and supply, which walks to the first copy's bits; the loads are
-# altered in place, so the models are bound once. Where a load has more than one point, one
-# walk at that load runs up to an edge before the clock leaves its last level, and each point
-# starts from the state it leaves, held on every node for the operating point as a search step
-# is. Returns the deck text, its measures (delay, slew and charge, and each output's level as
-# its copy's edge starts) and the deck's shape, a dict of chains and depth.
-proc char::arc_deck {cell corner netlist pin edge copies {step ""} {points ""}} {
+# for precharged cells, or only at the given points. Each chain of copies, every chain of
+# char::chains or only those given, is one instance of the cell on its own sources and supply,
+# which walks to the first copy's bits; measures name each copy by its index in copies. The
+# loads are altered in place, so the models are bound once. Where a load has more than one
+# point, one walk at that load runs up to an edge before the clock leaves its last level, and
+# each point starts from the state it leaves, held on every node for the operating point as a
+# search step is. Returns the deck text, its measures (delay, slew and charge, and each
+# output's level as its copy's edge starts) and the deck's shape, a dict of chains and depth.
+proc char::arc_deck {cell corner netlist pin edge copies {step ""} {points ""} {chains ""}} {
     variable slews
     if {$step eq ""} {
         set step $char::step
@@ -523,7 +524,9 @@ proc char::arc_deck {cell corner netlist pin edge copies {step ""} {points ""}} 
     if {[llength $copies] == 0} {
         error "$cell: a $edge of $pin switches no output"
     }
-    set chains [char::chains $cell $pin $edge $copies]
+    if {$chains eq ""} {
+        set chains [char::chains $cell $pin $edge $copies]
+    }
     set longest [tcl::mathfunc::max {*}[lmap chain $chains {llength $chain}]]
     set depth [tcl::mathfunc::max {*}[lmap chain $chains {
         llength [dict get [char::walks $cell] [dict get [lindex $copies [lindex $chain 0]] bits]]
@@ -656,17 +659,23 @@ proc char::arc_walk {cell corner netlist pin edge copies chains walks slew load 
 }
 
 # Copies of an arc that run the whole table: every copy, where each output edge has one, or
-# else for each output and direction the slowest of its copies in a screen at the middle
-# slew and load, and the fastest as well where groups names it. Equal delays keep the first.
-proc char::screened {cell copies measures text corner pin {groups slowest}} {
-    set point [char::middle_point $cell]
-    set values [dict get [char::table_results $text $measures $cell "$pin screen at $corner" [list $point]] $point]
+# else for each output and direction the slowest of its copies at each point of a screen,
+# by default the middle slew and load, and the fastest as well where groups names it. Equal
+# delays keep the first.
+proc char::screened {cell copies measures text corner pin {groups slowest} {points ""}} {
+    if {$points eq ""} {
+        set points [list [char::middle_point $cell]]
+    }
+    set results [char::table_results $text $measures $cell "$pin screen at $corner" $points]
     set kept {}
-    dict for {arc list} [char::switchers $copies] {
-        set tag [string tolower [lindex $arc 0]]
-        set delays [lmap copy $list {dict get $values d_${copy}_$tag}]
-        foreach group $groups {
-            lappend kept [lindex $list [char::pick $delays $group]]
+    foreach point $points {
+        set values [dict get $results $point]
+        dict for {arc list} [char::switchers $copies] {
+            set tag [string tolower [lindex $arc 0]]
+            set delays [lmap copy $list {dict get $values d_${copy}_$tag}]
+            foreach group $groups {
+                lappend kept [lindex $list [char::pick $delays $group]]
+            }
         }
     }
     return [lmap index [lsort -integer -unique $kept] {lindex $copies $index}]

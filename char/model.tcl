@@ -34,6 +34,15 @@ proc char::middle_point {cell} {
     return [list [lindex $slews [expr {[llength $slews] / 2}]] [lindex $loads [expr {[llength $loads] / 2}]]]
 }
 
+# Points at which a flip-flop's screens pick their states: the middle point of its tables and
+# the slowest slew at the middle load. The slowest state of burail_phasegen_1's clear changes
+# between the two: with a slow RESET_B edge the states with CLK high are the slower.
+proc char::screen_points {cell} {
+    variable slews
+    lassign [char::middle_point $cell] slew load
+    return [list [list $slew $load] [list [lindex $slews end] $load]]
+}
+
 # Every combination of levels on some pins, as dicts, with the first pin changing fastest
 proc char::combinations {pins} {
     set result {}

@@ -313,3 +313,9 @@ This table holds every finding made against the burail plan and design, with the
      - tests/misses.tcl lists each such test with its row of signoff/pending. It runs in full, its failure is printed as a listed miss and does not fail the suite, and a listed test that passes, or a listing whose row pending does not hold, fails the suite.
      - The tests listing-miss, listing-passes, listing-unlisted, listing-no-row, listing-not-run, listing-no-pending, listing-other-suite and listing-own-variables.
      - yes
+   * - C38
+     - burail_phasegen_1's clear tables took the state slowest at the middle point. At 1.5 ns, the CLK-high state is up to 11% slower.
+     - medium
+     - A second screen at 1.5 ns; each point takes its slowest kept state.
+     - char-counter-clear-states
+     - yes

@@ -170,7 +170,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
      - any
      - 0.471
      - 0.601
-     - 1.37
+     - 1.43
      - 0.120
    * - CLK rise
      - DIS rise
@@ -191,7 +191,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
      - any
      - 0.347
      - 0.453
-     - 1.08
+     - 1.16
      - 0.0908
 
 Delay at ss_100C_1v60
@@ -228,7 +228,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
      - any
      - 0.845
      - 1.03
-     - 2.10
+     - 2.15
      - 0.204
    * - CLK rise
      - DIS rise
@@ -249,7 +249,7 @@ Delay is from 50% of the input to 50% of the output, and transition is 20% to 80
      - any
      - 0.632
      - 0.778
-     - 1.60
+     - 1.67
      - 0.150
 
 Energy per event

@@ -311,14 +311,14 @@ Note that some states leak less at ss_100C_1v60 than at tt_025C_1v80. An off pfe
 
 A flip-flop is described in char/cells.tcl by its clock pin, its inputs, its stored bits with the next state that each takes at a clock rise, the function of the bits that each output shows, an optional clear and its dual-rail pairs. Next states, functions and the clear are Liberty expressions. burail_drtspc_dff_1 stores IQ_T from D_T and IQ_F from D_F, and Q_T and Q_F show them. burail_phasegen_1 stores IQ0 from !IQ1 and IQ1 from IQ0, is cleared while RESET_B is low, and shows PRE = IQ0 | IQ1 and DIS = IQ0 & IQ1. sky130_fd_sc_hd__dfxtp_1 is described the same way with one bit, so that you can check the flip-flop figures against the kit. Only the cells listed in `char::library_cells` go into the burail Liberty.
 
-The characteriser reads each description as a state machine of its bits. A deck sets a state as a cycle sets it, by a walk of clock rises from the operating point with the inputs at the levels that lead there, because an operating point cannot find the level that a static latch holds. The walk to state 10 (Q1 Q0) of burail_phasegen_1 is a reset and three CLK rises. Every input edge that switches an output gets tables, measured in each state and level of the other inputs in which it does so: the CLK rise, and the edge of each clear pin that asserts the clear. Where one output edge starts from more than one state, as PRE falls under RESET_B from three states at either CLK level, a transient at the middle slew and load screens them and only the slowest runs the whole table. Copies whose states follow one another are one instance of the cell that makes their edges in turn, so the four CLK steps of burail_phasegen_1 need no walk beyond the reset. A deck walks once at each load, up to an edge before the clock leaves its last level, and every point at that load starts from the state the walk leaves, held on each node for the operating point as a search step holds it (see below). A screen, with one point, walks in its own transient.
+The characteriser reads each description as a state machine of its bits. A deck sets a state as a cycle sets it, by a walk of clock rises from the operating point with the inputs at the levels that lead there, because an operating point cannot find the level that a static latch holds. The walk to state 10 (Q1 Q0) of burail_phasegen_1 is a reset and three CLK rises. Every input edge that switches an output gets tables, measured in each state and level of the other inputs in which it does so: the CLK rise, and the edge of each clear pin that asserts the clear. Where one output edge starts from more than one state, as PRE falls under RESET_B from three states at either CLK level, two transients screen them: one at the middle slew and load, and one at the slowest slew (1.5 ns) at the middle load. Every state that is the slowest of an output edge at either point runs the whole table, and each point of the table is that of the slowest of them there, with its own transition and energy. The slowest state of the clear changes between the two points. One run of the clear's arc deck with all six states through the whole table, at both corners, on the extracted cell of the commit that added the second screen, found the slowest state at each of the 49 points to be state 11 with CLK low or with CLK high, the two that the screens keep. With CLK high it is the slower at the 1.5 ns slew, by up to 11% (DIS at 0.5 fF, tt_025C_1v80), and with CLK low at the fast slews. Copies whose states follow one another are one instance of the cell that makes their edges in turn, so the four CLK steps of burail_phasegen_1 need no walk beyond the reset. Each such chain is a deck of its own, because ngspice's time grows faster than the number of instances in one deck. A deck walks once at each load, up to an edge before the clock leaves its last level, and every point at that load starts from the state the walk leaves, held on each node for the operating point as a search step holds it (see below). A screen, with one point, walks in its own transient.
 
 The Liberty of a flip-flop has an ff group for each stored bit, clocked on CLK with its next_state and clear, a function on each output, and the groups below. The ff groups come after the pins, because OpenSTA resolves the names of a next_state as it reads the group. The two bits of burail_phasegen_1 name each other, so IQ0's next state is written by its own bit and the outputs, !(IQ0 & DIS | !IQ0 & PRE), and the characteriser checks that it equals !IQ1 in every state before it writes the file.
 
 | Figure | Liberty | Measured |
 |---|---|---|
 | CLK to Q | rising_edge, cell_rise, cell_fall and transitions, 7 by 7 over CLK transition and load | in each state and data level in which a CLK rise switches the output, the slowest |
-| Clear | clear, cell_fall and fall_transition, 7 by 7 over the clear pin's transition and load | in each state and CLK level in which the clear switches the output, the slowest at the screen |
+| Clear | clear, cell_fall and fall_transition, 7 by 7 over the clear pin's transition and load | in each state and CLK level in which the clear switches the output, the slowest at each point of those the screens keep |
 | Setup and hold | setup_rising and hold_rising, rise and fall constraints, 3 by 3 over CLK transition (index_1) and data transition (index_2) of 0.01, 0.5 and 1.5 ns | by bisection, times at 50% of each swing |
 | Recovery and removal | recovery_rising and removal_rising of each clear pin, at the edge that releases the clear, 3 by 3 as setup and hold | by bisection, recovery as a setup after which the CLK rise counts, removal as a hold through which the outputs stand |
 | Pulse width | min_pulse_width, rise_constraint for CLK high and fall_constraint for CLK low, and the active level of each clear pin | by bisection at a 0.01 ns transition, the greatest over the states in which the pulse switches an output |
