@@ -1,7 +1,7 @@
 Dynamic margins
 ===============
 
-The precharged cells and the TSPC register store their state on floating nodes, so they work only within a range of clock rates and phase lengths. The bench ``margins`` measures four bounds of that range on the extracted cells at ss_100C_1v60, where leakage is highest and the devices are slowest. Each bound has a locked row.
+The precharged cells and the TSPC register store their state on floating nodes, so they work only within a range of clock rates and phase lengths. The bench ``margins`` measures four bounds of that range on the extracted cells at ss_100C_1v60, the hot slow corner at which the specification asks for them, with each DNOR output loaded by an extracted ``sky130_fd_sc_hd__inv_1``. Leakage is higher at a fast hot corner, where the evaluation hold is shorter. Each bound has a locked row.
 
 .. list-table::
    :header-rows: 1
@@ -34,12 +34,12 @@ Choosing a clock
 
 ``burail_phasegen_1`` makes each phase one CLK period long, and the datapath cycle is four CLK periods. The figures bound CLK as follows.
 
-- Evaluation lasts one CLK period, and the DNOR nodes float for all of it. The CLK period must stay below 29.4 us, so CLK must run at 34 kHz or faster and the datapath at 8.5 kHz or faster.
+- Evaluation lasts one CLK period, and the DNOR nodes float for all of it. At ss_100C_1v60, with an inv_1 on each DNOR output, the CLK period must stay below 29.4 us, so CLK must run at 34 kHz or faster and the datapath at 8.5 kHz or faster. A lighter load holds the node for less, because Y shares its charge with the node between M2 and M3 when PRE rises, and so does a fast hot corner, where leakage is higher. The bench measures neither.
 - The gap between DIS falling and PRE falling is one CLK period less the skew between the PRE and DIS trees. With the 60 ps edges of the bench every gap from 0 ps up passes, so the gap only sets a bound once the skew approaches a whole CLK period.
 - The registers take DIS as their clock, which is high for one CLK period and low for three. Every rate down to 1 kHz passes with a 50% duty, which covers phases up to 500 us, so the register does not limit the slow end before the DNOR does.
 - DIS must stay high for at least 372.5 ps, so CLK must run at 2.68 GHz or slower. The timing bounds of the routed block limit the fast end long before this.
 
-The slowest usable datapath clock at ss_100C_1v60 is therefore 8.5 kHz (CLK at 34 kHz), set by the evaluation hold of ``burail_dnor_1``. It is well below the lowest datapath clock of 1 MHz that the budget asks for.
+The slowest usable datapath clock at ss_100C_1v60, with inv_1 loads, is therefore 8.5 kHz (CLK at 34 kHz), set by the evaluation hold of ``burail_dnor_1``. It is well below the lowest datapath clock of 1 MHz that the budget asks for.
 
 What the bench measures
 -----------------------

@@ -418,7 +418,7 @@ The DNOR nodes and the register's inner nodes float for part of every cycle, so 
 | tspc_min_clock_mhz | 0.001, the end of the list, which passes | at most 0.5 |
 | tspc_min_pulse_ps, high CLK pulse | 372.5 | at most 400 |
 
-Evaluation lasts one CLK period, so CLK must run at 34 kHz or faster (a datapath clock of 8.5 kHz), and DIS must stay high for at least 372.5 ps.
+Evaluation lasts one CLK period. At ss_100C_1v60, with an inv_1 on each DNOR output as in the bench, CLK must therefore run at 34 kHz or faster (a datapath clock of 8.5 kHz). A lighter load or a fast hot corner holds the node for less, and the bench measures neither (doc/margins.rst, Choosing a clock). DIS must stay high for at least 372.5 ps.
 
 ## Tests
 
