@@ -69,23 +69,26 @@ proc char::pin_names {measures} {
 
 # Screen decks of a flip-flop at one corner: for each input edge that switches some output
 # edge in more than one state, every copy at each point of char::screen_points, one deck for
-# each point, numbered in that order. Returns the batch jobs and the measures of each screen
-# by pin, which every point's deck shares.
+# each point. Returns the batch jobs and each screen by pin, a dict of its points, the labels
+# of their decks in the same order, and the measures that every point's deck shares.
 proc char::flop_screens {cell corner netlist folder step} {
     set jobs {}
     set screens {}
     foreach {pin edge} [char::flop_arcs $cell] {
         set copies [char::flop_copies $cell $pin $edge]
         if {![char::contested $copies]} continue
+        set points [char::screen_points $cell]
+        set labels {}
         set index 0
-        foreach point [char::screen_points $cell] {
+        foreach point $points {
             lassign [char::arc_deck $cell $corner $netlist $pin $edge $copies $step [list $point]] text measures
             set deck [file join $folder ${pin}_screen$index deck.sp]
             char::Write $deck $text
-            lappend jobs [list "$cell $pin screen$index $corner" [file dirname $deck] $deck]
+            lappend labels "$cell $pin screen$index $corner"
+            lappend jobs [list [lindex $labels end] [file dirname $deck] $deck]
             incr index
         }
-        dict set screens $pin $measures
+        dict set screens $pin [dict create points $points labels $labels measures $measures]
     }
     return [list $jobs $screens]
 }
@@ -146,12 +149,10 @@ proc char::flop_plan {cell corner netlist folder step screens outputs} {
     foreach {pin edge} [char::flop_arcs $cell] {
         set copies [char::flop_copies $cell $pin $edge]
         if {[dict exists $screens $pin]} {
-            set points [char::screen_points $cell]
-            set text ""
-            for {set index 0} {$index < [llength $points]} {incr index} {
-                append text [dict get $outputs "$cell $pin screen$index $corner"]
-            }
-            set copies [char::screened $cell $copies [dict get $screens $pin] $text $corner $pin slowest $points]
+            set screen [dict get $screens $pin]
+            set text [join [lmap label [dict get $screen labels] {dict get $outputs $label}] ""]
+            set copies [char::screened $cell $copies [dict get $screen measures] $text $corner $pin slowest \
+                [dict get $screen points]]
         }
         set chains [char::chains $cell $pin $edge $copies]
         set decks {}
